@@ -1,0 +1,1 @@
+"""MIMIX measurement code and cascade model."""

@@ -1,0 +1,132 @@
+"""Command-line posts for the benches: each reads the run's waveform table and prints 'name = value' lines."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+from .spectrum import dbm, phasor
+from .waveform import MeasurementError, column, read_table
+
+GRID = 80e6
+START, LENGTH = 5e-9, 12.5e-9
+BOLTZMANN = 1.380649e-23
+
+
+def tones(table, path, pin_dbm, load, start=START, length=LENGTH):
+    """Gain, IF power and IIP3 of the two-tone run, from the differential IF voltage.
+
+    The RF tones at 215 and 216 x 80 MHz land at 43 and 44 x 80 MHz with a low-side LO at 172;
+    the IM3 products land at 42 (2 f1 - f2) and 45 (2 f2 - f1).
+    """
+    time = column(table, "time", path)
+    vif = column(table, "v(ifp)", path) - column(table, "v(ifn)", path)
+    power = {bin_: dbm(phasor(time, vif, bin_ * GRID, start, length), load) for bin_ in (42, 43, 44, 45)}
+    if not all(math.isfinite(value) for value in power.values()):
+        raise MeasurementError(f"{path}: a tone has no power at all")
+
+    lower = pin_dbm + (power[43] - power[42]) / 2
+    upper = pin_dbm + (power[44] - power[45]) / 2
+    return {
+        "gain_db": power[43] - pin_dbm,
+        "if_out_dbm": power[43],
+        "im3_lower_dbc": power[42] - power[43],
+        "im3_upper_dbc": power[45] - power[44],
+        "iip3_dbm": min(lower, upper),
+    }
+
+
+def leakage(table, path, source, start=START, length=LENGTH):
+    """LO power at 172 x 80 MHz delivered into the two RF source resistors, summed."""
+    time = column(table, "time", path)
+    watts = 0.0
+    for name in ("v(rfp_src)", "v(rfn_src)"):
+        amplitude = phasor(time, column(table, name, path), 172 * GRID, start, length)
+        watts += abs(amplitude) ** 2 / (2 * source)
+    if watts <= 0:
+        raise MeasurementError(f"{path}: no LO power at all at the RF pins")
+    return {"lo_leak_dbm": 10 * math.log10(watts / 1e-3)}
+
+
+def noise_figure(table, path, frequency, source, kelvin):
+    """Noise figure referred to a 290 K source.
+
+    ngspice's inoise holds the output noise referred to the input source, which includes the source
+    resistance's own noise at the simulation temperature; that share is replaced by its 290 K value.
+    """
+    frequencies = column(table, "frequency", path)
+    index = int(np.argmin(abs(frequencies - frequency)))
+    if abs(frequencies[index] - frequency) > 1e-6 * frequency:
+        raise MeasurementError(f"{path}: no noise point at {frequency:g} Hz")
+    total = column(table, "inoise_spectrum", path)[index] ** 2
+    own = 4 * BOLTZMANN * kelvin * source
+    reference = 4 * BOLTZMANN * 290 * source
+    excess = total - own
+    if excess < 0:
+        raise MeasurementError(f"{path}: the input noise is below the source's own, so the source noise is not what was assumed")
+    return {"nf_db": 10 * math.log10((excess + reference) / reference)}
+
+
+def mu_factor(s11, s12, s21, s22):
+    """Edwards-Sinsky mu, the distance from the centre of the Smith chart to the nearest unstable load."""
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+
+
+def stability(table, path, reference, mode):
+    """Least mu over the swept band, from the open-circuit Z-parameters of the table (complex columns z11 ... z22)."""
+    z = np.array([[column(table, "z11", path), column(table, "z12", path)],
+                  [column(table, "z21", path), column(table, "z22", path)]]).transpose(2, 0, 1)
+    s = skrf.network.z2s(z, z0=reference)
+    mu = mu_factor(s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1])
+    worst = int(np.argmin(mu))
+    frequency = column(table, "frequency", path)[worst]
+    return {f"mu_min{mode}": float(mu[worst]), f"mu_min{mode}_ghz": frequency / 1e9}
+
+
+def _run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set, so the run's folder is unknown")
+    return Path(folder)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mimix.figures")
+    parser.add_argument("bench", choices=("tones", "leakage", "noise", "stability"))
+    parser.add_argument("--table", help="waveform table (default: the bench's own in $SIGNOFF_DIR)")
+    parser.add_argument("--pin-dbm", type=float, default=-40.0, help="available power of each RF tone")
+    parser.add_argument("--load", type=float, default=100.0, help="differential IF load, ohm")
+    parser.add_argument("--source", type=float, default=50.0, help="source resistance, ohm")
+    parser.add_argument("--frequency", type=float, default=17.2e9)
+    parser.add_argument("--mode", default="", help="suffix of the printed mu figure")
+    args = parser.parse_args(argv)
+
+    try:
+        path = Path(args.table) if args.table else _run_dir() / f"{args.bench}.dat"
+        table = read_table(path)
+        if args.bench == "tones":
+            found = tones(table, path, args.pin_dbm, args.load)
+        elif args.bench == "leakage":
+            found = leakage(table, path, args.source)
+        elif args.bench == "noise":
+            if "SIGNOFF_TEMP" not in os.environ:
+                raise MeasurementError("SIGNOFF_TEMP is not set, so the source's simulated temperature is unknown")
+            found = noise_figure(table, path, args.frequency, args.source, float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+        else:
+            found = stability(table, path, args.source, args.mode)
+    except MeasurementError as error:
+        print(f"mimix.figures: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

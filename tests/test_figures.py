@@ -1,0 +1,198 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mimix import figures
+from mimix.spectrum import dbm, phasor
+from mimix.waveform import MeasurementError, read_table
+
+CASES = Path(__file__).parent / "cases"
+STEP = 1e-12
+
+
+def write_table(path, columns):
+    names, parts = [], []
+    for name, values in columns.items():
+        if np.iscomplexobj(values):
+            names += [name, name]
+            parts += [values.real, values.imag]
+        else:
+            names.append(name)
+            parts.append(values)
+    rows = np.column_stack(parts)
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def tone(time, amplitude_dbm, bin_, load, phase=0.0):
+    amplitude = math.sqrt(2 * load * 1e-3 * 10 ** (amplitude_dbm / 10))
+    return amplitude * np.cos(2 * np.pi * bin_ * figures.GRID * time + phase)
+
+
+def two_tone(tmp_path, lower_im3_dbm, upper_im3_dbm, common=0.0):
+    time = np.arange(0, 17.5e-9 + STEP / 2, STEP)
+    vif = (tone(time, -22.5, 43, 100) + tone(time, -22.5, 44, 100, 0.3)
+           + tone(time, lower_im3_dbm, 42, 100, 1.1) + tone(time, upper_im3_dbm, 45, 100, 2.0))
+    cm = common * np.cos(2 * np.pi * 43 * figures.GRID * time)
+    return write_table(tmp_path / "tones.dat", {"time": time, "v(ifp)": cm + vif / 2, "v(ifn)": cm - vif / 2})
+
+
+def printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+# coherent DFT
+
+def test_phasor_gives_peak_amplitude_and_phase():
+    time = np.arange(0, 17.5e-9, STEP)
+    signal = 0.2 + 0.05 * np.cos(2 * np.pi * 3.44e9 * time - 0.7) + 0.01 * np.cos(2 * np.pi * 3.52e9 * time)
+    value = phasor(time, signal, 3.44e9, 5e-9, 12.5e-9)
+    assert abs(value) == pytest.approx(0.05, rel=1e-9)
+    assert np.angle(value) == pytest.approx(-0.7, abs=1e-9)
+
+
+def test_dbm_of_a_known_sine():
+    assert dbm(math.sqrt(2 * 50 * 1e-3), 50) == pytest.approx(0.0, abs=1e-12)
+    assert dbm(1.0, 100) == pytest.approx(10 * math.log10(5), abs=1e-12)
+
+
+def test_window_without_whole_cycles_is_refused():
+    time = np.arange(0, 17.5e-9, STEP)
+    with pytest.raises(MeasurementError, match="whole number"):
+        phasor(time, np.sin(time), 3.44e9, 5e-9, 12.3e-9)
+
+
+def test_window_beyond_the_run_is_refused():
+    time = np.arange(0, 15e-9, STEP)
+    with pytest.raises(MeasurementError, match="does not cover"):
+        phasor(time, np.sin(time), 3.44e9, 5e-9, 12.5e-9)
+
+
+def test_uneven_samples_are_refused():
+    time = np.sort(np.random.default_rng(7).uniform(0, 17.5e-9, 20000))
+    with pytest.raises(MeasurementError, match="evenly spaced"):
+        phasor(time, np.sin(time), 3.44e9, 5e-9, 12.5e-9)
+
+
+# tones
+
+def test_tones_figures_have_known_answers(tmp_path, capsys):
+    path = two_tone(tmp_path, -82.5, -82.5)
+    assert figures.main(["tones", "--table", str(path), "--pin-dbm", "-40"]) == 0
+    found = printed(capsys)
+    assert float(found["gain_db"]) == pytest.approx(17.5, abs=0.01)
+    assert float(found["if_out_dbm"]) == pytest.approx(-22.5, abs=0.01)
+    assert float(found["iip3_dbm"]) == pytest.approx(-40 + 60 / 2, abs=0.01)
+
+
+def test_common_mode_at_the_if_does_not_count(tmp_path, capsys):
+    path = two_tone(tmp_path, -82.5, -82.5, common=0.3)
+    figures.main(["tones", "--table", str(path)])
+    assert float(printed(capsys)["gain_db"]) == pytest.approx(17.5, abs=0.01)
+
+
+@pytest.mark.parametrize("lower, upper", [(-72.5, -92.5), (-92.5, -72.5)])
+def test_worse_im3_side_sets_iip3(tmp_path, capsys, lower, upper):
+    path = two_tone(tmp_path, lower, upper)
+    figures.main(["tones", "--table", str(path), "--pin-dbm", "-40"])
+    found = printed(capsys)
+    assert float(found["iip3_dbm"]) == pytest.approx(-40 + 50 / 2, abs=0.01)
+    worse, better = ("im3_lower_dbc", "im3_upper_dbc") if lower > upper else ("im3_upper_dbc", "im3_lower_dbc")
+    assert float(found[worse]) == pytest.approx(-50, abs=0.01)
+    assert float(found[better]) == pytest.approx(-70, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["missing_tones.dat", "empty_tones.dat", "garbled_tones.dat"])
+def test_bad_tables_fail_with_no_figure(case, capsys):
+    assert figures.main(["tones", "--table", str(CASES / case)]) == 1
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert "error" in out.err
+
+
+def test_complex_columns_are_read_as_pairs(tmp_path):
+    values = np.array([1 + 2j, 3 - 4j])
+    table = read_table(write_table(tmp_path / "z.dat", {"frequency": np.array([1e9, 2e9]), "z11": values}))
+    assert np.array_equal(table["z11"], values)
+
+
+def test_repeated_column_is_refused(tmp_path):
+    path = tmp_path / "z.dat"
+    path.write_text("frequency z11 z11 z11\n1e9 1 2 3\n")
+    with pytest.raises(MeasurementError, match="twice"):
+        read_table(path)
+
+
+def test_table_without_a_vector_fails(tmp_path, capsys):
+    time = np.arange(0, 17.5e-9, STEP)
+    path = write_table(tmp_path / "tones.dat", {"time": time, "v(ifp)": np.sin(time)})
+    assert figures.main(["tones", "--table", str(path)]) == 1
+    assert "v(ifn)" in capsys.readouterr().err
+
+
+def test_short_run_fails_with_no_figure(tmp_path, capsys):
+    time = np.arange(0, 11e-9, STEP)
+    path = write_table(tmp_path / "tones.dat", {"time": time, "v(ifp)": np.sin(time), "v(ifn)": np.cos(time)})
+    assert figures.main(["tones", "--table", str(path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_missing_run_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert figures.main(["tones"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# leakage
+
+def test_leakage_sums_both_pins(tmp_path, capsys):
+    time = np.arange(0, 17.5e-9, STEP)
+    pins = {"time": time, "v(rfp_src)": tone(time, -70, 172, 50), "v(rfn_src)": tone(time, -73, 172, 50, 1.0)
+            + tone(time, -20, 215, 50)}
+    figures.main(["leakage", "--table", str(write_table(tmp_path / "leakage.dat", pins))])
+    expected = 10 * math.log10(10 ** -7 + 10 ** -7.3)
+    assert float(printed(capsys)["lo_leak_dbm"]) == pytest.approx(expected, abs=0.01)
+
+
+# noise
+
+def test_noise_figure_at_290_kelvin(tmp_path, capsys, monkeypatch):
+    source = 100.0
+    reference = 4 * figures.BOLTZMANN * 290 * source
+    table = {"frequency": np.array([17.1e9, 17.2e9]), "inoise_spectrum": np.sqrt([reference, 2 * reference])}
+    monkeypatch.setenv("SIGNOFF_TEMP", str(290 - 273.15))
+    figures.main(["noise", "--table", str(write_table(tmp_path / "noise.dat", table)), "--source", "100"])
+    assert float(printed(capsys)["nf_db"]) == pytest.approx(10 * math.log10(2), abs=1e-6)
+
+
+def test_noise_figure_replaces_a_hot_source(tmp_path, capsys, monkeypatch):
+    source = 100.0
+    hot = 4 * figures.BOLTZMANN * 358.15 * source
+    amplifier = 4 * figures.BOLTZMANN * 290 * source
+    table = {"frequency": np.array([17.2e9]), "inoise_spectrum": np.sqrt([hot + amplifier])}
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    figures.main(["noise", "--table", str(write_table(tmp_path / "noise.dat", table)), "--source", "100"])
+    assert float(printed(capsys)["nf_db"]) == pytest.approx(10 * math.log10(2), abs=1e-6)
+
+
+# stability
+
+def test_mu_of_a_matched_attenuator(tmp_path, capsys):
+    series, shunt = 50 / 3, 200 / 3
+    frequency = np.array([1e9, 2e9])
+    columns = {"frequency": frequency}
+    for name, value in (("z11", series + shunt), ("z21", shunt), ("z12", shunt), ("z22", series + shunt)):
+        columns[name] = np.full(2, value, dtype=complex)
+    figures.main(["stability", "--table", str(write_table(tmp_path / "stability.dat", columns)), "--source", "50"])
+    assert float(printed(capsys)["mu_min"]) == pytest.approx(4.0, rel=1e-6)
+
+
+def test_mu_of_a_potentially_unstable_device():
+    s11, s12, s21, s22 = 0.9, 0.2, 3.0, 0.8
+    mu = figures.mu_factor(np.array([s11]), np.array([s12]), np.array([s21]), np.array([s22]))
+    expected = (1 - s11 ** 2) / (abs(s22 - (s11 * s22 - s12 * s21) * s11) + abs(s12 * s21))
+    assert mu[0] == pytest.approx(expected)
+    assert mu[0] < 1
