@@ -1,0 +1,27 @@
+* MIMIX start-up from a 10 us supply ramp
+.include ../blocks/mimix.spice
+.include common/rf_pins.sp
+
+* LO and RF off, their source resistances kept
+Rsp rfp_src 0 50
+Rsn rfn_src 0 50
+Rlop lop 0 50
+Rlon lon 0 50
+
+Vvcc vsup 0 pwl(0 0 10u {vdd})
+Xbwv vsup vcc mimix_bondwire
+Xpadv vcc 0 mimix_pad
+
+Xdut rfp rfn lop lon ifp ifn vcc 0 mimix
+Rload ifp ifn 100
+
+.tran 1n 30u 0 1n uic
+.save i(vvcc)
+
+.control
+run
+meas tran supply_a avg i(vvcc) from=25u to=30u
+let supply_ma = -supply_a*1000
+print supply_ma
+.endc
+.end

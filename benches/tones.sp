@@ -1,0 +1,42 @@
+* MIMIX two-tone conversion bench
+.include ../blocks/mimix.spice
+.include common/supply.sp
+.include common/lo.sp
+.include common/rf_pins.sp
+
+* 17.20 and 17.28 GHz at -40 dBm available each, 2 x 50 ohm
+.param vtone = {sqrt(8*100*1e-7)/2}
+Vrfp1 rfp_e1 0 sin(0 {vtone} 17.2g)
+Vrfp2 rfp_e rfp_e1 sin(0 {vtone} 17.28g)
+Vrfn1 rfn_e1 0 sin(0 {-vtone} 17.2g)
+Vrfn2 rfn_e rfn_e1 sin(0 {-vtone} 17.28g)
+Rsp rfp_e rfp_src 50
+Rsn rfn_e rfn_src 50
+
+Xdut rfp rfn lop lon ifp ifn vcc 0 mimix
+Rload ifp ifn 100
+
+.tran 1p 17.5n 0 1p
+.save v(ifp) v(ifn) i(vvcc) v(vsup) l.xdut.lwbias#branch l.xdut.xfront.xt.ls1#branch l.xdut.xfront.xt.ls2#branch
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let supply = -v(vsup)*i(vvcc)
+meas tran supply_w avg supply from=5n to=17.5n
+meas tran bias_a avg l.xdut.lwbias#branch from=5n to=17.5n
+let pair_a = l.xdut.xfront.xt.ls1#branch
+let pair_b = -l.xdut.xfront.xt.ls2#branch
+meas tran pair_a_min min pair_a from=5n to=17.5n
+meas tran pair_b_min min pair_b from=5n to=17.5n
+let power_mw = supply_w*1000
+let bias_ma = bias_a*1000
+let quad_min_ma = 1000*((pair_a_min lt pair_b_min)*pair_a_min + (pair_a_min ge pair_b_min)*pair_b_min)
+print power_mw
+print bias_ma
+print quad_min_ma
+linearize v(ifp) v(ifn)
+wrdata tones.dat v(ifp) v(ifn)
+.endc
+.end
