@@ -29,7 +29,8 @@ Xr2 RB QB GND rppd w=0.5u l=52u b=0 ; 26.6 kohm, same drop as the LNA's 1 kohm b
 Xr3 QE GND GND rppd w=2u l=2.84u b=0 ; 400 ohm, trimmed for 2.0 mA per LNA device at tt
 Xm1 VCC RC VB VB sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; follower in an isolated p-well, near weak inversion for a low Vgs
 Xq4 VB NB GND GND npn13G2 Nx=3 ; pull-down 15 uA, well above a reversed LNA base current
-Xc1 RC GND cap_cmim w=36u l=36u ; 1.9 pF dominant pole, 80 degrees of margin
+Xc1 RC GND cap_cmim w=115u l=115u ; 20 pF dominant pole, well below the VB pole
+Xc2 VB GND cap_cmim w=58u l=58u ; 5 pF holds the LNA bases at the 80 MHz tone spacing
 
 * LO common mode
 Xr4 VCC VA GND rppd w=0.5u l=76u b=0 ; 38.7 kohm, offset near 0.25 V set by the ratio to Xr1
