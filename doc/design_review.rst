@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn up. Each finding below came with a failing case
+worked by hand from the kit's model cards, and the plan was changed before sizing started. The last
+column names the bench row or test in ``signoff/mimix.toml`` that now covers the case at every
+corner unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 9 30 29
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A capacitor on the secondary centre tap pins the quad emitters at 27.5 GHz, so each switching
+       pair falls to about 0.02 mA at every LO crossing and the RF current clips for a quarter of
+       each period.
+     - serious
+     - No capacitor on CT. The sink is an NMOS whose drain and wiring stay under 100 fF.
+     - ``tones``: ``conversion_gain``, ``iip3`` and the recorded ``quad_current_min``
+   * - The LO input had no DC block. A 0 V mean 50 ohm source across VLOCM at 1.2 V draws 12 mA a
+       side, so VLOCM collapses or the power reaches 57.8 mW.
+     - serious
+     - Series cap_cmim blocks from LOP/LON to LIP/LIN, with the terminations and VLOCM on the
+       inner side. The bench LO has 0 V mean.
+     - ``tones``: ``power`` at tt; ``leakage`` with the 0 V mean source
+   * - A coil and a capacitor alone cannot give R_IF near 140 ohm with a loaded Q near 5. The loaded
+       Q stays at the coil's 10, and the 10 % cap corner then costs 2.8 dB.
+     - serious
+     - A shunt rppd per side sets the loaded Q near 3.
+     - ``tones``: ``conversion_gain`` at every corner
+   * - The corner spread of gain (-3.5 dB at ss_hot to +2 dB at ff_cold) did not fit a 14 to 19 dB
+       window. ss_hot landed near 13 dB.
+     - serious
+     - Typical target 17.5 dB, no upper gain limit. P1dB is set by the LNA, quad and followers
+       together near -22 dBm.
+     - ``tones``: ``conversion_gain`` at ss_hot and ff_cold; ``p1db`` from the model (pending)
+   * - The 0.5 mA bias budget could not hold reference branches at 1:20 to 1:30.
+     - serious
+     - LNA at 0.2 mA per emitter with a one-emitter reference at 1:20, NMOS sinks at 1:50, the rest
+       itemized to 0.46 mA.
+     - ``tones``: project row ``bias_current`` (0.5 mA or less)
+   * - With Vce equal to VCC, the LNA at ff, 85 C and 1.6 V drew 6.8 mA, and avalanche reversed its
+       base current to -20 uA, which an NMOS follower cannot sink.
+     - serious
+     - Primary centre tap fed through about 60 ohm of rppd, mirror ratio set with self-heating on, a
+       pull-down on the follower, and the ff_hot corner added to the locked corners.
+     - every row at ff_hot
+   * - The beta helper's PMOS source kept only 0.07 V at ss_cold, which costs 28 % of the LNA current.
+     - serious
+     - The follower is a wide long-channel NMOS in weak inversion, body tied to its source in an
+       isolated p-well.
+     - ``bias_loop``: project row ``helper_headroom`` (0.15 V or more)
+   * - On the bare LNA cell mu is near 1 by construction, and the locked corners move cap_cmim and
+       Cbc together, so over-neutralization is never seen.
+     - moderate
+     - mu is taken from the RF pins to the secondary, Cn is near 0.9 of the typical Cbc, and a
+       common-mode run is added. The two passive-against-HBT crossings are run once outside CI.
+     - ``stability``: ``lna_stability`` and project row ``lna_stability_cm``
+   * - With its output at IFP/IFN, the LNA noise bench measured the IF buffer and would read about
+       12 dB for a 3 dB LNA.
+     - moderate
+     - The noise output is v(EA, EB), with the LO static.
+     - ``lna_noise``: ``lna_nf``
+   * - The gain chain assumed a follower gain of 0.8, which 2 mA into 50 ohm cannot reach.
+     - moderate
+     - A_EF budgeted at 0.72.
+     - ``tones``: ``conversion_gain_typical`` at tt
+
+Smaller corrections made at the same time: the DC ladder takes its minima at the LO zero crossing,
+the LO common mode is offset from VCC by a PTAT voltage, the start-up deck keeps a maximum step near
+1 ns, and the CI estimate counts the fault reruns and the model's sweeps.

@@ -1,0 +1,85 @@
+# MIMIX
+
+MIMIX is a 17.2 GHz receive front end for a 17 GHz backhaul radio, built as hard IP on IHP SG13G2
+from one 1.5 V supply (1.45 to 1.6 V, -20 to 85 C). It takes a differential RF input through an LNA and
+a Gilbert switching quad down to a 3.44 GHz IF, with a 13.76 GHz LO on the low side, and drives 100 ohm
+differential through emitter followers.
+
+The LNA and the quad are not stacked. The LNA's collector current flows in the centre-tapped primary
+of a transformer, and the secondary hands that current to the quad emitters. The secondary's centre
+tap returns to ground through an NMOS sink, so each stage keeps nearly the whole supply for its own
+headroom.
+
+```
+ RFP/RFN --bond--pad--Lb--||--+ Q1/Q2 (Le to GND, Cn cross-coupled)     VCC --Rct-- primary CT
+                               collectors --> transformer primary, tuned at 17.2 GHz
+                               secondary EA/EB --> quad Q3..Q6 --> IF tank --> followers Q9/Q10 --> IFP/IFN
+                               secondary CT --> NMOS sink, 3 mA, no capacitor          (100 ohm diff)
+ LOP/LON --||-- 50 ohm to VLOCM --> LO pair Q7/Q8, 70 ohm loads --> quad bases
+ PTAT core + start-up --> beta helper (NMOS follower) --> VB;  PTAT currents --> NMOS reference diodes
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/mimix.toml` on 2026-12-20, simulated on the
+schematic (no block is drawn or extracted yet), at the five locked corners. The corner named is the
+worst one. Transients are measured over 5 to 17.5 ns at ngspice's default tolerance; one tones run at
+ss_cold repeated at reltol 2e-5 moved IIP3 by 0.2 dB.
+
+| Figure | Limit | tt | Worst corner | Source |
+|---|---|---|---|---|
+| Conversion gain, 17.2 to 3.44 GHz into 100 ohm | 14 dB min | 17.7 dB | 14.2 dB (ss_hot) | schematic |
+| IIP3, tones at 17.20 and 17.28 GHz, -40 dBm each | -18 dBm min | -13.6 dBm | -15.9 dBm (ss_cold) | schematic |
+| S11, 17.00 to 17.35 GHz, bond wires included | -10 dB max | -19.7 dB | -15.9 dB (ss_cold) | schematic |
+| LNA noise figure at 17.2 GHz, 290 K source | 4.5 dB max | 2.9 dB | 3.7 dB (ss_hot) | schematic, .noise |
+| LO leakage at the RF pins, 16 mismatch samples | -55 dBm max | -65.7 dBm (worst sample) | | schematic |
+| Power with the LO applied | 43.5 mW max | 21.3 mW | | schematic |
+| LNA stability, least mu 1 to 60 GHz, differential | 1 min | 1.10 | 1.08 (ff_cold) | schematic |
+| Beta-helper loop phase margin | 45 deg min | 62 deg | 54 deg (ff_cold) | schematic |
+| Supply current 25 to 30 us after a 10 us ramp | 7.25 mA min | 14.0 mA | 10.4 mA (ss_cold) | schematic |
+| Bias cell supply current (project row) | 0.5 mA max | 0.34 mA | 0.46 mA (ff_hot) | schematic |
+| Helper PMOS headroom (project row) | 0.15 V min | 0.45 V | 0.30 V (ss_cold) | schematic |
+| IF output power per tone, -40 dBm in | | -22.3 dBm | -25.8 dBm (ss_hot) | schematic |
+| Input P1dB | -28 dBm min | not built | | model |
+| Model against transistors on gain | 1 dB max | not built | | model |
+
+The last line of that run is SIGNOFF OPEN: every row that has a bench is met, and the rows that
+need the cascade model stand on the pending list. Only a run whose last line reads SIGNOFF PASS is
+signed off. `signoff/pending` lists what is not built yet (the model, the drawn core, two planted
+faults, the recorded corner crossings and the datasheet). The DC ladder at tt and ss_cold is in
+`doc/dc_ladder.md`, the design failures met so far in `doc/failures.md`, and the review of the plan
+in `doc/design_review.rst`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make typ` | runs the tones bench at typical and prints the conversion gain and the IF output power |
+| `make test` | the unit tests, then `signoff run signoff/mimix.toml` whole, then the pending list |
+| `make dc CORNER=ss_cold` | prints the DC ladder at one corner, from a 2 us transient |
+| `make dc-doc` | regenerates `doc/dc_ladder.md` at tt and ss_cold |
+
+`make typ` installs the Python packages on first use. One tones run takes about 17 s of CPU on one
+core, and the whole `signoff run` about 2 minutes on 8 cores.
+
+## Tools
+
+- ngspice 45 with the SG13G2 OSDI models.
+- The IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
+- KLayout, for the drawn core that comes later.
+- `signoff`, the sign-off command installed on the machine. Its last line must read SIGNOFF PASS for
+  anything to be signed off.
+- Python 3.11 with numpy, scipy, scikit-rf, pytest and matplotlib (`requirements.txt`), all served as
+  named.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `blocks/` | one subcircuit a file: `mimix_lna`, `mimix_core`, `mimix_lo_buffer`, `mimix_bias`, `mimix_if_buffer`, and the IP `mimix` in `mimix.spice` |
+| `passives/` | lumped coil, centre-tapped coil, transformer, bond wire and pad |
+| `benches/` | ngspice decks, one for each figure, and the DC ladder |
+| `mimix/` | coherent single-bin DFT, bench figures, DC ladder table |
+| `signoff/` | the configuration, the locked limits copy and the pending list |
+| `tests/` | pytest, test cases, and the planted start-up fault |
+| `doc/` | design review, DC ladder, failure notes |
