@@ -17,6 +17,7 @@ Rload ifp ifn 100
 
 Vi rb vb dc 0 ac 0
 Ii 0 rb dc 0 ac 0
+.save v(vcc) v(vb) v(rb) v(xbias.rc) i(vi)
 
 .control
 op

@@ -15,6 +15,7 @@ Xdut rfp rfn lop lon ifp ifn vcc 0 mimix
 Rload ifp ifn 100
 
 .ac lin 36 17.0g 17.35g
+.save v(rfp_src) v(rfn_src)
 
 .control
 run

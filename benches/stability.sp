@@ -19,6 +19,7 @@ Ic1p 0 rfp_src dc 0 ac 0
 Ic1n 0 rfn_src dc 0 ac 0
 Ic2p 0 ea dc 0 ac 0
 Ic2n 0 eb dc 0 ac 0
+.save v(rfp_src) v(rfn_src) v(ea) v(eb)
 
 .control
 set wr_singlescale

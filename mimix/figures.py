@@ -17,7 +17,7 @@ START, LENGTH = 5e-9, 12.5e-9
 BOLTZMANN = 1.380649e-23
 
 
-def tones(table, path, pin_dbm, load, start=START, length=LENGTH):
+def tones(table, path, pin_dbm, load):
     """Gain, IF power and IIP3 of the two-tone run, from the differential IF voltage.
 
     The RF tones at 215 and 216 x 80 MHz land at 43 and 44 x 80 MHz with a low-side LO at 172;
@@ -25,7 +25,7 @@ def tones(table, path, pin_dbm, load, start=START, length=LENGTH):
     """
     time = column(table, "time", path)
     vif = column(table, "v(ifp)", path) - column(table, "v(ifn)", path)
-    power = {bin_: dbm(phasor(time, vif, bin_ * GRID, start, length), load) for bin_ in (42, 43, 44, 45)}
+    power = {bin_: dbm(phasor(time, vif, bin_ * GRID, START, LENGTH), load) for bin_ in (42, 43, 44, 45)}
     if not all(math.isfinite(value) for value in power.values()):
         raise MeasurementError(f"{path}: a tone has no power at all")
 
@@ -40,12 +40,12 @@ def tones(table, path, pin_dbm, load, start=START, length=LENGTH):
     }
 
 
-def leakage(table, path, source, start=START, length=LENGTH):
+def leakage(table, path, source):
     """LO power at 172 x 80 MHz delivered into the two RF source resistors, summed."""
     time = column(table, "time", path)
     watts = 0.0
     for name in ("v(rfp_src)", "v(rfn_src)"):
-        amplitude = phasor(time, column(table, name, path), 172 * GRID, start, length)
+        amplitude = phasor(time, column(table, name, path), 172 * GRID, START, LENGTH)
         watts += abs(amplitude) ** 2 / (2 * source)
     if watts <= 0:
         raise MeasurementError(f"{path}: no LO power at all at the RF pins")

@@ -140,6 +140,15 @@ def test_short_run_fails_with_no_figure(tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
+def test_window_of_broken_cycles_fails_with_no_figure(tmp_path, capsys, monkeypatch):
+    path = two_tone(tmp_path, -82.5, -82.5)
+    monkeypatch.setattr(figures, "LENGTH", 12.3e-9)
+    assert figures.main(["tones", "--table", str(path)]) == 1
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert "whole number" in out.err
+
+
 def test_missing_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert figures.main(["tones"]) == 1
