@@ -39,8 +39,9 @@ corner unless stated otherwise.
      - ``tones``: ``conversion_gain`` at ss_hot and ff_cold; ``p1db`` from the model (pending)
    * - The 0.5 mA bias budget could not hold reference branches at 1:20 to 1:30.
      - serious
-     - LNA at 0.2 mA per emitter with a one-emitter reference at 1:20, NMOS sinks at 1:50, the rest
-       itemized to 0.46 mA.
+     - LNA at 0.2 mA per emitter and NMOS sinks at 1:50. The plan's one-emitter reference at 1:20
+       still overran 0.5 mA at ff_hot, so the reference runs at 75 uA with a 400 ohm emitter
+       resistor (1:26.7 per LNA device).
      - ``tones``: project row ``bias_current`` (0.5 mA or less)
    * - With Vce equal to VCC, the LNA at ff, 85 C and 1.6 V drew 6.8 mA, and avalanche reversed its
        base current to -20 uA, which an NMOS follower cannot sink.
@@ -56,8 +57,9 @@ corner unless stated otherwise.
    * - On the bare LNA cell mu is near 1 by construction, and the locked corners move cap_cmim and
        Cbc together, so over-neutralization is never seen.
      - moderate
-     - mu is taken from the RF pins to the secondary, Cn is near 0.9 of the typical Cbc, and a
-       common-mode run is added. The two passive-against-HBT crossings are run once outside CI.
+     - mu is taken from the RF pins to the secondary and a common-mode run is added. Cn is 0.81 of
+       the typical Cbc, since 0.9 still over-neutralized at cap_wcs against hbt_bcs. The two
+       passive-against-HBT crossings are to be run once outside CI and recorded (pending).
      - ``stability``: ``lna_stability`` and project row ``lna_stability_cm``
    * - With its output at IFP/IFN, the LNA noise bench measured the IF buffer and would read about
        12 dB for a 3 dB LNA.
