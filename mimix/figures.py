@@ -40,6 +40,16 @@ def tones(table, path, pin_dbm, load):
     }
 
 
+def single_tone(table, path, pin_dbm, load):
+    """Gain and IF power of the single-tone run, the IF tone at 43 x 80 MHz."""
+    time = column(table, "time", path)
+    vif = column(table, "v(ifp)", path) - column(table, "v(ifn)", path)
+    power = dbm(phasor(time, vif, 43 * GRID, START, LENGTH), load)
+    if not math.isfinite(power):
+        raise MeasurementError(f"{path}: the IF tone has no power at all")
+    return {"gain_db": power - pin_dbm, "if_out_dbm": power}
+
+
 def leakage(table, path, source):
     """LO power at 172 x 80 MHz delivered into the two RF source resistors, summed."""
     time = column(table, "time", path)
@@ -97,7 +107,7 @@ def _run_dir():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mimix.figures")
-    parser.add_argument("bench", choices=("tones", "leakage", "noise", "stability"))
+    parser.add_argument("bench", choices=("tones", "sweep", "leakage", "noise", "stability"))
     parser.add_argument("--table", help="waveform table (default: the bench's own in $SIGNOFF_DIR)")
     parser.add_argument("--pin-dbm", type=float, default=-40.0, help="available power of each RF tone")
     parser.add_argument("--load", type=float, default=100.0, help="differential IF load, ohm")
@@ -111,6 +121,8 @@ def main(argv=None):
         table = read_table(path)
         if args.bench == "tones":
             found = tones(table, path, args.pin_dbm, args.load)
+        elif args.bench == "sweep":
+            found = single_tone(table, path, args.pin_dbm, args.load)
         elif args.bench == "leakage":
             found = leakage(table, path, args.source)
         elif args.bench == "noise":
