@@ -205,3 +205,22 @@ def test_mu_of_a_potentially_unstable_device():
     expected = (1 - s11 ** 2) / (abs(s22 - (s11 * s22 - s12 * s21) * s11) + abs(s12 * s21))
     assert mu[0] == pytest.approx(expected)
     assert mu[0] < 1
+
+
+# single tone
+
+def test_single_tone_gain_follows_the_input_level(tmp_path, capsys):
+    time = np.arange(0, 17.5e-9 + STEP / 2, STEP)
+    vif = tone(time, -12.5, 43, 100) + tone(time, -40, 44, 100)
+    path = write_table(tmp_path / "sweep.dat", {"time": time, "v(ifp)": vif / 2, "v(ifn)": -vif / 2})
+    assert figures.main(["sweep", "--table", str(path), "--pin-dbm", "-30"]) == 0
+    found = printed(capsys)
+    assert float(found["if_out_dbm"]) == pytest.approx(-12.5, abs=0.01)
+    assert float(found["gain_db"]) == pytest.approx(17.5, abs=0.01)
+
+
+def test_single_tone_without_its_tone_fails(tmp_path, capsys):
+    time = np.arange(0, 17.5e-9 + STEP / 2, STEP)
+    path = write_table(tmp_path / "sweep.dat", {"time": time, "v(ifp)": 0 * time, "v(ifn)": 0 * time})
+    assert figures.main(["sweep", "--table", str(path)]) == 1
+    assert "no power" in capsys.readouterr().err
