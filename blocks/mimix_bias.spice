@@ -1,46 +1,79 @@
-* MIMIX bias: PTAT core, beta helper for the LNA bases, PTAT reference currents and the LO common mode
+* MIMIX bias: PTAT core, beta helper for the LNA bases, reference currents and the LO common mode
 
-.subckt mimix_bias_loop VB RB IREF IREFIF VLOCM VCC GND
+.subckt mimix_bias_loop VB RB BA BQ IREF IREFIF VLOCM VCC GND
 
 * PTAT core
+* The kit draws one area mismatch of 10 % for each npn instance, whatever its Nx, so both sides
+* are banks of separate instances. Q2 runs at twice the current of Q1 for a 16:1 density ratio.
 Xp1 PG PG VCC VCC sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; mirror unit, 5 uA, wide and long for Vsd down to 0.2 V
-Xp2 NB PG VCC VCC sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one unit
-Xq1 PG NB N1 GND npn13G2 Nx=8 ; 1:8 against Xq2
-Xq2 NB NB GND GND npn13G2 Nx=1 ; diode at 5 uA
-Xr1 N1 GND GND rppd w=0.5u l=21.8u b=0 ; 11.2 kohm, VT ln 8 at 5 uA
+Xp2a NB PG VCC VCC sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one unit
+Xp2b NB PG VCC VCC sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one unit
+Xq2a NB NB GND GND npn13G2 Nx=1 ; 2.6 uA
+Xq2b NB NB GND GND npn13G2 Nx=1 ; 2.6 uA
+Xq2c NB NB GND GND npn13G2 Nx=1 ; 2.6 uA
+Xq2d NB NB GND GND npn13G2 Nx=1 ; 2.6 uA
+Xq1a PG NB N1 GND npn13G2 Nx=4 ; 0.65 uA
+Xq1b PG NB N1 GND npn13G2 Nx=4 ; 0.65 uA
+Xq1c PG NB N1 GND npn13G2 Nx=4 ; 0.65 uA
+Xq1d PG NB N1 GND npn13G2 Nx=4 ; 0.65 uA
+Xq1e PG NB N1 GND npn13G2 Nx=4 ; 0.65 uA
+Xq1f PG NB N1 GND npn13G2 Nx=4 ; 0.65 uA
+Xq1g PG NB N1 GND npn13G2 Nx=4 ; 0.65 uA
+Xq1h PG NB N1 GND npn13G2 Nx=4 ; 0.65 uA
+Xr1 N1 GND GND rppd w=0.5u l=27.5u b=0 ; 14.1 kohm, VT ln 16 at 5 uA
 
 * start-up
-* Xq7 copies the core current and only beats the weak pull-up once the core runs. A dead
-* core therefore leaves SU high and Xs1 drags the mirror gates down, also in an operating point.
+* The sense is a PMOS copy of the core into an NMOS mirror, which goes into triode once the core
+* runs. A saturated npn sense drew a base current from NB that crept for tens of ns in a 1 ps step
+* transient. A dead core leaves SU high, so Xs1 drags the mirror gates down, also in an operating point.
 Xs3 SU GND VCC VCC sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pull-up, 1.1 to 1.9 uA
-Xq7 SU NB GND GND npn13G2 Nx=1 ; sense, 5 uA when the core runs
+Xs4 SD PG VCC VCC sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; half unit, 2.5 uA
+Xs5 SD SD GND GND sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sense diode
+Xs6 SU SD GND GND sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the diode, beats the pull-up
 Xs1 PG SU GND GND sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; kick, off in operation
 
-* reference currents
-Xp3 IREF PG VCC VCC sg13_lv_pmos w=240u l=2u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u ; 120 uA, 24 units
-Xp4 IREFIF PG VCC VCC sg13_lv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; 80 uA, 16 units
+* Vbe reference
+* The follower holds BQ at the Vbe of Xq6, so Xr5 carries a current that falls with temperature.
+* Mixed with the PTAT units it keeps the sink references near constant from -20 to 85 C.
+Xp11 CA PG VCC VCC sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one unit
+Xq6 CA BQ GND GND npn13G2 Nx=8 ; low density keeps the follower's Vds at 0.16 V at ss_cold
+Xm2 PD CA BA BA sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; follower in an isolated p-well
+Xiso2 BA VCC GND isolbox w=12u l=10u
+Xr5 BA GND GND rppd w=0.5u l=117u b=0 ; 59 kohm, 11 uA at tt
+Xc3 CA GND cap_cmim w=25.8u l=25.8u ; 1 pF dominant pole
+Xp12 PD PD VCC VCC sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; two units
+
+* reference currents, PTAT and Vbe units in about 2:3
+Xp3 IREF PG VCC VCC sg13_lv_pmos w=90u l=2u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u ; 48 uA PTAT
+Xp9 IREF PD VCC VCC sg13_lv_pmos w=140u l=2u ng=14 as=29.6p ad=26.6p ps=165.9u pd=145.3u ; 78 uA Vbe
+Xp4 IREFIF PG VCC VCC sg13_lv_pmos w=50u l=2u ng=5 as=11p ad=11p ps=62.2u pd=62.2u ; 26 uA PTAT
+Xp10 IREFIF PD VCC VCC sg13_lv_pmos w=90u l=2u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u ; 50 uA Vbe
 
 * beta helper
-* The reference runs at 75 uA rather than 0.2 mA, so the cell stays under 0.5 mA at ff_hot.
-* Xr3 restores 2.0 mA in each LNA device (1:26.7) and scales with Xr1, so the ratio holds over temperature.
+* The reference runs at 75 uA, so the cell stays under 0.5 mA at ff_hot. Its emitter resistors
+* restore 2.0 mA in each LNA device (1:26.7) and scale with Xr1, so the ratio holds over temperature.
+* Two reference devices halve the spread that one instance's area mismatch gives the LNA.
 Xp5 RC PG VCC VCC sg13_lv_pmos w=150u l=2u ng=15 as=30p ad=30p ps=166u pd=166u ; 75 uA, 15 units
-Xq3 RC QB QE GND npn13G2 Nx=1 ; LNA reference, one emitter
+Xq3a RC QB QEA GND npn13G2 Nx=1 ; LNA reference, 39 uA
+Xq3b RC QB QEB GND npn13G2 Nx=1 ; LNA reference, 39 uA
 Xr2 RB QB GND rppd w=0.5u l=52u b=0 ; 26.6 kohm, same drop as the LNA's 1 kohm base feed
-Xr3 QE GND GND rppd w=2u l=2.84u b=0 ; 400 ohm, trimmed for 2.0 mA per LNA device at tt
+Xr3a QEA GND GND rppd w=2u l=9.55u b=0 ; 1.27 kohm, trimmed for 2.0 mA per LNA device at tt
+Xr3b QEB GND GND rppd w=2u l=9.55u b=0 ; 1.27 kohm, trimmed for 2.0 mA per LNA device at tt
 Xm1 VCC RC VB VB sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; follower in an isolated p-well, near weak inversion for a low Vgs
-Xq4 VB NB GND GND npn13G2 Nx=3 ; pull-down 15 uA, well above a reversed LNA base current
+Xiso1 VB VCC GND isolbox w=16u l=14u
+Xq4 VB NB GND GND npn13G2 Nx=6 ; pull-down 15 uA, well above a reversed LNA base current
 Xc1 RC GND cap_cmim w=115u l=115u ; 20 pF dominant pole, well below the VB pole
 Xc2 VB GND cap_cmim w=58u l=58u ; 5 pF holds the LNA bases at the 80 MHz tone spacing
 
 * LO common mode
 Xr4 VCC VA GND rppd w=0.5u l=76u b=0 ; 38.7 kohm, offset near 0.25 V set by the ratio to Xr1
 Xp6 VG VG VA VA sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; level shift, finger of Xp8
-Xq5 VG NB GND GND npn13G2 Nx=1 ; 5 uA through Xr4
+Xq5 VG NB GND GND npn13G2 Nx=2 ; 5 uA through Xr4
 Xp7 VLOCM PG VCC VCC sg13_lv_pmos w=70u l=2u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u ; 35 uA, still 27 uA at ss_cold for 20 uA of LO base current
 Xp8 GND VG VLOCM VLOCM sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; source follower, wide for 1.4 to 2 kohm out
 
 .ends mimix_bias_loop
 
 .subckt mimix_bias VB IREF IREFIF VLOCM VCC GND
-Xloop VB VB IREF IREFIF VLOCM VCC GND mimix_bias_loop
+Xloop VB VB BA BA IREF IREFIF VLOCM VCC GND mimix_bias_loop
 .ends mimix_bias
