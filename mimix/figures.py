@@ -17,15 +17,18 @@ START, LENGTH = 5e-9, 12.5e-9
 BOLTZMANN = 1.380649e-23
 
 
-def tones(table, path, pin_dbm, load):
+def tones(table, path, pin_dbm, load, start=None, length=None):
     """Gain, IF power and IIP3 of the two-tone run, from the differential IF voltage.
 
     The RF tones at 215 and 216 x 80 MHz land at 43 and 44 x 80 MHz with a low-side LO at 172;
-    the IM3 products land at 42 (2 f1 - f2) and 45 (2 f2 - f1).
+    the IM3 products land at 42 (2 f1 - f2) and 45 (2 f2 - f1). The window is the specification's
+    unless start and length are given.
     """
+    start = START if start is None else start
+    length = LENGTH if length is None else length
     time = column(table, "time", path)
     vif = column(table, "v(ifp)", path) - column(table, "v(ifn)", path)
-    power = {bin_: dbm(phasor(time, vif, bin_ * GRID, START, LENGTH), load) for bin_ in (42, 43, 44, 45)}
+    power = {bin_: dbm(phasor(time, vif, bin_ * GRID, start, length), load) for bin_ in (42, 43, 44, 45)}
     if not all(math.isfinite(value) for value in power.values()):
         raise MeasurementError(f"{path}: a tone has no power at all")
 
