@@ -42,7 +42,6 @@ print helper_headroom_v
 alter @vi[acmag] = 1
 ac dec 20 1k 100g
 let tv = -v(vb)/v(rb)
-let uv = -v(ba2)/v(bq2)
 alter @vi[acmag] = 0
 alter @ii[acmag] = 1
 ac dec 20 1k 100g
