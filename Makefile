@@ -15,7 +15,7 @@ setup:
 	@$(PYTHON) -c "import numpy, scipy, skrf, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
 typ: setup
-	$(SIGNOFF) sim $(CONFIG) tones --corner tt --out build/signoff/typ | tee build/typ.log
+	$(SIGNOFF) sim $(CONFIG) tones --corner tt --samples 0 --out build/signoff/typ | tee build/typ.log
 	@grep -oE "(gain_db|if_out_dbm)=[-+0-9.e]+" build/typ.log | sed 's/=/ = /' 
 
 test: unit signoff pending
@@ -57,7 +57,7 @@ define record
 endef
 
 crossings: setup
-	$(call record,records/crossings.toml tones stability s11 lna_noise startup --corner $(CROSSINGS),crossings,Range crossings,pivot)
+	$(call record,records/crossings.toml tones stability s11 lna_noise startup --corner $(CROSSINGS) --samples 0,crossings,Range crossings,pivot)
 
 mc: setup
 	$(call record,records/mismatch.toml tones --corner tt --samples 16,mismatch,Mismatch at typical,samples)
