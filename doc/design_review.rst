@@ -74,3 +74,44 @@ corner unless stated otherwise.
 Smaller corrections made at the same time: the DC ladder takes its minima at the LO zero crossing,
 the LO common mode is offset from VCC by a PTAT voltage, the start-up deck keeps a maximum step near
 1 ns, and the CI estimate counts the fault reruns and the model's sweeps.
+
+Review of the first cut
+-----------------------
+
+The first cut met every bench row at every locked corner. It was then reviewed from its netlists
+and benches, with confirming runs, mismatch samples, the range crossings and a 30 ns tones run. The
+rows below are the findings on gain margin, mismatch, linearity and settling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 9 30 29
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Mismatch moved the gain by 0.52 dB sigma at tt, with the supply power, because the PTAT
+       core and the LNA reference were single npn instances and the kit gives each instance a 10 %
+       area mismatch. At ss_hot, 14.2 dB nominal, a part one sigma low missed 14 dB.
+     - serious
+     - PTAT core sides as banks of 8 and 4 instances at a 16:1 density ratio, LNA reference as
+       two devices with their own emitter resistors, and more gain (below).
+     - ``tones``: project row ``gain_mismatch`` (ss_hot, 16 samples, mean less 3 sigma at least
+       14 dB); ``make mc``
+   * - The gain margin was 0.2 dB at ss_hot before layout.
+     - serious
+     - Push-pull IF followers raise the follower gain from 0.74 to 0.87 at no extra current.
+     - ``tones``: ``conversion_gain`` at every corner; ``make crossings``
+   * - Gain, IIP3 and compression pulled against each other within the fixed currents. The
+       followers set IIP3 and clipped first, and the PTAT CT sink carried only 2.18 mA at ss_cold.
+     - serious
+     - Each follower's sink gate is driven from the opposite tank node. The sink references mix
+       PTAT units with a Vbe over a resistor, so the CT sink holds 2.7 to 3.5 mA at every corner.
+     - ``tones``: ``iip3``; ``bias_loop``: project row ``vbe_reference_stability``; ``make sweep``
+   * - The bias still moved inside the tones window, and IIP3 from the 5 ns window differed from a
+       later one. The start-up's saturated npn sense made the core creep in a 1 ps step transient,
+       with or without the LO.
+     - moderate
+     - The start-up senses the core through a PMOS copy into an NMOS mirror.
+     - ``make settle``: windows at 5 and 17.5 ns agree within 0.1 dB of gain and 0.3 dB of IIP3
+       at tt and ss_cold

@@ -13,42 +13,49 @@ headroom.
 ```
  RFP/RFN --bond--pad--Lb--||--+ Q1/Q2 (Le to GND, Cn cross-coupled)     VCC --Rct-- primary CT
                                collectors --> transformer primary, tuned at 17.2 GHz
-                               secondary EA/EB --> quad Q3..Q6 --> IF tank --> followers Q9/Q10 --> IFP/IFN
+                               secondary EA/EB --> quad Q3..Q6 --> IF tank --> push-pull followers Q9/Q10 --> IFP/IFN
                                secondary CT --> NMOS sink, 3 mA, no capacitor          (100 ohm diff)
  LOP/LON --||-- 50 ohm to VLOCM --> LO pair Q7/Q8, 70 ohm loads --> quad bases
- PTAT core + start-up --> beta helper (NMOS follower) --> VB;  PTAT currents --> NMOS reference diodes
+ PTAT core + start-up --> beta helper (NMOS follower) --> VB;  PTAT + Vbe/R currents --> NMOS reference diodes
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/mimix.toml` on 2026-12-20, simulated on the
+Every figure below comes from `signoff run signoff/mimix.toml -j 3` on 2026-12-20, simulated on the
 schematic (no block is drawn or extracted yet), at the five locked corners. The corner named is the
-worst one. Transients are measured over 5 to 17.5 ns at ngspice's default tolerance; one tones run at
-ss_cold repeated at reltol 2e-5 moved IIP3 by 0.2 dB.
+worst one. Transients are measured over 5 to 17.5 ns at ngspice's default tolerance.
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| Conversion gain, 17.2 to 3.44 GHz into 100 ohm | 14 dB min | 17.7 dB | 14.2 dB (ss_hot) | schematic |
-| IIP3, tones at 17.20 and 17.28 GHz, -40 dBm each | -18 dBm min | -13.6 dBm | -15.9 dBm (ss_cold) | schematic |
-| S11, 17.00 to 17.35 GHz, bond wires included | -10 dB max | -19.7 dB | -15.9 dB (ss_cold) | schematic |
-| LNA noise figure at 17.2 GHz, 290 K source | 4.5 dB max | 2.9 dB | 3.7 dB (ss_hot) | schematic, .noise |
-| LO leakage at the RF pins, 16 mismatch samples | -55 dBm max | -65.7 dBm (worst sample) | | schematic |
-| Power with the LO applied | 43.5 mW max | 21.3 mW | | schematic |
+| Conversion gain, 17.2 to 3.44 GHz into 100 ohm | 14 dB min | 19.2 dB | 16.0 dB (ss_hot) | schematic |
+| Conversion gain at ss_hot, mean less 3 sigma of 16 mismatch samples (project row) | 14 dB min | | 14.7 dB | schematic |
+| IIP3, tones at 17.20 and 17.28 GHz, -40 dBm each | -18 dBm min | -7.7 dBm | -9.9 dBm (ss_hot) | schematic |
+| S11, 17.00 to 17.35 GHz, bond wires included | -10 dB max | -20.4 dB | -16.0 dB (ss_cold) | schematic |
+| LNA noise figure at 17.2 GHz, 290 K source | 4.5 dB max | 2.9 dB | 3.5 dB (ss_hot) | schematic, .noise |
+| LO leakage at the RF pins, 16 mismatch samples | -55 dBm max | -65.5 dBm (worst sample) | | schematic |
+| Power with the LO applied | 43.5 mW max | 21.8 mW | | schematic |
 | LNA stability, least mu 1 to 60 GHz, differential | 1 min | 1.10 | 1.08 (ff_cold) | schematic |
-| Beta-helper loop phase margin | 45 deg min | 62 deg | 54 deg (ff_cold) | schematic |
-| Supply current 25 to 30 us after a 10 us ramp | 7.25 mA min | 14.0 mA | 10.4 mA (ss_cold) | schematic |
-| Bias cell supply current (project row) | 0.5 mA max | 0.34 mA | 0.46 mA (ff_hot) | schematic |
-| Helper PMOS headroom (project row) | 0.15 V min | 0.45 V | 0.30 V (ss_cold) | schematic |
-| IF output power per tone, -40 dBm in | | -22.3 dBm | -25.8 dBm (ss_hot) | schematic |
+| Beta-helper loop phase margin | 45 deg min | 67 deg | 59 deg (ff_cold) | schematic |
+| Vbe reference loop phase margin (project row) | 45 deg min | 85 deg | 84 deg (ff_hot) | schematic |
+| Supply current 25 to 30 us after a 10 us ramp | 7.25 mA min | 14.4 mA | 12.1 mA (ss_cold) | schematic |
+| Bias cell supply current (project row) | 0.5 mA max | 0.38 mA | 0.45 mA (ff_hot) | schematic |
+| Helper PMOS headroom (project row) | 0.15 V min | 0.44 V | 0.29 V (ss_cold) | schematic |
+| IF output power per tone, -40 dBm in | | -20.8 dBm | -24.0 dBm (ss_hot) | schematic |
 | Input P1dB | -28 dBm min | not built | | model |
 | Model against transistors on gain | 1 dB max | not built | | model |
 
 The last line of that run is SIGNOFF OPEN: every row that has a bench is met, and the rows that
 need the cascade model stand on the pending list. Only a run whose last line reads SIGNOFF PASS is
 signed off. `signoff/pending` lists what is not built yet (the model, the drawn core, two planted
-faults, the recorded corner crossings and the datasheet). The DC ladder at tt and ss_cold is in
-`doc/dc_ladder.md`, the design failures met so far in `doc/failures.md`, and the review of the plan
-in `doc/design_review.rst`.
+faults, the recorded corner crossings and the datasheet).
+
+Runs too long for CI are make targets that write their tables into `doc/`: the range crossings
+(`doc/crossings.md`, least gain 15.4 dB at ss_hot_capbcs), single-tone compression
+(`doc/compression.md`, lowest input 1 dB point -21.4 dBm at ss_cold), mismatch at typical
+(`doc/mismatch.md`, gain sigma 0.34 dB) and the settling of the tones window (`doc/settle.md`).
+These are transistor figures, not the model's P1dB. The DC ladder at tt and ss_cold is in
+`doc/dc_ladder.md`, the design failures met so far in `doc/failures.md`, and the reviews of the plan
+and of the first cut in `doc/design_review.rst`.
 
 ## Commands
 
@@ -58,9 +65,14 @@ in `doc/design_review.rst`.
 | `make test` | the unit tests, then `signoff run signoff/mimix.toml` whole, then the pending list |
 | `make dc CORNER=ss_cold` | prints the DC ladder at one corner, from a 2 us transient |
 | `make dc-doc` | regenerates `doc/dc_ladder.md` at tt and ss_cold |
+| `make crossings` | runs the tones, stability, s11, lna_noise and startup benches at the five range crossings into `doc/crossings.md` |
+| `make sweep` | single-tone compression from -40 to -20 dBm at the five corners into `doc/compression.md` |
+| `make mc` | 16 fixed-seed mismatch samples of the tones bench at tt into `doc/mismatch.md` |
+| `make settle` | the tones stimulus run to 30 ns at tt and ss_cold, comparing the 5 ns window with one at 17.5 ns, into `doc/settle.md` |
 
-`make typ` installs the Python packages on first use. One tones run takes about 17 s of CPU on one
-core, and the whole `signoff run` about 2 minutes on 8 cores.
+`make typ` installs the Python packages on first use. One tones run takes about 30 s of CPU on one
+core. The whole `signoff run` takes about 25 minutes of CPU, most of it the 16 mismatch samples of
+the tones and leakage benches, which is 9 minutes with `-j 3`.
 
 ## Tools
 

@@ -36,6 +36,30 @@ block bench, so most of these were found there before the front end was put toge
   pole moved to a 20 pF capacitor on the reference collector to keep the phase margin at 54 degrees
   or more. The tt IIP3 now reads -13.6 dBm at the default tolerance and -14.0 dBm at reltol 2e-5.
 
+- **Bias still creeping after the 5 pF fix.** A 30 ns tones run at tt still showed VB rising by
+  0.4 mV and the LO common mode by 6 mV across the window, and IIP3 read -13.6 dBm from the 5 ns
+  window against -13.2 dBm from one at 15 ns. The drift was not caused by the LO at all. It stayed
+  with the RF and LO sources both off, it grew with tighter tolerances, and it went away with a
+  20 ps step. The start-up's npn sense sat in hard saturation (collector at 15 mV), and its base
+  current, drawn from the core's diode node, crept for tens of ns in a transient with a 1 ps step.
+  The sense is now a PMOS copy of the core into a small NMOS mirror, which goes into triode rather
+  than saturation. VB now moves by 3 uV across the window, and the two windows agree within 0.2 dB
+  of IIP3 at tt and ss_cold (`make settle`).
+- **Mismatch spread of every current.** Eight mismatch samples at tt spread the gain over 17.2 to
+  18.8 dB (0.52 dB sigma) and the supply power over 19.5 to 23.0 mW. The kit gives each npn
+  instance an area mismatch of 10 % whatever its Nx, so the single Q1 (Nx=8) and Q2 of the PTAT
+  core each moved every current by about 4 %, and the one-emitter LNA reference moved the LNA by 7 %.
+  The emitter resistor that sets the LNA's 1:26.7 ratio also doubles any error of the reference
+  current. The core's two sides are now banks of 8 and 4 separate instances at a 16:1 density
+  ratio, and the LNA reference is two devices, each with its own emitter resistor. Sixteen samples
+  at tt now give 0.34 dB sigma and 21.0 to 22.4 mW. What remains comes mostly from the LNA
+  devices' own area mismatch, which moves their capacitances as well as their current.
+- **CT sink short at cold.** The sink references were pure PTAT, so the CT sink carried 2.18 mA at
+  ss_cold against 2.91 mA at tt, and a quad pair's current reached zero at a lower input level
+  there. A follower now holds the Vbe of an npn across a resistor, and that falling current is
+  mirrored into both sink references beside the PTAT units, in about 3:2. The CT sink now carries
+  2.70 mA at both ss_cold and ss_hot and 3.04 mA at tt. The loop has its own phase margin row.
+
 ## Mixer core
 
 - **Common-mode oscillation at 16.9 GHz.** With a 440 ohm resistor across the IF tank, the common
@@ -48,9 +72,24 @@ block bench, so most of these were found there before the front end was put toge
   emitters fell at each crossing, and the least pair current was 0.39 mA. A half-width sink (about
   44 fF) together with the smaller LO swing raised it to 1.24 mA on the block bench.
 
+## IF buffer
+
+- **Followers setting IIP3, compression and the gain margin.** With a fixed 2 mA sink under each
+  follower, the follower's current swung with the 50 ohm load, so it set IIP3 (-15.9 dBm at
+  ss_cold) and clipped first in compression, and its gain of 0.74 left ss_hot at 14.2 dB. A larger
+  tank resistor bought 1.5 dB of gain but cost up to 2.4 dB of IIP3. Each sink's gate is now driven
+  through 1 pF from the opposite tank node and biased through 5 kohm from the reference line, so a
+  falling output pulls harder on its own sink at no extra DC current. The follower gain rose to
+  0.87, ss_hot to 16.0 dB, the worst IIP3 to -9.9 dBm (ss_hot), and the worst single-tone input
+  1 dB point to -21.4 dBm (ss_cold). The sink gates add about 0.3 pF to each tank node, so the tank
+  capacitors went from 0.22 to 0.12 pF each.
+
 ## Benches
 
 - **ngspice redirection.** A `let` with `>=` in the tones bench was read as an output redirection,
   so quad_min_ma was never set. The comparison now uses `ge` and `lt`.
 - **Node name case.** ngspice folds node names to lower case, so a bench node `ea` shorted a source
   to the subcircuit's `EA`. Bench nodes now have names of their own.
+- **Ratio before its run.** The first two-loop bias_loop deck took the Vbe loop's ratio right after
+  the helper's first AC run, where that loop had no drive, and ngspice stopped on a division by
+  zero. The ratio is now taken after the run that drives it.
