@@ -1,0 +1,317 @@
+"""Draws mimix_core from the SG13G2 PCells into build/gds/mimix_core.gds."""
+
+import os
+import sys
+
+KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# Device sizes, as in blocks/mimix_core.spice
+QUAD_NX = 4                 # Xq3..Xq6
+LO_NX = 10                  # Xq7, Xq8
+DUMMY_NX = 1                # LO pair end dummies
+TANK_CAP = "12.1u"          # Xc1, Xc2 (square)
+REF_CAP = "25.8u"           # Xc3 (square)
+TANK_RES = ("2u", "1.43u")  # Xr1, Xr2 (w, l)
+LOAD_RES = ("6u", "1.35u")  # Xr3, Xr4
+SINK_FINGERS = 25           # Xm1 (CT sink)
+TAIL_FINGERS = 25           # Xm2 (LO tail)
+REF_FINGERS = 1             # Xm3
+FINGER_W = 2.0              # every NMOS finger
+GATE_L = 0.5
+
+OUTPUT = "build/gds/mimix_core.gds"
+
+M1, M2, M3, M4, M5, TM1, POLY = 8, 10, 30, 50, 67, 126, 5
+
+# npn13G2 PCell: emitter pitch, outline beyond the outer emitters, outline top
+NPN_PITCH = 1.85
+NPN_EDGE = 3.35
+NPN_TOP = 3.78
+LAYER_NAMES = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5",
+               TM1: "TopMetal1", POLY: "GatPoly"}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("mimix_core")
+
+
+# Drawing helpers
+def pcell(name, **params):
+    return layout.create_cell(name, "SG13_dev", params)
+
+
+def place(cell, x, y, flip_x=False, flip_y=False):
+    """Places a cell and returns a map from its own coordinates to the top cell's."""
+    x, y = snap(x), snap(y)
+    code = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
+            (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}[(flip_x, flip_y)]
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y)) * db.DTrans(code)))
+    sx, sy = (-1 if flip_x else 1), (-1 if flip_y else 1)
+    return lambda rx, ry: (x + sx * rx, y + sy * ry)
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x1, y1, x2, y2):
+    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
+    top.shapes(layout.layer(layer, 0)).insert(
+        db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def local_box(at, layer, x1, y1, x2, y2):
+    box(layer, *at(x1, y1), *at(x2, y2))
+
+
+def via(bottom, upper, x, y, columns=1, rows=1):
+    cell = pcell("via_stack", b_layer=LAYER_NAMES[bottom], t_layer=LAYER_NAMES[upper],
+                 vn_columns=columns, vn_rows=rows)
+    place(cell, x, y)
+
+
+def label(layer, x, y, text):
+    top.shapes(layout.layer(layer, 25)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def via_columns(width):
+    return max(1, int((width - 0.3) / 0.41) + 1)
+
+
+def npn_span(nx):
+    return NPN_PITCH * (nx - 1)
+
+
+# Switching quad, a cross-quad about the origin. The IF phases split left and right,
+# the LO phases top and bottom, and each emitter node takes one diagonal.
+QUAD_GAP = 4.5
+QUAD_X = QUAD_GAP / 2 + npn_span(QUAD_NX) + NPN_EDGE
+QUAD_Y = 3.33
+IF_BUS_X = QUAD_X + NPN_EDGE + 1.6
+EMITTER_TRACK = 1.8
+LO_TRACK = 0.6
+
+quad = pcell("npn13G2", Nx=QUAD_NX)
+span = npn_span(QUAD_NX)
+for side, row in ((-1, 1), (1, 1), (-1, -1), (1, -1)):
+    at = place(quad, side * QUAD_X, row * QUAD_Y, flip_x=side > 0, flip_y=row < 0)
+    local_box(at, M1, -0.975, -2.0, span + 0.975, -1.02)
+    local_box(at, M1, -0.925, 1.02, span + 0.925, 2.6)
+    box(M1, at(0, 0)[0], at(0, 1.5)[1], side * (IF_BUS_X + 0.3), at(0, 2.6)[1])
+    via(M1, M3, side * IF_BUS_X, at(0, 2.05)[1], 2, 2)
+    local_box(at, M2, span + 0.925, -0.785, QUAD_X - EMITTER_TRACK, 0.77)
+
+# LO bars across both bases of a row
+for row in (1, -1):
+    box(M1, -QUAD_X - 0.975, row * (QUAD_Y - 2.0), QUAD_X + 0.975, row * (QUAD_Y - 1.02))
+
+# Emitter nodes cross in the gap: EA on Metal4 from top left to bottom right,
+# EB over it on Metal5 from top right to bottom left.
+via(M2, M4, -EMITTER_TRACK, QUAD_Y, 2, 2)
+via(M2, M4, EMITTER_TRACK, -QUAD_Y, 2, 2)
+box(M4, -EMITTER_TRACK - 0.4, QUAD_Y, -EMITTER_TRACK + 0.4, -0.6)
+box(M4, -EMITTER_TRACK - 0.4, -0.6, EMITTER_TRACK + 0.4, 0.2)
+box(M4, EMITTER_TRACK - 0.4, 0.2, EMITTER_TRACK + 0.4, -QUAD_Y)
+via(M2, M4, EMITTER_TRACK, QUAD_Y, 2, 2)
+via(M4, M5, EMITTER_TRACK, 1.3, 2, 2)
+via(M2, M5, -EMITTER_TRACK, -QUAD_Y, 2, 2)
+box(M4, EMITTER_TRACK - 0.4, QUAD_Y, EMITTER_TRACK + 0.4, 1.3)
+box(M5, EMITTER_TRACK + 0.4, 0.9, -EMITTER_TRACK - 0.4, 1.7)
+box(M5, -EMITTER_TRACK - 0.4, 1.7, -EMITTER_TRACK + 0.4, -QUAD_Y)
+label(M4, -EMITTER_TRACK, 2.5, "EA")
+label(M4, EMITTER_TRACK, 2.5, "EB")
+
+
+# IF tank above the quad: Xc2 below Xc1, each head to tail, straps out to the IF buses
+TANK_Y = 8.6
+TANK_PITCH = 14.0
+tank_cap = pcell("cmim", w=TANK_CAP, l=TANK_CAP)
+cap_side = float(TANK_CAP[:-1])
+for index, top_plate_side in enumerate((1, -1)):
+    y0 = TANK_Y + index * TANK_PITCH
+    place(tank_cap, -cap_side / 2, y0)
+    strap_y = y0 + cap_side / 2
+    box(TM1, top_plate_side * (cap_side / 2 - 1.0), strap_y - 1.0,
+        top_plate_side * (IF_BUS_X + 0.8), strap_y + 1.0)
+    via(M3, TM1, top_plate_side * IF_BUS_X, strap_y, 2, 2)
+    box(M5, -top_plate_side * (cap_side / 2), strap_y - 1.0,
+        -top_plate_side * (IF_BUS_X + 0.4), strap_y + 1.0)
+    via(M3, M5, -top_plate_side * IF_BUS_X, strap_y, 2, 2)
+
+# Tank resistors to VCC at the top of each IF bus
+TANK_RES_Y = TANK_Y + 2 * TANK_PITCH - 0.6 + 1.0
+VCC_Y = TANK_RES_Y + 4.0
+VCC_X = IF_BUS_X + 3.0
+tank_res = pcell("rppd", w=TANK_RES[0], l=TANK_RES[1], b=0)
+res_w, res_l = float(TANK_RES[0][:-1]), float(TANK_RES[1][:-1])
+for side in (-1, 1):
+    place(tank_res, side * IF_BUS_X - res_w / 2, TANK_RES_Y)
+    via(M1, M3, side * IF_BUS_X, TANK_RES_Y - 0.28, via_columns(res_w), 1)
+    via(M1, M3, side * IF_BUS_X, TANK_RES_Y + res_l + 0.28, via_columns(res_w), 1)
+    box(M3, side * IF_BUS_X - 0.3, -QUAD_Y - 2.6, side * IF_BUS_X + 0.3, TANK_RES_Y)
+    box(M3, side * IF_BUS_X - 0.6, TANK_RES_Y + res_l + 0.1, side * IF_BUS_X + 0.6, VCC_Y)
+label(M3, -IF_BUS_X, 0, "IFTP")
+label(M3, IF_BUS_X, 0, "IFTN")
+
+
+# LO pair below the quad, mirrored about the axis, with a dummy at each end
+LO_Y = -15.0
+LO_X = 0.3 + NPN_EDGE
+lo = pcell("npn13G2", Nx=LO_NX)
+dummy = pcell("npn13G2", Nx=DUMMY_NX)
+load_res = pcell("rppd", w=LOAD_RES[0], l=LOAD_RES[1], b=0)
+load_w, load_l = float(LOAD_RES[0][:-1]), float(LOAD_RES[1][:-1])
+lo_span = npn_span(LO_NX)
+DUMMY_X = LO_X + lo_span + 2 * NPN_EDGE
+LOAD_Y = LO_Y + NPN_TOP + 1.2
+LOAD_X = 9.0
+VCC_LOAD_Y = LOAD_Y + load_l + 0.2
+CT_Y = LO_Y - 5.5
+TAIL_STRAP_X = LO_X + lo_span + NPN_EDGE + 1.5
+ROW_Y = CT_Y - 0.6 - FINGER_W
+TAIL_Y = ROW_Y - 1.5
+for side, base in ((-1, "LIN"), (1, "LIP")):
+    at = place(lo, side * LO_X, LO_Y, flip_x=side < 0)
+    local_box(at, M1, -0.975, -2.2, lo_span + 0.975, -1.02)
+    local_box(at, M1, -0.925, 1.02, lo_span + 0.925, 2.6)
+    label(M1, *at(lo_span / 2, -1.6), base)
+
+    # collector to the quad bases: LOQN (Q7, right) to the bottom row, LOQP (Q8) to the top
+    x, y = at(0, 1.81)
+    via(M1, M3, x, y, 2, 2)
+    box(M3, x, y - 0.25, side * LO_TRACK, y + 0.25)
+    end_y = -side * (QUAD_Y - 1.51)
+    box(M3, side * LO_TRACK - 0.25, y - 0.25, side * LO_TRACK + 0.25, end_y)
+    via(M1, M3, side * LO_TRACK, end_y, 2, 2)
+
+    # load resistor from VCC onto the collector
+    place(load_res, side * LOAD_X - (load_w if side < 0 else 0), LOAD_Y)
+    x_in, x_out = sorted((side * LOAD_X, side * (LOAD_X + load_w)))
+    box(M1, x_in + 0.02, LO_Y + 2.5, x_out - 0.02, LOAD_Y - 0.13)
+    via(M1, M3, (x_in + x_out) / 2, LOAD_Y + load_l + 0.28, via_columns(load_w), 1)
+    box(M3, side * LOAD_X, VCC_LOAD_Y - 0.6, side * (VCC_X + 1.0), VCC_LOAD_Y + 0.4)
+
+    # Emitters run out past the row's end and down to the tail bar under the row,
+    # so that TAIL never crosses CT, which must stay quiet at twice the LO.
+    for fraction in (0.15, 0.5, 0.85):
+        via(M2, M3, at(lo_span * fraction, 0)[0], LO_Y, 2, 2)
+    box(M3, at(lo_span * 0.15, 0)[0], LO_Y - 0.5, side * (TAIL_STRAP_X + 0.5), LO_Y + 0.5)
+    box(M3, side * (TAIL_STRAP_X - 0.5), LO_Y + 0.5, side * (TAIL_STRAP_X + 0.5), TAIL_Y - 0.5)
+    via(M2, M3, side * TAIL_STRAP_X, TAIL_Y - 0.5, 2, 2)
+
+    # end dummy: every terminal on GND, tied to a substrate contact and the GND strap
+    at = place(dummy, side * DUMMY_X, LO_Y)
+    local_box(at, M1, -0.975, -1.26, 0.975, 1.46)
+    box(M2, side * DUMMY_X - 0.5, LO_Y, side * DUMMY_X + 0.5, TAIL_Y - 2.5)
+    place(pcell("ptap1", w="1u", l="1u"), side * DUMMY_X - 0.5, LO_Y - 5.5)
+    via(M1, M2, side * DUMMY_X, LO_Y - 5.0, 1, 1)
+
+# VCC: top strap and a strap down each side
+box(M3, -VCC_X - 1.0, VCC_Y, VCC_X + 1.0, VCC_Y + 3.0)
+for side in (-1, 1):
+    box(M3, side * (VCC_X - 1.0), VCC_LOAD_Y - 0.6, side * (VCC_X + 1.0), VCC_Y)
+label(M3, 0, VCC_Y + 1.5, "VCC")
+
+
+# Sinks and reference in one row: the reference in the middle, the two sinks
+# interleaved two fingers at a time on each side, a dummy finger at each end.
+PITCH = GATE_L + 0.38
+
+
+def interleave(first, second):
+    merged = []
+    for index in range(max(len(first), len(second))):
+        merged += first[index:index + 1] + second[index:index + 1]
+    return merged
+
+
+sink_units, sink_single = divmod(SINK_FINGERS, 2)
+tail_units, tail_single = divmod(TAIL_FINGERS, 2)
+left_units = interleave(["CT"] * (sink_units - sink_units // 2), ["TAIL"] * (tail_units // 2))
+right_units = interleave(["TAIL"] * (tail_units - tail_units // 2), ["CT"] * (sink_units // 2))[::-1]
+
+# Strip nets of each island, left to right; the gate between two strips is IREF
+# unless both strips are GND (an end dummy).
+islands = [
+    ["GND", "GND"] + sum(([unit, "GND"] for unit in left_units), []) + ["CT"] * sink_single,
+    ["GND"] + ["IREF", "GND"] * (REF_FINGERS // 2) + ["IREF"] * (REF_FINGERS % 2),
+    ["TAIL"] * tail_single + ["GND"] + sum(([unit, "GND"] for unit in right_units), []) + ["GND"],
+]
+ISLAND_GAP = 0.6
+widths = [(len(strips) - 1) * PITCH + 0.3 for strips in islands]
+x = -widths[0] - ISLAND_GAP - widths[1] / 2
+strip_x = []
+for strips, width in zip(islands, widths):
+    fingers = len(strips) - 1
+    place(pcell("nmos", w="%gu" % (fingers * FINGER_W), l="%gu" % GATE_L, ng=fingers), x, ROW_Y)
+    centres = [x + 0.15 + k * PITCH for k in range(len(strips))]
+    for k in range(fingers):
+        gate = x + 0.34 + k * PITCH + GATE_L / 2
+        if strips[k] == strips[k + 1] == "GND":
+            box(POLY, gate - GATE_L / 2, ROW_Y - 0.18, gate + GATE_L / 2, ROW_Y - 0.9)
+            via(POLY, M1, gate, ROW_Y - 0.75)
+            box(M1, centres[k if k == 0 else k + 1], ROW_Y - 0.855, gate, ROW_Y - 0.645)
+        else:
+            box(POLY, gate - GATE_L / 2, ROW_Y - 0.18, gate + GATE_L / 2, ROW_Y - 0.6)
+    strip_x += list(zip(strips, centres))
+    x += width + ISLAND_GAP
+row_left, row_right = strip_x[0][1] - 0.15, strip_x[-1][1] + 0.15
+
+# gate bar and IREF bar under the row
+first_gate = strip_x[1][1] + 0.19
+last_gate = strip_x[-2][1] - 0.19
+box(POLY, first_gate, ROW_Y - 0.55, last_gate, ROW_Y - 0.95)
+box(M2, first_gate, ROW_Y - 0.55, last_gate, ROW_Y - 0.95)
+label(M2, -10.0, ROW_Y - 0.75, "IREF")
+
+# drains up to the CT and TAIL bars, sources down to the GND strap
+GND_TOP = TAIL_Y - 1.5
+GND_BOTTOM = GND_TOP - 3.0
+box(M3, row_left, CT_Y + 0.1, row_right, CT_Y + 0.9)
+box(M2, row_left, TAIL_Y - 1.0, TAIL_STRAP_X + 0.5, TAIL_Y)
+box(M2, -TAIL_STRAP_X - 0.5, TAIL_Y - 1.0, row_right, TAIL_Y)
+label(M3, 0, CT_Y + 0.5, "CT")
+for net, centre in strip_x:
+    if net == "GND":
+        box(M1, centre - 0.08, ROW_Y, centre + 0.08, GND_TOP)
+    elif net == "IREF":
+        box(M1, centre - 0.08, ROW_Y, centre + 0.08, ROW_Y - 0.75)
+        via(POLY, M2, centre, ROW_Y - 0.75)
+        box(M1, centre - 0.15, ROW_Y - 0.93, centre + 0.15, ROW_Y - 0.57)
+    elif net == "CT":
+        box(M1, centre - 0.15, ROW_Y + FINGER_W, centre + 0.15, CT_Y + 0.8)
+        via(M1, M3, centre, CT_Y + 0.5, 1, 2)
+        box(M2, centre - 0.15, CT_Y + 0.2, centre + 0.15, CT_Y + 0.8)
+        via(POLY, M2, centre, ROW_Y - 0.75)
+        box(M1, centre - 0.15, ROW_Y - 0.93, centre + 0.15, ROW_Y - 0.57)
+    else:
+        box(M1, centre - 0.08, ROW_Y, centre + 0.08, TAIL_Y - 0.5)
+        box(M1, centre - 0.15, TAIL_Y - 0.2, centre + 0.15, TAIL_Y - 0.8)
+        via(M1, M2, centre, TAIL_Y - 0.5, 1, 1)
+
+# GND strap on Metal1 and Metal2 with the substrate contacts under it
+STRAP_X = DUMMY_X + 0.5
+box(M1, -STRAP_X, GND_BOTTOM, STRAP_X, GND_TOP)
+box(M2, -STRAP_X, GND_BOTTOM, STRAP_X, GND_TOP)
+for x in range(-24, 25, 8):
+    via(M1, M2, x, GND_BOTTOM + 0.5, 10, 1)
+    place(pcell("ptap1", w="6u", l="1u"), x - 3.0, GND_BOTTOM + 1.2)
+label(M2, 0, GND_BOTTOM + 0.5, "GND")
+
+
+# Reference capacitor under the row: bottom plate to GND, top plate to IREF
+ref_side = float(REF_CAP[:-1])
+REF_Y = GND_BOTTOM - 1.0 - ref_side - 0.6
+place(pcell("cmim", w=REF_CAP, l=REF_CAP), -ref_side / 2, REF_Y)
+box(M5, -ref_side / 2 + 1.0, REF_Y + ref_side, -4.0, GND_TOP - 0.5)
+via(M2, M5, -(ref_side / 2 + 4.0) / 2, GND_BOTTOM + 1.5, 6, 2)
+box(TM1, -1.0, REF_Y + ref_side - 1.0, 1.0, ROW_Y - 0.75)
+via(M2, TM1, 0, ROW_Y - 0.75, 2, 2)
+
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)

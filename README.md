@@ -50,14 +50,55 @@ faults, the recorded corner crossings and the datasheet). The DC ladder at tt an
 `doc/dc_ladder.md`, the design failures met so far in `doc/failures.md`, and the review of the plan
 in `doc/design_review.rst`.
 
+## Drawn core
+
+`mimix_core` is drawn by `layout/mimix_core.py`, one KLayout script that places the kit's PCells
+and draws every wire by coordinates. `make layout` writes `build/gds/mimix_core.gds`, and
+`make layout-png` draws the picture below from it with `layout/plot.py`.
+
+![mimix_core layout](doc/mimix_core_layout.png)
+
+The quad is a cross-quad about the cell's centre. IFTP takes the left column and IFTN the right,
+LOQP the top row and LOQN the bottom, and each emitter node takes a diagonal, so EA and EB cross
+once in the gap between the columns. The LO pair sits under the quad, mirrored about the same
+axis, with a one-emitter dummy at each end and its 70 ohm loads above it. The tank capacitors are
+stacked on the axis above the quad, head to tail, and the tank resistors sit at the top of the IF
+buses. The sinks and the reference diode share one row of 2 um fingers: the reference in the
+middle, the CT sink and the LO tail interleaved two fingers at a time on each side, and a grounded
+dummy finger at each end. TAIL goes round the ends of the row to a bar under it, so it never
+crosses CT. Xc3 sits under the row. The device sizes are at the top of the script, named after the
+instances in `blocks/mimix_core.spice`, and must follow any change there.
+
+`signoff/core.toml` checks the drawn core (kind analog) and runs the tones bench with the
+extracted core inside the schematic front end. These figures come from
+`signoff run signoff/core.toml --only drawn -j 2` and `signoff sim signoff/core.toml tones`:
+
+| Figure | Value |
+|---|---|
+| DRC | zero errors |
+| LVS | match |
+| Area | 6137 um2 |
+| Extracted wiring capacitance, all nets | 141 fF |
+| Conversion gain at tt, extracted core (schematic core) | 17.56 dB (17.74 dB) |
+| Conversion gain at ss_hot, extracted core (schematic core) | 13.92 dB (14.21 dB) |
+
+The extraction adds about 10 fF from each IF node to ground, most of it the bottom plate of a tank
+capacitor, which the kit's cap_cmim model leaves out. The tank is then tuned low, and the row
+misses at ss_hot. The same deck run in ngspice with Xc1 and Xc2 at 11.9 um in the extracted
+netlist gave 14.28 dB at ss_hot and 17.70 dB at tt. The planted layout fault
+(`tests/faults/swapped_lo_bars.patch`) lands the LO lines on the opposite base bars, and LVS
+catches it.
+
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make typ` | runs the tones bench at typical and prints the conversion gain and the IF output power |
-| `make test` | the unit tests, then `signoff run signoff/mimix.toml` whole, then the pending list |
+| `make test` | the unit tests, then `signoff run` whole on `signoff/mimix.toml` and `signoff/core.toml`, then the pending list |
 | `make dc CORNER=ss_cold` | prints the DC ladder at one corner, from a 2 us transient |
 | `make dc-doc` | regenerates `doc/dc_ladder.md` at tt and ss_cold |
+| `make layout` | writes the core's GDS to `build/gds/mimix_core.gds` |
+| `make layout-png` | redraws `doc/mimix_core_layout.png` from that GDS |
 
 `make typ` installs the Python packages on first use. One tones run takes about 17 s of CPU on one
 core, and the whole `signoff run` about 2 minutes on 8 cores.
@@ -66,7 +107,7 @@ core, and the whole `signoff run` about 2 minutes on 8 cores.
 
 - ngspice 45 with the SG13G2 OSDI models.
 - The IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
-- KLayout, for the drawn core that comes later.
+- KLayout's Python module, for the drawn core (`$PYTHON_EXE`, or `python3` where it has the module).
 - `signoff`, the sign-off command installed on the machine. Its last line must read SIGNOFF PASS for
   anything to be signed off.
 - Python 3.11 with numpy, scipy, scikit-rf, pytest and matplotlib (`requirements.txt`), all served as
@@ -80,6 +121,7 @@ core, and the whole `signoff run` about 2 minutes on 8 cores.
 | `passives/` | lumped coil, centre-tapped coil, transformer, bond wire and pad |
 | `benches/` | ngspice decks, one for each figure, and the DC ladder |
 | `mimix/` | coherent single-bin DFT, bench figures, DC ladder table |
-| `signoff/` | the configuration, the locked limits copy and the pending list |
-| `tests/` | pytest, test cases, and the planted start-up fault |
+| `layout/` | the core's KLayout script and the picture script |
+| `signoff/` | the configurations, the locked limits copies and the pending list |
+| `tests/` | pytest, test cases, and the planted faults |
 | `doc/` | design review, DC ladder, failure notes |
