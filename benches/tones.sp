@@ -18,6 +18,7 @@ Rload ifp ifn 100
 
 .tran 1p 17.5n 0 1p
 .save v(ifp) v(ifn) i(vvcc) v(vsup) l.xdut.lwbias#branch l.xdut.xfront.xt.ls1#branch l.xdut.xfront.xt.ls2#branch
++ v(xdut.xfront.cp) v(xdut.xfront.cn) v(xdut.xfront.ep) v(xdut.xfront.en)
 
 .control
 set wr_singlescale
@@ -36,6 +37,14 @@ let quad_min_ma = 1000*((pair_a_min lt pair_b_min)*pair_a_min + (pair_a_min ge p
 print power_mw
 print bias_ma
 print quad_min_ma
+
+* LNA collector-emitter peak, either device
+let vce_q1 = v(xdut.xfront.cp) - v(xdut.xfront.ep)
+let vce_q2 = v(xdut.xfront.cn) - v(xdut.xfront.en)
+meas tran vce_q1_max max vce_q1 from=5n to=17.5n
+meas tran vce_q2_max max vce_q2 from=5n to=17.5n
+let lna_vce_peak_v = (vce_q1_max ge vce_q2_max)*vce_q1_max + (vce_q1_max lt vce_q2_max)*vce_q2_max
+print lna_vce_peak_v
 linearize v(ifp) v(ifn)
 wrdata tones.dat v(ifp) v(ifn)
 .endc

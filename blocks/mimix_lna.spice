@@ -12,16 +12,17 @@ Xr1 VB B1 GND rppd w=1u l=3.2u b=0 ; 0.9 kohm, still under 1 kohm at res_wcs
 Xr2 VB B2 GND rppd w=1u l=3.2u b=0 ; 0.9 kohm, still under 1 kohm at res_wcs
 
 * cross-coupled neutralization
-* Cn is 0.81 of the typical Cbc (17.8 fF at 2 mA, Vce 1.2 V) rather than 0.9. At cap_wcs
-* against hbt_bcs and -20 C, Cbc falls to 16.0 fF while Cn rises to 15.9 fF.
-Xc3 CN B1 cap_cmim w=3.05u l=3.05u ; 14.5 fF, under Cbc at every crossing
-Xc4 CP B2 cap_cmim w=3.05u l=3.05u ; 14.5 fF, under Cbc at every crossing
+* Cn is 0.81 of the typical Cbc (18.0 fF at 1.9 mA, Vce 1.12 V, taken at 17.2 GHz) rather than 0.9.
+* At cap_wcs against hbt_bcs and -20 C, Cbc falls to 16.1 fF while Cn rises to 15.9 fF.
+Xc3 CN B1 cap_cmim w=3.06u l=3.06u ; 14.5 fF, under Cbc at every crossing
+Xc4 CP B2 cap_cmim w=3.06u l=3.06u ; 14.5 fF, under Cbc at every crossing
 
 * primary tuning
 Xc5 CP CN cap_cmim w=8u l=8u ; 97 fF, centres Gm x aT on 17.2 GHz with lp 0.7 nH
 
 * centre-tap feed
-Xr3 VCC PCT GND rppd w=12u l=3.05u b=0 ; 72 ohm, Vce 1.20 V at tt and 1.33 V at ff_hot
+* The least drop, and so the highest Vce, is at -20 C and 1.6 V, where the PTAT current is least.
+Xr3 VCC PCT GND rppd w=12u l=4.2u b=0 ; 97 ohm, Vce 1.12 V at tt and 1.28 V at ss, 1.6 V, -20 C, under BVCEO 1.4 V
 Xc6 PCT GND cap_cmim w=40u l=40u ; 2.4 pF, 4 ohm at 17.2 GHz for the common mode
 
 .ends mimix_lna
