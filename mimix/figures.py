@@ -77,15 +77,28 @@ def mu_factor(s11, s12, s21, s22):
     return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
 
 
-def stability(table, path, reference, mode):
-    """Least mu over the swept band, from the open-circuit Z-parameters of the table (complex columns z11 ... z22)."""
-    z = np.array([[column(table, "z11", path), column(table, "z12", path)],
-                  [column(table, "z21", path), column(table, "z22", path)]]).transpose(2, 0, 1)
-    s = skrf.network.z2s(z, z0=reference)
-    mu = mu_factor(s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1])
-    worst = int(np.argmin(mu))
-    frequency = column(table, "frequency", path)[worst]
-    return {f"mu_min{mode}": float(mu[worst]), f"mu_min{mode}_ghz": frequency / 1e9}
+def stability(tables, references, mode):
+    """Least mu over the swept band and over every table, from open-circuit Z-parameters (complex columns z11 ... z22).
+
+    Each table is one state of the same two-port, and references holds the reference resistance of
+    port 1 and of port 2. With more than one table, each table's own least mu is printed too.
+    """
+    found, worst = {}, None
+    for path, table in tables:
+        z = np.array([[column(table, "z11", path), column(table, "z12", path)],
+                      [column(table, "z21", path), column(table, "z22", path)]]).transpose(2, 0, 1)
+        s = skrf.network.z2s(z, z0=np.array(references, dtype=float))
+        mu = mu_factor(s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1])
+        if not np.all(np.isfinite(mu)):
+            raise MeasurementError(f"{path}: mu is not finite at every frequency")
+        index = int(np.argmin(mu))
+        least = (float(mu[index]), column(table, "frequency", path)[index] / 1e9)
+        if len(tables) > 1:
+            found[f"mu_min_{Path(path).stem}"] = least[0]
+        if worst is None or least[0] < worst[0]:
+            worst = least
+    found[f"mu_min{mode}"], found[f"mu_min{mode}_ghz"] = worst
+    return found
 
 
 def _run_dir():
@@ -98,27 +111,34 @@ def _run_dir():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mimix.figures")
     parser.add_argument("bench", choices=("tones", "leakage", "noise", "stability"))
-    parser.add_argument("--table", help="waveform table (default: the bench's own in $SIGNOFF_DIR)")
+    parser.add_argument("--table", action="append",
+                        help="waveform table (default: the bench's own in $SIGNOFF_DIR); stability takes one for each state")
     parser.add_argument("--pin-dbm", type=float, default=-40.0, help="available power of each RF tone")
     parser.add_argument("--load", type=float, default=100.0, help="differential IF load, ohm")
     parser.add_argument("--source", type=float, default=50.0, help="source resistance, ohm")
+    parser.add_argument("--port2", type=float, help="reference resistance of the stability two-port's port 2 (default: --source)")
     parser.add_argument("--frequency", type=float, default=17.2e9)
     parser.add_argument("--mode", default="", help="suffix of the printed mu figure")
     args = parser.parse_args(argv)
 
     try:
-        path = Path(args.table) if args.table else _run_dir() / f"{args.bench}.dat"
-        table = read_table(path)
-        if args.bench == "tones":
-            found = tones(table, path, args.pin_dbm, args.load)
-        elif args.bench == "leakage":
-            found = leakage(table, path, args.source)
-        elif args.bench == "noise":
-            if "SIGNOFF_TEMP" not in os.environ:
-                raise MeasurementError("SIGNOFF_TEMP is not set, so the source's simulated temperature is unknown")
-            found = noise_figure(table, path, args.frequency, args.source, float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+        paths = [Path(name) for name in args.table] if args.table else [_run_dir() / f"{args.bench}.dat"]
+        if args.bench == "stability":
+            references = (args.source, args.source if args.port2 is None else args.port2)
+            found = stability([(path, read_table(path)) for path in paths], references, args.mode)
         else:
-            found = stability(table, path, args.source, args.mode)
+            if len(paths) > 1:
+                raise MeasurementError(f"{args.bench} reads one table")
+            path = paths[0]
+            table = read_table(path)
+            if args.bench == "tones":
+                found = tones(table, path, args.pin_dbm, args.load)
+            elif args.bench == "leakage":
+                found = leakage(table, path, args.source)
+            else:
+                if "SIGNOFF_TEMP" not in os.environ:
+                    raise MeasurementError("SIGNOFF_TEMP is not set, so the source's simulated temperature is unknown")
+                found = noise_figure(table, path, args.frequency, args.source, float(os.environ["SIGNOFF_TEMP"]) + 273.15)
     except MeasurementError as error:
         print(f"mimix.figures: error: {error}", file=sys.stderr)
         return 1

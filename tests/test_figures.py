@@ -205,3 +205,55 @@ def test_mu_of_a_potentially_unstable_device():
     expected = (1 - s11 ** 2) / (abs(s22 - (s11 * s22 - s12 * s21) * s11) + abs(s12 * s21))
     assert mu[0] == pytest.approx(expected)
     assert mu[0] < 1
+
+
+def pad_columns(z11, z12, z22):
+    frequency = np.array([1e9, 2e9, 3e9])
+    columns = {"frequency": frequency}
+    for name, value in (("z11", z11), ("z21", z12), ("z12", z12), ("z22", z22)):
+        columns[name] = np.full(3, value, dtype=complex)
+    return columns
+
+
+def matched_pad(tmp_path, name, loss_db):
+    k = 10 ** (loss_db / 20)
+    series, shunt = 50 * (k - 1) / (k + 1), 100 * k / (k ** 2 - 1)
+    return write_table(tmp_path / name, pad_columns(series + shunt, shunt, series + shunt))
+
+
+@pytest.mark.parametrize("first, second", [(6.0, 3.0), (3.0, 6.0)])
+def test_least_mu_over_states(tmp_path, capsys, first, second):
+    tables = [matched_pad(tmp_path, "cm_crossing.dat", first), matched_pad(tmp_path, "cm_switched.dat", second)]
+    argv = ["stability", "--source", "50", "--mode", "_cm"]
+    for path in tables:
+        argv += ["--table", str(path)]
+    assert figures.main(argv) == 0
+    found = printed(capsys)
+    assert float(found["mu_min_cm_crossing"]) == pytest.approx(10 ** (first / 10), rel=1e-5)
+    assert float(found["mu_min_cm_switched"]) == pytest.approx(10 ** (second / 10), rel=1e-5)
+    assert float(found["mu_min_cm"]) == pytest.approx(10 ** (3.0 / 10), rel=1e-5)
+
+
+def test_port_references_are_each_their_own(tmp_path, capsys):
+    # minimum-loss pad from 25 to 50 ohm: shunt 25 sqrt 2 on port 1, series 25 sqrt 2 to port 2
+    arm = 25 * math.sqrt(2)
+    path = write_table(tmp_path / "cm.dat", pad_columns(arm, arm, 2 * arm))
+    assert figures.main(["stability", "--table", str(path), "--source", "25", "--port2", "50"]) == 0
+    assert float(printed(capsys)["mu_min"]) == pytest.approx(3 + 2 * math.sqrt(2), rel=1e-5)
+    assert figures.main(["stability", "--table", str(path), "--source", "50", "--port2", "25"]) == 0
+    assert float(printed(capsys)["mu_min"]) < 3
+
+
+def test_stability_with_a_missing_state_fails(tmp_path, capsys):
+    path = matched_pad(tmp_path, "cm_crossing.dat", 6.0)
+    argv = ["stability", "--table", str(path), "--table", str(tmp_path / "cm_switched.dat")]
+    assert figures.main(argv) == 1
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert "cm_switched.dat" in out.err
+
+
+def test_second_table_for_one_table_bench_fails(tmp_path, capsys):
+    path = two_tone(tmp_path, -82.5, -82.5)
+    assert figures.main(["tones", "--table", str(path), "--table", str(path)]) == 1
+    assert capsys.readouterr().out == ""
