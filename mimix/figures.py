@@ -15,6 +15,10 @@ from .waveform import MeasurementError, column, read_table
 GRID = 80e6
 START, LENGTH = 5e-9, 12.5e-9
 BOLTZMANN = 1.380649e-23
+KICK_START = 0.2e-9
+KICK_DROP_DB = 20
+KICK_GUARD = 1e-9
+KICK_STATES = ("crossing", "switched")
 
 
 def tones(table, path, pin_dbm, load):
@@ -101,6 +105,42 @@ def stability(tables, references, mode):
     return found
 
 
+def settle_time(time, signal, start, drop_db=KICK_DROP_DB, guard=KICK_GUARD):
+    """Time from start until the signal's deviation from its value before start stays drop_db below its peak.
+
+    The deviation must then stay down for at least guard before the run ends, so that a sustained
+    ring caught near a zero crossing is not read as settled.
+    """
+    before = time < start
+    if np.count_nonzero(before) < 2:
+        raise MeasurementError(f"no samples before the kick at {start:g} s")
+    deviation = abs(signal - signal[before][-1])
+    after = ~before
+    peak = deviation[after].max()
+    if not peak > 0:
+        raise MeasurementError("the kick moved nothing")
+    above = np.nonzero(after & (deviation > peak * 10 ** (-drop_db / 20)))[0]
+    if time[-1] - time[above[-1]] < guard:
+        raise MeasurementError(f"still ringing above {-drop_db:g} dB of its peak within {guard:g} s of the end of the run")
+    return time[above[-1] + 1] - start
+
+
+def kick(table, path, start):
+    """Settling after a common-mode kick into CT, at CT and at the IF tank's midpoint, worst of the LO states."""
+    time = column(table, "time", path)
+    found = {}
+    for node in ("ct", "if"):
+        for state in KICK_STATES:
+            name = f"{node}_{state}"
+            try:
+                found[f"{name}_settle_ns"] = settle_time(time, column(table, name, path), start) * 1e9
+            except MeasurementError as error:
+                raise MeasurementError(f"{path}: {name}: {error}") from None
+        found[f"{node}_settle_ns"] = max(found[f"{node}_{state}_settle_ns"] for state in KICK_STATES)
+    found["settle_ns"] = max(found["ct_settle_ns"], found["if_settle_ns"])
+    return found
+
+
 def _run_dir():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -110,7 +150,7 @@ def _run_dir():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mimix.figures")
-    parser.add_argument("bench", choices=("tones", "leakage", "noise", "stability"))
+    parser.add_argument("bench", choices=("tones", "leakage", "noise", "stability", "kick"))
     parser.add_argument("--table", action="append",
                         help="waveform table (default: the bench's own in $SIGNOFF_DIR); stability takes one for each state")
     parser.add_argument("--pin-dbm", type=float, default=-40.0, help="available power of each RF tone")
@@ -119,6 +159,7 @@ def main(argv=None):
     parser.add_argument("--port2", type=float, help="reference resistance of the stability two-port's port 2 (default: --source)")
     parser.add_argument("--frequency", type=float, default=17.2e9)
     parser.add_argument("--mode", default="", help="suffix of the printed mu figure")
+    parser.add_argument("--start", type=float, default=KICK_START, help="time of the common-mode kick, s")
     args = parser.parse_args(argv)
 
     try:
@@ -135,10 +176,12 @@ def main(argv=None):
                 found = tones(table, path, args.pin_dbm, args.load)
             elif args.bench == "leakage":
                 found = leakage(table, path, args.source)
-            else:
+            elif args.bench == "noise":
                 if "SIGNOFF_TEMP" not in os.environ:
                     raise MeasurementError("SIGNOFF_TEMP is not set, so the source's simulated temperature is unknown")
                 found = noise_figure(table, path, args.frequency, args.source, float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+            else:
+                found = kick(table, path, args.start)
     except MeasurementError as error:
         print(f"mimix.figures: error: {error}", file=sys.stderr)
         return 1

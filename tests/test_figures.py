@@ -257,3 +257,91 @@ def test_second_table_for_one_table_bench_fails(tmp_path, capsys):
     path = two_tone(tmp_path, -82.5, -82.5)
     assert figures.main(["tones", "--table", str(path), "--table", str(path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+# common-mode kick
+
+KICK = 0.2e-9
+
+
+def kick_response(time, peak, tau, frequency=0.0, level=0.0):
+    after = np.clip(time - KICK, 0, None)
+    ring = np.cos(2 * np.pi * frequency * after) if frequency else 1.0
+    return level + np.where(time >= KICK, peak * np.exp(-after / tau) * ring, 0.0)
+
+
+def kick_table(tmp_path, taus, frequency=0.0, length=3.2e-9):
+    time = np.arange(0, length + STEP / 2, STEP)
+    columns = {"time": time}
+    for (name, tau), level in zip(taus.items(), (0.58, 1.49, 0.66, 1.49)):
+        columns[name] = kick_response(time, 0.006, tau, frequency, level)
+    return write_table(tmp_path / "kick.dat", columns)
+
+
+def test_settle_time_of_an_exponential():
+    time = np.arange(0, 3.2e-9, STEP)
+    signal = kick_response(time, 0.006, 0.1e-9, level=0.58)
+    assert figures.settle_time(time, signal, KICK) == pytest.approx(0.1e-9 * math.log(10), abs=1.5 * STEP)
+
+
+@pytest.mark.parametrize("peak", [0.006, -0.006])
+def test_settle_time_of_a_ring_either_sign(peak):
+    time = np.arange(0, 3.2e-9, STEP)
+    signal = 0.58 + np.where(time >= KICK, peak * np.exp(-(time - KICK) / 0.2e-9) * np.sin(2 * np.pi * 20e9 * (time - KICK)), 0)
+    settle = figures.settle_time(time, signal, KICK)
+    envelope = 0.2e-9 * math.log(10 * abs(peak) / np.max(np.abs(signal - 0.58)))
+    assert envelope - 1 / 20e9 <= settle <= envelope + STEP
+
+
+@pytest.mark.parametrize("slow", ["ct_crossing", "ct_switched", "if_crossing", "if_switched"])
+def test_kick_reports_the_slowest(tmp_path, capsys, slow):
+    taus = {name: 0.05e-9 for name in ("ct_crossing", "if_crossing", "ct_switched", "if_switched")}
+    taus[slow] = 0.2e-9
+    assert figures.main(["kick", "--table", str(kick_table(tmp_path, taus))]) == 0
+    found = printed(capsys)
+    slow_ns = 0.2 * math.log(10)
+    fast_ns = 0.05 * math.log(10)
+    assert float(found[f"{slow}_settle_ns"]) == pytest.approx(slow_ns, abs=0.002)
+    assert float(found[f"{slow[:2]}_settle_ns"]) == pytest.approx(slow_ns, abs=0.002)
+    other = "if" if slow.startswith("ct") else "ct"
+    assert float(found[f"{other}_settle_ns"]) == pytest.approx(fast_ns, abs=0.002)
+    assert float(found["settle_ns"]) == pytest.approx(slow_ns, abs=0.002)
+
+
+def test_kick_that_keeps_ringing_fails(tmp_path, capsys):
+    taus = {name: 0.05e-9 for name in ("ct_crossing", "if_crossing", "ct_switched", "if_switched")}
+    taus["if_switched"] = 1.0
+    path = kick_table(tmp_path, taus, frequency=17.25e9)
+    assert figures.main(["kick", "--table", str(path)]) == 1
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert "if_switched" in out.err and "still ringing" in out.err
+
+
+def test_kick_that_moves_nothing_fails(tmp_path, capsys):
+    path = kick_table(tmp_path, {name: 0.05e-9 for name in ("ct_crossing", "if_crossing", "ct_switched", "if_switched")})
+    table = read_table(path)
+    table["ct_crossing"] = np.full_like(table["time"], 0.58)
+    write_table(path, table)
+    assert figures.main(["kick", "--table", str(path)]) == 1
+    assert "moved nothing" in capsys.readouterr().err
+
+
+def test_kick_before_the_run_fails(tmp_path, capsys):
+    path = kick_table(tmp_path, {name: 0.05e-9 for name in ("ct_crossing", "if_crossing", "ct_switched", "if_switched")})
+    assert figures.main(["kick", "--table", str(path), "--start", "0"]) == 1
+    assert "before the kick" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("case", ["missing_kick.dat", "empty_tones.dat", "garbled_tones.dat"])
+def test_bad_kick_tables_fail(case, capsys):
+    assert figures.main(["kick", "--table", str(CASES / case)]) == 1
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert "error" in out.err
+
+
+def test_kick_table_without_a_node_fails(tmp_path, capsys):
+    taus = {name: 0.05e-9 for name in ("ct_crossing", "if_crossing", "ct_switched")}
+    assert figures.main(["kick", "--table", str(kick_table(tmp_path, taus))]) == 1
+    assert "if_switched" in capsys.readouterr().err
