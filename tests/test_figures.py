@@ -345,3 +345,22 @@ def test_kick_table_without_a_node_fails(tmp_path, capsys):
     taus = {name: 0.05e-9 for name in ("ct_crossing", "if_crossing", "ct_switched")}
     assert figures.main(["kick", "--table", str(kick_table(tmp_path, taus))]) == 1
     assert "if_switched" in capsys.readouterr().err
+
+
+# single tone
+
+def test_single_tone_gain_follows_the_input_level(tmp_path, capsys):
+    time = np.arange(0, 17.5e-9 + STEP / 2, STEP)
+    vif = tone(time, -12.5, 43, 100) + tone(time, -40, 44, 100)
+    path = write_table(tmp_path / "sweep.dat", {"time": time, "v(ifp)": vif / 2, "v(ifn)": -vif / 2})
+    assert figures.main(["sweep", "--table", str(path), "--pin-dbm", "-30"]) == 0
+    found = printed(capsys)
+    assert float(found["if_out_dbm"]) == pytest.approx(-12.5, abs=0.01)
+    assert float(found["gain_db"]) == pytest.approx(17.5, abs=0.01)
+
+
+def test_single_tone_without_its_tone_fails(tmp_path, capsys):
+    time = np.arange(0, 17.5e-9 + STEP / 2, STEP)
+    path = write_table(tmp_path / "sweep.dat", {"time": time, "v(ifp)": 0 * time, "v(ifn)": 0 * time})
+    assert figures.main(["sweep", "--table", str(path)]) == 1
+    assert "no power" in capsys.readouterr().err
