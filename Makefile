@@ -57,7 +57,7 @@ define record
 endef
 
 crossings: setup
-	$(call record,records/crossings.toml tones stability s11 lna_noise startup --corner $(CROSSINGS),crossings,Range crossings,pivot)
+	$(call record,records/crossings.toml tones stability cm_kick s11 lna_noise startup --corner $(CROSSINGS),crossings,Range crossings,pivot)
 
 mc: setup
 	$(call record,records/mismatch.toml tones --corner tt --samples 16,mismatch,Mismatch at typical,samples)
