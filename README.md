@@ -28,18 +28,21 @@ ss_cold repeated at reltol 2e-5 moved IIP3 by 0.2 dB.
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| Conversion gain, 17.2 to 3.44 GHz into 100 ohm | 14 dB min | 17.7 dB | 14.2 dB (ss_hot) | schematic |
-| IIP3, tones at 17.20 and 17.28 GHz, -40 dBm each | -18 dBm min | -13.6 dBm | -15.9 dBm (ss_cold) | schematic |
-| S11, 17.00 to 17.35 GHz, bond wires included | -10 dB max | -19.7 dB | -15.9 dB (ss_cold) | schematic |
+| Conversion gain, 17.2 to 3.44 GHz into 100 ohm | 14 dB min | 17.7 dB | 14.1 dB (ss_hot) | schematic |
+| IIP3, tones at 17.20 and 17.28 GHz, -40 dBm each | -18 dBm min | -13.7 dBm | -15.9 dBm (ss_cold) | schematic |
+| S11, 17.00 to 17.35 GHz, bond wires included | -10 dB max | -19.5 dB | -15.7 dB (ss_cold) | schematic |
 | LNA noise figure at 17.2 GHz, 290 K source | 4.5 dB max | 2.9 dB | 3.7 dB (ss_hot) | schematic, .noise |
-| LO leakage at the RF pins, 16 mismatch samples | -55 dBm max | -65.7 dBm (worst sample) | | schematic |
+| LO leakage at the RF pins, 16 mismatch samples | -55 dBm max | -65.6 dBm (worst sample) | | schematic |
 | Power with the LO applied | 43.5 mW max | 21.3 mW | | schematic |
 | LNA stability, least mu 1 to 60 GHz, differential | 1 min | 1.10 | 1.08 (ff_cold) | schematic |
+| Common-mode stability, least mu 1 to 60 GHz, RF pins to CT (project row) | 1 min | 1.57 | 1.43 (ff_cold) | schematic |
+| Common-mode kick, settling to -20 dB at CT and the IF midpoint (project row) | 0.5 ns max | 0.15 ns | 0.16 ns (ss_hot) | schematic |
+| LNA peak Vce in the tones run (project row) | 1.35 V max | 1.15 V | 1.29 V (ff_cold) | schematic |
 | Beta-helper loop phase margin | 45 deg min | 62 deg | 54 deg (ff_cold) | schematic |
 | Supply current 25 to 30 us after a 10 us ramp | 7.25 mA min | 14.0 mA | 10.4 mA (ss_cold) | schematic |
 | Bias cell supply current (project row) | 0.5 mA max | 0.34 mA | 0.46 mA (ff_hot) | schematic |
 | Helper PMOS headroom (project row) | 0.15 V min | 0.45 V | 0.30 V (ss_cold) | schematic |
-| IF output power per tone, -40 dBm in | | -22.3 dBm | -25.8 dBm (ss_hot) | schematic |
+| IF output power per tone, -40 dBm in | | -22.3 dBm | -25.9 dBm (ss_hot) | schematic |
 | Input P1dB | -28 dBm min | not built | | model |
 | Model against transistors on gain | 1 dB max | not built | | model |
 

@@ -11,7 +11,15 @@ block bench, so most of these were found there before the front end was put toge
 - **Over-neutralization.** Cn at 0.9 of the typical Cbc over-neutralized at cap_wcs against hbt_bcs
   and -20 C, and mu fell to 1.031 at 14.3 GHz. Cn is now 0.81 of Cbc, and mu at that crossing is 1.091.
 - **Collector headroom.** A 65 ohm centre-tap feed left Vce at 1.36 V at the fast corners, too close
-  to BVCEO. The feed is now 72 ohm, for 1.33 V at ff_hot.
+  to BVCEO. The feed went to 72 ohm, for 1.33 V at ff_hot.
+- **Vce over BVCEO at cold and high supply.** With the 72 ohm feed, Q1/Q2 sat at 1.36 V DC at ss,
+  1.6 V and -20 C and peaked at 1.39 V in the tones run (1.44 V at -28 dBm per tone), against a
+  BVCEO of 1.4 V minimum. ff_cold read 1.37 V at its peak. The least centre-tap drop is at cold
+  and high supply, where the PTAT current is least, and we had checked ff_hot instead. The feed is
+  now 97 ohm and Cn was re-centred for the slightly larger Cbc. The peak is 1.31 V at that crossing
+  and 1.29 V at ff_cold (1.35 and 1.36 V at -28 dBm per tone), and tones prints it as
+  lna_vce_peak_v. The lowest Vce is now 0.98 V DC at ff, 1.45 V and 85 C, and the gain at ss_hot
+  fell by 0.08 dB.
 
 ## Bias
 
@@ -54,3 +62,15 @@ block bench, so most of these were found there before the front end was put toge
   so quad_min_ma was never set. The comparison now uses `ge` and `lt`.
 - **Node name case.** ngspice folds node names to lower case, so a bench node `ea` shorted a source
   to the subcircuit's `EA`. Bench nodes now have names of their own.
+- **Open common-mode port.** The first stability bench took the common mode with CT on 1 Mohm, the
+  quad and LO pair detached and an ideal supply. abs(S22) was 0.9999, so mu_min_cm read 1/abs(S22),
+  1.00005, at every corner whatever the circuit did. Port 2 of the common mode is now CT itself,
+  terminated by the sink, the quad and the LO pair, with the supply through its bond wire, and the
+  cm_kick bench times the ringing after a kick into CT. As a check, the IF tank was given back one
+  resistor of about 460 ohm across it in place of the two 220 ohm to VCC. The new run then read a
+  common-mode mu of 0.18 at 17.75 GHz and the kick grew into an oscillation, while 1 kohm to VCC
+  per side read mu 0.92 and a settling time of 0.77 ns.
+- **A second transient in one deck.** Running tran again after an alter, in the same deck, started
+  from a wrong operating point (the LNA collector at -0.19 V and VCC above the supply). The two LO
+  states of the common-mode benches are therefore two copies of the front end in one deck, each
+  with its own supply, instead of two runs.
