@@ -15,6 +15,10 @@ from .waveform import MeasurementError, column, read_table
 GRID = 80e6
 START, LENGTH = 5e-9, 12.5e-9
 BOLTZMANN = 1.380649e-23
+KICK_START = 0.2e-9
+KICK_DROP_DB = 20
+KICK_GUARD = 1e-9
+KICK_STATES = ("crossing", "switched")
 
 
 def tones(table, path, pin_dbm, load):
@@ -38,6 +42,16 @@ def tones(table, path, pin_dbm, load):
         "im3_upper_dbc": power[45] - power[44],
         "iip3_dbm": min(lower, upper),
     }
+
+
+def single_tone(table, path, pin_dbm, load):
+    """Gain and IF power of the single-tone run, the IF tone at 43 x 80 MHz."""
+    time = column(table, "time", path)
+    vif = column(table, "v(ifp)", path) - column(table, "v(ifn)", path)
+    power = dbm(phasor(time, vif, 43 * GRID, START, LENGTH), load)
+    if not math.isfinite(power):
+        raise MeasurementError(f"{path}: the IF tone has no power at all")
+    return {"gain_db": power - pin_dbm, "if_out_dbm": power}
 
 
 def leakage(table, path, source):
@@ -77,15 +91,64 @@ def mu_factor(s11, s12, s21, s22):
     return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
 
 
-def stability(table, path, reference, mode):
-    """Least mu over the swept band, from the open-circuit Z-parameters of the table (complex columns z11 ... z22)."""
-    z = np.array([[column(table, "z11", path), column(table, "z12", path)],
-                  [column(table, "z21", path), column(table, "z22", path)]]).transpose(2, 0, 1)
-    s = skrf.network.z2s(z, z0=reference)
-    mu = mu_factor(s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1])
-    worst = int(np.argmin(mu))
-    frequency = column(table, "frequency", path)[worst]
-    return {f"mu_min{mode}": float(mu[worst]), f"mu_min{mode}_ghz": frequency / 1e9}
+def stability(tables, references, mode):
+    """Least mu over the swept band and over every table, from open-circuit Z-parameters (complex columns z11 ... z22).
+
+    Each table is one state of the same two-port, and references holds the reference resistance of
+    port 1 and of port 2. With more than one table, each table's own least mu is printed too.
+    """
+    found, worst = {}, None
+    for path, table in tables:
+        z = np.array([[column(table, "z11", path), column(table, "z12", path)],
+                      [column(table, "z21", path), column(table, "z22", path)]]).transpose(2, 0, 1)
+        s = skrf.network.z2s(z, z0=np.array(references, dtype=float))
+        mu = mu_factor(s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1])
+        if not np.all(np.isfinite(mu)):
+            raise MeasurementError(f"{path}: mu is not finite at every frequency")
+        index = int(np.argmin(mu))
+        least = (float(mu[index]), column(table, "frequency", path)[index] / 1e9)
+        if len(tables) > 1:
+            found[f"mu_min_{Path(path).stem}"] = least[0]
+        if worst is None or least[0] < worst[0]:
+            worst = least
+    found[f"mu_min{mode}"], found[f"mu_min{mode}_ghz"] = worst
+    return found
+
+
+def settle_time(time, signal, start, drop_db=KICK_DROP_DB, guard=KICK_GUARD):
+    """Time from start until the signal's deviation from its value before start stays drop_db below its peak.
+
+    The deviation must then stay down for at least guard before the run ends, so that a sustained
+    ring caught near a zero crossing is not read as settled.
+    """
+    before = time < start
+    if np.count_nonzero(before) < 2:
+        raise MeasurementError(f"no samples before the kick at {start:g} s")
+    deviation = abs(signal - signal[before][-1])
+    after = ~before
+    peak = deviation[after].max()
+    if not peak > 0:
+        raise MeasurementError("the kick moved nothing")
+    above = np.nonzero(after & (deviation > peak * 10 ** (-drop_db / 20)))[0]
+    if time[-1] - time[above[-1]] < guard:
+        raise MeasurementError(f"still ringing above {-drop_db:g} dB of its peak within {guard:g} s of the end of the run")
+    return time[above[-1] + 1] - start
+
+
+def kick(table, path, start):
+    """Settling after a common-mode kick into CT, at CT and at the IF tank's midpoint, worst of the LO states."""
+    time = column(table, "time", path)
+    found = {}
+    for node in ("ct", "if"):
+        for state in KICK_STATES:
+            name = f"{node}_{state}"
+            try:
+                found[f"{name}_settle_ns"] = settle_time(time, column(table, name, path), start) * 1e9
+            except MeasurementError as error:
+                raise MeasurementError(f"{path}: {name}: {error}") from None
+        found[f"{node}_settle_ns"] = max(found[f"{node}_{state}_settle_ns"] for state in KICK_STATES)
+    found["settle_ns"] = max(found["ct_settle_ns"], found["if_settle_ns"])
+    return found
 
 
 def _run_dir():
@@ -97,28 +160,40 @@ def _run_dir():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mimix.figures")
-    parser.add_argument("bench", choices=("tones", "leakage", "noise", "stability"))
-    parser.add_argument("--table", help="waveform table (default: the bench's own in $SIGNOFF_DIR)")
+    parser.add_argument("bench", choices=("tones", "sweep", "leakage", "noise", "stability", "kick"))
+    parser.add_argument("--table", action="append",
+                        help="waveform table (default: the bench's own in $SIGNOFF_DIR); stability takes one for each state")
     parser.add_argument("--pin-dbm", type=float, default=-40.0, help="available power of each RF tone")
     parser.add_argument("--load", type=float, default=100.0, help="differential IF load, ohm")
     parser.add_argument("--source", type=float, default=50.0, help="source resistance, ohm")
+    parser.add_argument("--port2", type=float, help="reference resistance of the stability two-port's port 2 (default: --source)")
     parser.add_argument("--frequency", type=float, default=17.2e9)
     parser.add_argument("--mode", default="", help="suffix of the printed mu figure")
+    parser.add_argument("--start", type=float, default=KICK_START, help="time of the common-mode kick, s")
     args = parser.parse_args(argv)
 
     try:
-        path = Path(args.table) if args.table else _run_dir() / f"{args.bench}.dat"
-        table = read_table(path)
-        if args.bench == "tones":
-            found = tones(table, path, args.pin_dbm, args.load)
-        elif args.bench == "leakage":
-            found = leakage(table, path, args.source)
-        elif args.bench == "noise":
-            if "SIGNOFF_TEMP" not in os.environ:
-                raise MeasurementError("SIGNOFF_TEMP is not set, so the source's simulated temperature is unknown")
-            found = noise_figure(table, path, args.frequency, args.source, float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+        paths = [Path(name) for name in args.table] if args.table else [_run_dir() / f"{args.bench}.dat"]
+        if args.bench == "stability":
+            references = (args.source, args.source if args.port2 is None else args.port2)
+            found = stability([(path, read_table(path)) for path in paths], references, args.mode)
         else:
-            found = stability(table, path, args.source, args.mode)
+            if len(paths) > 1:
+                raise MeasurementError(f"{args.bench} reads one table")
+            path = paths[0]
+            table = read_table(path)
+            if args.bench == "tones":
+                found = tones(table, path, args.pin_dbm, args.load)
+            elif args.bench == "sweep":
+                found = single_tone(table, path, args.pin_dbm, args.load)
+            elif args.bench == "leakage":
+                found = leakage(table, path, args.source)
+            elif args.bench == "noise":
+                if "SIGNOFF_TEMP" not in os.environ:
+                    raise MeasurementError("SIGNOFF_TEMP is not set, so the source's simulated temperature is unknown")
+                found = noise_figure(table, path, args.frequency, args.source, float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+            else:
+                found = kick(table, path, args.start)
     except MeasurementError as error:
         print(f"mimix.figures: error: {error}", file=sys.stderr)
         return 1
