@@ -22,7 +22,7 @@ headroom.
 ## Results
 
 Every figure below comes from `signoff run signoff/mimix.toml` on 2026-12-20, simulated on the
-schematic (no block is drawn or extracted yet), at the five locked corners. The corner named is the
+schematic (that configuration does not use the drawn core yet), at the five locked corners. The corner named is the
 worst one. Transients are measured over 5 to 17.5 ns at ngspice's default tolerance; one tones run at
 ss_cold repeated at reltol 2e-5 moved IIP3 by 0.2 dB.
 
@@ -48,8 +48,8 @@ ss_cold repeated at reltol 2e-5 moved IIP3 by 0.2 dB.
 
 The last line of that run is SIGNOFF OPEN: every row that has a bench is met, and the rows that
 need the cascade model stand on the pending list. Only a run whose last line reads SIGNOFF PASS is
-signed off. `signoff/pending` lists what is not built yet (the model, the drawn core, two planted
-faults, the recorded corner crossings and the datasheet). The DC ladder at tt and ss_cold is in
+signed off. `signoff/pending` lists what is not built yet (the model, the drawn core in the front end's
+own configuration, the model's planted fault, the recorded corner crossings and the datasheet). The DC ladder at tt and ss_cold is in
 `doc/dc_ladder.md`, the design failures met so far in `doc/failures.md`, and the review of the plan
 in `doc/design_review.rst`.
 
@@ -74,7 +74,8 @@ instances in `blocks/mimix_core.spice`, and must follow any change there.
 
 `signoff/core.toml` checks the drawn core (kind analog) and runs the tones bench with the
 extracted core inside the schematic front end. These figures come from
-`signoff run signoff/core.toml --only drawn -j 2` and `signoff sim signoff/core.toml tones`:
+`signoff run signoff/core.toml -j 2`, and the schematic figures from
+`signoff sim signoff/core.toml tones --schematic`:
 
 | Figure | Value |
 |---|---|
@@ -82,13 +83,14 @@ extracted core inside the schematic front end. These figures come from
 | LVS | match |
 | Area | 6137 um2 |
 | Extracted wiring capacitance, all nets | 141 fF |
-| Conversion gain at tt, extracted core (schematic core) | 17.56 dB (17.74 dB) |
-| Conversion gain at ss_hot, extracted core (schematic core) | 13.92 dB (14.21 dB) |
+| Conversion gain at tt, extracted core (schematic core) | 17.52 dB (17.69 dB) |
+| Conversion gain at ss_hot, extracted core (schematic core) | 13.84 dB (14.14 dB) |
+| Conversion gain at ss_cold, ff_cold, ff_hot, extracted core | 16.15, 19.57, 17.54 dB |
 
 The extraction adds about 10 fF from each IF node to ground, most of it the bottom plate of a tank
-capacitor, which the kit's cap_cmim model leaves out. The tank is then tuned low, and the row
-misses at ss_hot. The same deck run in ngspice with Xc1 and Xc2 at 11.9 um in the extracted
-netlist gave 14.28 dB at ss_hot and 17.70 dB at tt. The planted layout fault
+capacitor, which the kit's cap_cmim model leaves out. That pulls the tank's resonance down, and
+the row misses at ss_hot. The same deck run in ngspice with Xc1 and Xc2 at 11.9 um in the
+extracted netlist gave 14.20 dB at ss_hot and 17.66 dB at tt. The planted layout fault
 (`tests/faults/swapped_lo_bars.patch`) lands the LO lines on the opposite base bars, and LVS
 catches it.
 
