@@ -126,24 +126,28 @@ label(M4, -EMITTER_TRACK, 2.5, "EA")
 label(M4, EMITTER_TRACK, 2.5, "EB")
 
 
-# IF tank above the quad: Xc2 below Xc1, each head to tail, straps out to the IF buses
+# IF tank above the quad: Xc1 left and Xc2 right, head to tail. Each top plate goes
+# straight out to its own side's IF bus, each bottom plate up and across to the other.
 TANK_Y = 8.6
-TANK_PITCH = 14.0
+CAP_GAP = 1.2
 tank_cap = pcell("cmim", w=TANK_CAP, l=TANK_CAP)
 cap_side = float(TANK_CAP[:-1])
-for index, top_plate_side in enumerate((1, -1)):
-    y0 = TANK_Y + index * TANK_PITCH
-    place(tank_cap, -cap_side / 2, y0)
-    strap_y = y0 + cap_side / 2
-    box(TM1, top_plate_side * (cap_side / 2 - 1.0), strap_y - 1.0,
-        top_plate_side * (IF_BUS_X + 0.8), strap_y + 1.0)
-    via(M3, TM1, top_plate_side * IF_BUS_X, strap_y, 2, 2)
-    box(M5, -top_plate_side * (cap_side / 2), strap_y - 1.0,
-        -top_plate_side * (IF_BUS_X + 0.4), strap_y + 1.0)
-    via(M3, M5, -top_plate_side * IF_BUS_X, strap_y, 2, 2)
+cap_top = TANK_Y + cap_side + 0.6
+for side, rise in ((-1, 1.5), (1, 3.5)):
+    x0 = CAP_GAP / 2 + 0.6 if side > 0 else -CAP_GAP / 2 - cap_side - 0.6
+    place(tank_cap, x0, TANK_Y)
+    strap_y = TANK_Y + cap_side / 2
+    box(TM1, side * (CAP_GAP / 2 + 2.0), strap_y - 1.0, side * (IF_BUS_X + 0.8), strap_y + 1.0)
+    via(M3, TM1, side * IF_BUS_X, strap_y, 2, 2)
+
+    plate_x = side * (CAP_GAP / 2 + 0.6 + cap_side / 2)
+    box(M5, plate_x - 1.0, cap_top - 1.0, plate_x + 1.0, cap_top + rise + 0.5)
+    via(M4, M5, plate_x, cap_top + rise, 2, 2)
+    box(M4, plate_x, cap_top + rise - 0.5, -side * (IF_BUS_X + 0.4), cap_top + rise + 0.5)
+    via(M3, M4, -side * IF_BUS_X, cap_top + rise, 2, 2)
 
 # Tank resistors to VCC at the top of each IF bus
-TANK_RES_Y = TANK_Y + 2 * TANK_PITCH - 0.6 + 1.0
+TANK_RES_Y = cap_top + 5.5
 VCC_Y = TANK_RES_Y + 4.0
 VCC_X = IF_BUS_X + 3.0
 tank_res = pcell("rppd", w=TANK_RES[0], l=TANK_RES[1], b=0)

@@ -64,9 +64,10 @@ and draws every wire by coordinates. `make layout` writes `build/gds/mimix_core.
 The quad is a cross-quad about the cell's centre. IFTP takes the left column and IFTN the right,
 LOQP the top row and LOQN the bottom, and each emitter node takes a diagonal, so EA and EB cross
 once in the gap between the columns. The LO pair sits under the quad, mirrored about the same
-axis, with a one-emitter dummy at each end and its 70 ohm loads above it. The tank capacitors are
-stacked on the axis above the quad, head to tail, and the tank resistors sit at the top of the IF
-buses. The sinks and the reference diode share one row of 2 um fingers: the reference in the
+axis, with a one-emitter dummy at each end and its 70 ohm loads above it. The tank capacitors sit
+side by side above the quad, head to tail: each top plate goes straight out to the IF bus on its
+own side, and each bottom plate goes up and across to the other. The tank resistors sit at the
+top of the IF buses. The sinks and the reference diode share one row of 2 um fingers: the reference in the
 middle, the CT sink and the LO tail interleaved two fingers at a time on each side, and a grounded
 dummy finger at each end. TAIL goes round the ends of the row to a bar under it, so it never
 crosses CT. Xc3 sits under the row. The device sizes are at the top of the script, named after the
@@ -81,16 +82,16 @@ extracted core inside the schematic front end. These figures come from
 |---|---|
 | DRC | zero errors |
 | LVS | match |
-| Area | 6137 um2 |
-| Extracted wiring capacitance, all nets | 141 fF |
-| Conversion gain at tt, extracted core (schematic core) | 17.52 dB (17.69 dB) |
-| Conversion gain at ss_hot, extracted core (schematic core) | 13.84 dB (14.14 dB) |
-| Conversion gain at ss_cold, ff_cold, ff_hot, extracted core | 16.15, 19.57, 17.54 dB |
+| Area | 5518 um2 |
+| Extracted wiring capacitance, all nets | 140 fF |
+| Conversion gain at tt, extracted core (schematic core) | 17.51 dB (17.69 dB) |
+| Conversion gain at ss_hot, extracted core (schematic core) | 13.82 dB (14.14 dB) |
+| Conversion gain at ss_cold, ff_cold, ff_hot, extracted core | 16.12, 19.57, 17.55 dB |
 
 The extraction adds about 10 fF from each IF node to ground, most of it the bottom plate of a tank
 capacitor, which the kit's cap_cmim model leaves out. That pulls the tank's resonance down, and
 the row misses at ss_hot. The same deck run in ngspice with Xc1 and Xc2 at 11.9 um in the
-extracted netlist gave 14.20 dB at ss_hot and 17.66 dB at tt. The planted layout fault
+extracted netlist gave 14.18 dB at ss_hot and 17.65 dB at tt. The planted layout fault
 (`tests/faults/swapped_lo_bars.patch`) lands the LO lines on the opposite base bars, and LVS
 catches it.
 
