@@ -16,11 +16,13 @@ XLen EN GND GND mimix_coil l=150p q=12 f0=17.2g cp=3f
 Xt CP CN PCT EA EB CT GND mimix_transformer lp=0.7n ls=0.6n k=0.75 kh=0.4 kx=0.15 q=12 f0=17.2g cx=15f cg=10f
 
 * wire loads
+* EA, EB and CT count only the run from the secondary to the core's edge, about 50 um of
+* Metal5; the extracted core carries its own wiring.
 Xwcp CP GND cparasitic c=8f
 Xwcn CN GND cparasitic c=8f
-Xwea EA GND cparasitic c=8f
-Xweb EB GND cparasitic c=8f
-Xwct CT GND cparasitic c=4f
+Xwea EA GND cparasitic c=4f
+Xweb EB GND cparasitic c=4f
+Xwct CT GND cparasitic c=2f
 .ends mimix_front
 
 * Mixer core, IF tank, LO termination and IF followers
@@ -31,10 +33,12 @@ Xlo LOP LON LIP LIN VLOCM VCC GND mimix_lo_buffer
 Xif IFTP IFTN IFP IFN IREFIF VCC GND mimix_if_buffer
 
 * wire loads
-Xwlip LIP GND cparasitic c=10f
-Xwlin LIN GND cparasitic c=10f
-Xwiftp IFTP GND cparasitic c=10f
-Xwiftn IFTN GND cparasitic c=10f
+* The core's ports count only the wiring outside it: the LO buffer's DC blocks sit at its edge,
+* and the IF nodes run about 80 um to the coil and the followers.
+Xwlip LIP GND cparasitic c=4f
+Xwlin LIN GND cparasitic c=4f
+Xwiftp IFTP GND cparasitic c=6f
+Xwiftn IFTN GND cparasitic c=6f
 Xwifp IFP GND cparasitic c=20f
 Xwifn IFN GND cparasitic c=20f
 .ends mimix_back
