@@ -8,7 +8,9 @@ CORNER ?= tt
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: setup typ test unit signoff pending dc dc-doc crossings mc sweep settle clean
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: setup typ test unit signoff pending dc dc-doc crossings mc sweep settle layout layout-png clean
 
 setup:
 	@mkdir -p build
@@ -23,8 +25,9 @@ test: unit signoff pending
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/core.toml
 
 pending:
 	@echo "signoff/pending:"
@@ -57,7 +60,7 @@ define record
 endef
 
 crossings: setup
-	$(call record,records/crossings.toml tones stability s11 lna_noise startup --corner $(CROSSINGS) --samples 0,crossings,Range crossings,pivot)
+	$(call record,records/crossings.toml tones stability cm_kick s11 lna_noise startup --corner $(CROSSINGS) --samples 0,crossings,Range crossings,pivot)
 
 mc: setup
 	$(call record,records/mismatch.toml tones --corner tt --samples 16,mismatch,Mismatch at typical,samples)
@@ -74,6 +77,15 @@ settle: setup
 	  printf 'signoff sim exited with %s.\n\n' "$$status"; \
 	  $(PYTHON) -m mimix.settle --report build/settle/spec/settle --corners $(SETTLE_CORNERS) || status=1; } > doc/settle.md; \
 	cat doc/settle.md; exit $$status
+
+# The PCell library writes scratch files in TMPDIR, so each run gets its own folder
+layout:
+	@mkdir -p build/tmp/layout
+	TMPDIR=$(CURDIR)/build/tmp/layout $(KLAYOUT_PYTHON) layout/mimix_core.py
+
+layout-png: layout
+	@mkdir -p build/tmp/layout-png
+	TMPDIR=$(CURDIR)/build/tmp/layout-png $(KLAYOUT_PYTHON) layout/plot.py build/gds/mimix_core.gds doc/mimix_core_layout.png 480
 
 clean:
 	rm -rf build

@@ -35,6 +35,9 @@ worst one. Transients are measured over 5 to 17.5 ns at ngspice's default tolera
 | LO leakage at the RF pins, 16 mismatch samples | -55 dBm max | -65.5 dBm (worst sample) | | schematic |
 | Power with the LO applied | 43.5 mW max | 21.8 mW | | schematic |
 | LNA stability, least mu 1 to 60 GHz, differential | 1 min | 1.10 | 1.08 (ff_cold) | schematic |
+| Common-mode stability, least mu 1 to 60 GHz, RF pins to CT (project row) | 1 min | 1.57 | 1.43 (ff_cold) | schematic |
+| Common-mode kick, settling to -20 dB at CT and the IF midpoint (project row) | 0.5 ns max | 0.15 ns | 0.16 ns (ss_hot) | schematic |
+| LNA peak Vce in the tones run (project row) | 1.35 V max | 1.15 V | 1.29 V (ff_cold) | schematic |
 | Beta-helper loop phase margin | 45 deg min | 67 deg | 59 deg (ff_cold) | schematic |
 | Vbe reference loop phase margin (project row) | 45 deg min | 85 deg | 84 deg (ff_hot) | schematic |
 | Supply current 25 to 30 us after a 10 us ramp | 7.25 mA min | 14.4 mA | 12.1 mA (ss_cold) | schematic |
@@ -57,18 +60,62 @@ These are transistor figures, not the model's P1dB. The DC ladder at tt and ss_c
 `doc/dc_ladder.md`, the design failures met so far in `doc/failures.md`, and the reviews of the plan
 and of the first cut in `doc/design_review.rst`.
 
+## Drawn core
+
+`mimix_core` is drawn by `layout/mimix_core.py`, one KLayout script that places the kit's PCells
+and draws every wire by coordinates. `make layout` writes `build/gds/mimix_core.gds`, and
+`make layout-png` draws the picture below from it with `layout/plot.py`.
+
+![mimix_core layout](doc/mimix_core_layout.png)
+
+The quad is a cross-quad about the cell's centre. IFTP takes the left column and IFTN the right,
+LOQP the top row and LOQN the bottom, and each emitter node takes a diagonal, so EA and EB cross
+once in the gap between the columns. The LO pair sits under the quad, mirrored about the same
+axis, with a one-emitter dummy at each end and its 70 ohm loads above it. The tank capacitors sit
+side by side above the quad, head to tail: each top plate goes straight out to the IF bus on its
+own side, and each bottom plate goes up and across to the other. The tank resistors sit at the
+top of the IF buses. The sinks and the reference diode share one row of 2 um fingers: the reference in the
+middle, the CT sink and the LO tail interleaved two fingers at a time on each side, and a grounded
+dummy finger at each end. TAIL goes round the ends of the row to a bar under it, so it never
+crosses CT. Xc3 sits under the row. The device sizes are at the top of the script, named after the
+instances in `blocks/mimix_core.spice`, and must follow any change there.
+
+`signoff/core.toml` checks the drawn core (kind analog) and runs the tones bench with the
+extracted core inside the schematic front end. These figures come from
+`signoff run signoff/core.toml -j 2`, and the schematic figures from
+`signoff sim signoff/core.toml tones --schematic`:
+
+| Figure | Value |
+|---|---|
+| DRC | zero errors |
+| LVS | match |
+| Area | 5518 um2 |
+| Extracted wiring capacitance, all nets | 140 fF |
+| Conversion gain at tt, extracted core (schematic core) | 17.51 dB (17.69 dB) |
+| Conversion gain at ss_hot, extracted core (schematic core) | 13.82 dB (14.14 dB) |
+| Conversion gain at ss_cold, ff_cold, ff_hot, extracted core | 16.12, 19.57, 17.55 dB |
+
+The extraction adds about 10 fF from each IF node to ground, most of it the bottom plate of a tank
+capacitor, which the kit's cap_cmim model leaves out. That pulls the tank's resonance down, and
+the row misses at ss_hot. The same deck run in ngspice with Xc1 and Xc2 at 11.9 um in the
+extracted netlist gave 14.18 dB at ss_hot and 17.65 dB at tt. The planted layout fault
+(`tests/faults/swapped_lo_bars.patch`) lands the LO lines on the opposite base bars, and LVS
+catches it.
+
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make typ` | runs the tones bench at typical and prints the conversion gain and the IF output power |
-| `make test` | the unit tests, then `signoff run signoff/mimix.toml` whole, then the pending list |
+| `make test` | the unit tests, then `signoff run` whole on `signoff/mimix.toml` and `signoff/core.toml`, then the pending list |
 | `make dc CORNER=ss_cold` | prints the DC ladder at one corner, from a 2 us transient |
 | `make dc-doc` | regenerates `doc/dc_ladder.md` at tt and ss_cold |
 | `make crossings` | runs the tones, stability, s11, lna_noise and startup benches at the five range crossings into `doc/crossings.md` |
 | `make sweep` | single-tone compression from -40 to -20 dBm at the five corners into `doc/compression.md` |
 | `make mc` | 16 fixed-seed mismatch samples of the tones bench at tt into `doc/mismatch.md` |
 | `make settle` | the tones stimulus run to 30 ns at tt and ss_cold, comparing the 5 ns window with one at 17.5 ns, into `doc/settle.md` |
+| `make layout` | writes the core's GDS to `build/gds/mimix_core.gds` |
+| `make layout-png` | redraws `doc/mimix_core_layout.png` from that GDS |
 
 `make typ` installs the Python packages on first use. One tones run takes about 30 s of CPU on one
 core. The whole `signoff run` takes about 25 minutes of CPU, most of it the 16 mismatch samples of
@@ -78,7 +125,7 @@ the tones and leakage benches, which is 9 minutes with `-j 3`.
 
 - ngspice 45 with the SG13G2 OSDI models.
 - The IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
-- KLayout, for the drawn core that comes later.
+- KLayout's Python module, for the drawn core (`$PYTHON_EXE`, or `python3` where it has the module).
 - `signoff`, the sign-off command installed on the machine. Its last line must read SIGNOFF PASS for
   anything to be signed off.
 - Python 3.11 with numpy, scipy, scikit-rf, pytest and matplotlib (`requirements.txt`), all served as
@@ -92,6 +139,7 @@ the tones and leakage benches, which is 9 minutes with `-j 3`.
 | `passives/` | lumped coil, centre-tapped coil, transformer, bond wire and pad |
 | `benches/` | ngspice decks, one for each figure, and the DC ladder |
 | `mimix/` | coherent single-bin DFT, bench figures, DC ladder table |
-| `signoff/` | the configuration, the locked limits copy and the pending list |
-| `tests/` | pytest, test cases, and the planted start-up fault |
+| `layout/` | the core's KLayout script and the picture script |
+| `signoff/` | the configurations, the locked limits copies and the pending list |
+| `tests/` | pytest, test cases, and the planted faults |
 | `doc/` | design review, DC ladder, failure notes |
