@@ -13,8 +13,8 @@ Xc1 IFTP IFTN cap_cmim w=9u l=9u ; 0.12 pF each, tunes 2.3 nH per side to 3.44 G
 Xc2 IFTN IFTP cap_cmim w=9u l=9u ; 0.12 pF each, tunes 2.3 nH per side to 3.44 GHz with the quad, coil, followers and their sink gates
 * The shunt resistors go to VCC rather than across the tank. They then also damp the
 * common mode of the IF coil, which otherwise oscillates with the quad near 17 GHz.
-Xr1 IFTP VCC GND rppd w=2u l=1.43u b=0 ; 220 ohm per side, loaded Q near 3 with the coil
-Xr2 IFTN VCC GND rppd w=2u l=1.43u b=0 ; 220 ohm per side, loaded Q near 3 with the coil
+Xr1 IFTP VCC GND rppd w=2u l=1.67u b=0 ; 250 ohm per side, loaded Q near 3 with the coil
+Xr2 IFTN VCC GND rppd w=2u l=1.67u b=0 ; 250 ohm per side, loaded Q near 3 with the coil
 
 * LO output pair
 Xq7 LOQN LIP TAIL GND npn13G2 Nx=10 ; 1.5 mA each at the crossing, 3 mA switched, low Vbe for the tail headroom

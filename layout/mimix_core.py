@@ -13,9 +13,9 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 QUAD_NX = 4                 # Xq3..Xq6
 LO_NX = 10                  # Xq7, Xq8
 DUMMY_NX = 1                # LO pair end dummies
-TANK_CAP = "12.1u"          # Xc1, Xc2 (square)
+TANK_CAP = "9u"             # Xc1, Xc2 (square)
 REF_CAP = "25.8u"           # Xc3 (square)
-TANK_RES = ("2u", "1.43u")  # Xr1, Xr2 (w, l)
+TANK_RES = ("2u", "1.67u")  # Xr1, Xr2 (w, l)
 LOAD_RES = ("6u", "1.35u")  # Xr3, Xr4
 SINK_FINGERS = 25           # Xm1 (CT sink)
 TAIL_FINGERS = 25           # Xm2 (LO tail)
