@@ -34,7 +34,7 @@ pending:
 	@cat signoff/pending
 
 dc: setup
-	$(SIGNOFF) sim $(CONFIG) dc --corner $(CORNER) --out build/signoff/dc-$(CORNER) > build/dc-$(CORNER).log
+	$(SIGNOFF) sim $(CONFIG) dc --corner $(CORNER) --schematic --out build/signoff/dc-$(CORNER) > build/dc-$(CORNER).log
 	$(PYTHON) -m mimix.ladder build/signoff/dc-$(CORNER)/spec/dc/$(CORNER)/run.log --title "Corner $(CORNER)" | tee build/dc-$(CORNER).md
 
 # doc/dc_ladder.md is generated here, from the dc bench at tt and ss_cold
