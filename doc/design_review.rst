@@ -100,7 +100,8 @@ rows below are the findings on gain margin, mismatch, linearity and settling.
        14 dB); ``make mc``
    * - The gain margin was 0.2 dB at ss_hot before layout.
      - serious
-     - Push-pull IF followers raise the follower gain from 0.74 to 0.87 at no extra current.
+     - Push-pull IF followers raise the follower gain from 0.74 to 0.87 at no extra current, and
+       the tank resistors go from 220 to 250 ohm.
      - ``tones``: ``conversion_gain`` at every corner; ``make crossings``
    * - Gain, IIP3 and compression pulled against each other within the fixed currents. The
        followers set IIP3 and clipped first, and the PTAT CT sink carried only 2.18 mA at ss_cold.

@@ -21,41 +21,41 @@ headroom.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/mimix.toml -j 3` on 2026-12-20, simulated on the
-schematic (no block is drawn or extracted yet), at the five locked corners. The corner named is the
-worst one. Transients are measured over 5 to 17.5 ns at ngspice's default tolerance.
+Every figure below comes from `signoff run signoff/mimix.toml -j 3` on 2026-12-20, with the
+extracted mixer core and the other blocks as schematics, at the five locked corners. The corner
+named is the worst one. Transients are measured over 5 to 17.5 ns at ngspice's default tolerance.
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| Conversion gain, 17.2 to 3.44 GHz into 100 ohm | 14 dB min | 19.2 dB | 16.0 dB (ss_hot) | schematic |
-| Conversion gain at ss_hot, mean less 3 sigma of 16 mismatch samples (project row) | 14 dB min | | 14.7 dB | schematic |
-| IIP3, tones at 17.20 and 17.28 GHz, -40 dBm each | -18 dBm min | -7.7 dBm | -9.9 dBm (ss_hot) | schematic |
-| S11, 17.00 to 17.35 GHz, bond wires included | -10 dB max | -20.4 dB | -16.0 dB (ss_cold) | schematic |
+| Conversion gain, 17.2 to 3.44 GHz into 100 ohm | 14 dB min | 19.9 dB | 16.5 dB (ss_hot) | extracted core |
+| Conversion gain at ss_hot, mean less 3 sigma of 16 mismatch samples (project row) | 14 dB min | | 15.5 dB | extracted core |
+| IIP3, tones at 17.20 and 17.28 GHz, -40 dBm each | -18 dBm min | -8.3 dBm | -10.0 dBm (ss_hot) | extracted core |
+| S11, 17.00 to 17.35 GHz, bond wires included | -10 dB max | -20.1 dB | -15.9 dB (ss_cold) | schematic |
 | LNA noise figure at 17.2 GHz, 290 K source | 4.5 dB max | 2.9 dB | 3.5 dB (ss_hot) | schematic, .noise |
-| LO leakage at the RF pins, 16 mismatch samples | -55 dBm max | -65.5 dBm (worst sample) | | schematic |
-| Power with the LO applied | 43.5 mW max | 21.8 mW | | schematic |
+| LO leakage at the RF pins, 16 mismatch samples | -55 dBm max | -63.4 dBm (worst sample) | | extracted core |
+| Power with the LO applied | 43.5 mW max | 21.8 mW | | extracted core |
 | LNA stability, least mu 1 to 60 GHz, differential | 1 min | 1.10 | 1.08 (ff_cold) | schematic |
-| Common-mode stability, least mu 1 to 60 GHz, RF pins to CT (project row) | 1 min | 1.57 | 1.43 (ff_cold) | schematic |
-| Common-mode kick, settling to -20 dB at CT and the IF midpoint (project row) | 0.5 ns max | 0.15 ns | 0.16 ns (ss_hot) | schematic |
-| LNA peak Vce in the tones run (project row) | 1.35 V max | 1.15 V | 1.29 V (ff_cold) | schematic |
-| Beta-helper loop phase margin | 45 deg min | 67 deg | 59 deg (ff_cold) | schematic |
+| Common-mode stability, least mu 1 to 60 GHz, RF pins to CT (project row) | 1 min | 1.55 | 1.35 (ff_cold) | extracted core |
+| Common-mode kick, settling to -20 dB at CT and the IF midpoint (project row) | 0.5 ns max | 0.34 ns | 0.39 ns (ss_cold) | extracted core |
+| LNA peak Vce in the tones run (project row) | 1.35 V max | 1.13 V | 1.27 V (ff_cold) | extracted core |
+| Beta-helper loop phase margin | 45 deg min | 66 deg | 58 deg (ff_cold) | schematic |
 | Vbe reference loop phase margin (project row) | 45 deg min | 85 deg | 84 deg (ff_hot) | schematic |
-| Supply current 25 to 30 us after a 10 us ramp | 7.25 mA min | 14.4 mA | 12.1 mA (ss_cold) | schematic |
+| Supply current 25 to 30 us after a 10 us ramp | 7.25 mA min | 14.4 mA | 12.1 mA (ss_cold) | extracted core |
 | Bias cell supply current (project row) | 0.5 mA max | 0.38 mA | 0.45 mA (ff_hot) | schematic |
 | Helper PMOS headroom (project row) | 0.15 V min | 0.44 V | 0.29 V (ss_cold) | schematic |
-| IF output power per tone, -40 dBm in | | -20.8 dBm | -24.0 dBm (ss_hot) | schematic |
+| IF output power per tone, -40 dBm in | | -20.1 dBm | -23.5 dBm (ss_hot) | extracted core |
 | Input P1dB | -28 dBm min | not built | | model |
 | Model against transistors on gain | 1 dB max | not built | | model |
 
 The last line of that run is SIGNOFF OPEN: every row that has a bench is met, and the rows that
 need the cascade model stand on the pending list. Only a run whose last line reads SIGNOFF PASS is
-signed off. `signoff/pending` lists what is not built yet (the model, the drawn core, two planted
-faults, the recorded corner crossings and the datasheet).
+signed off. `signoff/pending` lists what is not built yet (the model, the model's planted fault,
+the recorded corner crossings and the datasheet).
 
 Runs too long for CI are make targets that write their tables into `doc/`: the range crossings
-(`doc/crossings.md`, least gain 15.4 dB at ss_hot_capbcs), single-tone compression
-(`doc/compression.md`, lowest input 1 dB point -21.4 dBm at ss_cold), mismatch at typical
-(`doc/mismatch.md`, gain sigma 0.34 dB) and the settling of the tones window (`doc/settle.md`).
+(`doc/crossings.md`, least gain 16.1 dB at ss_hot_capbcs), single-tone compression
+(`doc/compression.md`, lowest input 1 dB point -21.3 dBm at ss_cold), mismatch at typical
+(`doc/mismatch.md`, gain sigma 0.29 dB) and the settling of the tones window (`doc/settle.md`).
 These are transistor figures, not the model's P1dB. The DC ladder at tt and ss_cold is in
 `doc/dc_ladder.md`, the design failures met so far in `doc/failures.md`, and the reviews of the plan
 and of the first cut in `doc/design_review.rst`.
@@ -89,16 +89,15 @@ extracted core inside the schematic front end. These figures come from
 |---|---|
 | DRC | zero errors |
 | LVS | match |
-| Area | 5518 um2 |
-| Extracted wiring capacitance, all nets | 140 fF |
-| Conversion gain at tt, extracted core (schematic core) | 17.51 dB (17.69 dB) |
-| Conversion gain at ss_hot, extracted core (schematic core) | 13.82 dB (14.14 dB) |
-| Conversion gain at ss_cold, ff_cold, ff_hot, extracted core | 16.12, 19.57, 17.55 dB |
+| Area | 5330 um2 |
+| Extracted wiring capacitance, all nets | 137 fF |
+| Conversion gain at tt, extracted core (schematic core) | 19.92 dB (19.93 dB) |
+| Conversion gain at ss_hot, extracted core (schematic core) | 16.50 dB (16.66 dB) |
+| Conversion gain at ss_cold, ff_cold, ff_hot, extracted core | 20.35, 21.75, 18.79 dB |
 
 The extraction adds about 10 fF from each IF node to ground, most of it the bottom plate of a tank
-capacitor, which the kit's cap_cmim model leaves out. That pulls the tank's resonance down, and
-the row misses at ss_hot. The same deck run in ngspice with Xc1 and Xc2 at 11.9 um in the
-extracted netlist gave 14.18 dB at ss_hot and 17.65 dB at tt. The planted layout fault
+capacitor, which the kit's cap_cmim model leaves out. Xc1 and Xc2 are sized with it counted, so
+the extracted tank peaks near 3.43 GHz at ss_hot. The planted layout fault
 (`tests/faults/swapped_lo_bars.patch`) lands the LO lines on the opposite base bars, and LVS
 catches it.
 

@@ -5,18 +5,18 @@ signoff sim exited with 0.
 
 | Corner | Gain at -40 dBm (dB) | Input 1 dB point (dBm) | Peak LNA Vce at -28 dBm (V) | Least pair current at -28 dBm (mA) |
 |---|---|---|---|---|
-| tt | 19.26 | -20.8 | 1.249 | 0.345 |
-| ss_hot | 16.05 | -20.3 | 1.148 | 0.422 |
-| ss_cold | 19.76 | -21.4 | 1.259 | 0.233 |
-| ff_cold | 20.94 | -20.5 | 1.376 | 0.330 |
-| ff_hot | 18.10 | beyond the sweep | 1.266 | 0.533 |
+| tt | 19.93 | -20.5 | 1.148 | 0.222 |
+| ss_hot | 16.52 | -20.1 | 1.033 | 0.313 |
+| ss_cold | 20.36 | -21.3 | 1.178 | 0.092 |
+| ff_cold | 21.75 | -20.2 | 1.288 | 0.205 |
+| ff_hot | 18.80 | beyond the sweep | 1.142 | 0.427 |
 
-The lowest input 1 dB point is at ss_cold: -21.4 dBm.
+The lowest input 1 dB point is at ss_cold: -21.3 dBm.
 
 ## Verdicts of signoff
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain of one 17.2 GHz tone, against its available power | no limit | 19.257 | dB | tt pin_dbm=-40 | 14.985 | 20.95 | measured on the schematic (stretch) |
-| Peak Vce of the LNA devices over the window | no limit | 1.218 | V | tt pin_dbm=-40 | 1.1205 | 1.458 | measured on the schematic (stretch) |
-| Least current in either switching pair over the window | no limit | 0.84139 | mA | tt pin_dbm=-40 | -1.7224 | 1.0813 | measured on the schematic (stretch) |
+| Conversion gain of one 17.2 GHz tone, against its available power | no limit | 19.934 | dB | tt pin_dbm=-40 | 15.494 | 21.747 | measured on the schematic (stretch) |
+| Peak Vce of the LNA devices over the window | no limit | 1.1199 | V | tt pin_dbm=-40 | 1.0066 | 1.3464 | measured on the schematic (stretch) |
+| Least current in either switching pair over the window | no limit | 0.73132 | mA | tt pin_dbm=-40 | -1.5914 | 0.98142 | measured on the schematic (stretch) |

@@ -90,7 +90,15 @@ block bench, so most of these were found there before the front end was put toge
   falling output pulls harder on its own sink at no extra DC current. The follower gain rose to
   0.87, ss_hot to 16.0 dB, the worst IIP3 to -9.9 dBm (ss_hot), and the worst single-tone input
   1 dB point to -21.4 dBm (ss_cold). The sink gates add about 0.3 pF to each tank node, so the tank
-  capacitors went from 0.22 to 0.12 pF each.
+  capacitors went from 0.22 to 0.12 pF each. With IIP3 no longer bound by the followers, the tank
+  resistors then went from 220 to 250 ohm for another 0.7 dB, and ss_hot reads 16.5 dB with the
+  extracted core.
+- **Longer common-mode ringing at the IF tank.** The push-pull coupling also hands the tank's
+  common mode to both sink gates, and the ringing at the IF midpoint after a kick into CT grew from
+  0.15 to 0.34 ns at tt and 0.39 ns at ss_cold, against 0.5 ns allowed. About 58 ohm of rppd in
+  series with each coupling capacitor brought it back to 0.15 ns, but its loss loaded the tank and
+  cost 3 dB of gain, so it was left out. The ringing stays inside its row at every corner and
+  crossing.
 
 ## Benches
 

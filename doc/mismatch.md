@@ -5,38 +5,39 @@ signoff sim exited with 0.
 
 | Sample | mc_gain (dB) | mc_iip3 (dBm) | mc_power (mW) |
 |---|---|---|---|
-| 1 | 19.201 | -7.542 | 21.749 |
-| 2 | 19.331 | -6.396 | 21.234 |
-| 3 | 19.838 | -5.998 | 21.704 |
-| 4 | 19.168 | -8.133 | 21.586 |
-| 5 | 19.268 | -7.433 | 21.316 |
-| 6 | 18.671 | -8.052 | 21.380 |
-| 7 | 19.701 | -6.046 | 21.902 |
-| 8 | 19.148 | -7.952 | 21.579 |
-| 9 | 19.459 | -7.252 | 22.449 |
-| 10 | 19.270 | -7.558 | 22.154 |
-| 11 | 18.540 | -8.520 | 21.534 |
-| 12 | 19.056 | -7.459 | 21.005 |
-| 13 | 19.282 | -8.020 | 21.982 |
-| 14 | 19.390 | -6.659 | 21.600 |
-| 15 | 19.435 | -6.967 | 21.631 |
-| 16 | 19.733 | -6.452 | 21.726 |
-| mean | 19.281 | -7.277 | 21.658 |
-| sigma | 0.343 | 0.782 | 0.354 |
+| 1 | 19.509 | -8.499 | 20.696 |
+| 2 | 20.385 | -7.305 | 21.928 |
+| 3 | 20.350 | -7.270 | 21.397 |
+| 4 | 20.073 | -8.403 | 21.896 |
+| 5 | 19.976 | -8.041 | 21.451 |
+| 6 | 19.319 | -8.835 | 21.602 |
+| 7 | 19.884 | -7.585 | 20.648 |
+| 8 | 20.117 | -8.694 | 22.751 |
+| 9 | 19.959 | -8.440 | 21.913 |
+| 10 | 20.043 | -8.345 | 22.003 |
+| 11 | 19.743 | -8.727 | 23.287 |
+| 12 | 19.933 | -8.245 | 21.241 |
+| 13 | 20.081 | -8.836 | 22.642 |
+| 14 | 19.996 | -8.095 | 21.632 |
+| 15 | 20.329 | -7.752 | 22.419 |
+| 16 | 20.249 | -7.481 | 21.561 |
+| mean | 19.996 | -8.160 | 21.817 |
+| sigma | 0.290 | 0.536 | 0.709 |
 
 ## Verdicts of signoff
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain 17.20 to 3.44 GHz into 100 ohm, typical corner (transistors) | at least 14 | 19.249 | dB | tt | 19.249 | 19.249 | met on the schematic |
-| Conversion gain 17.20 to 3.44 GHz into 100 ohm (transistors, extracted core) | at least 14 | 19.249 | dB | tt | 19.249 | 19.249 | met on the schematic |
-| Input IP3, tones at 17.20 and 17.28 GHz, -40 dBm each (transistors) | at least -18 | -7.7126 | dBm | tt | -7.7126 | -7.7126 | met on the schematic |
-| Input IP3, stretch goal | at least -14 | -7.7126 | dBm | tt | -7.7126 | -7.7126 | met on the schematic (stretch) |
-| Supply power with the LO applied, typical corner | at most 43.5 | 21.847 | mW | tt | 21.847 | 21.847 | met on the schematic |
-| Supply current of the bias cell alone, with the LO applied | at most 0.5 | 0.37836 | mA | tt | 0.37836 | 0.37836 | met on the schematic |
-| Conversion gain, mean less three sigma over 16 fixed-seed mismatch samples | at least 14 | 18.25 | dB | tt, 3sigma of 16 samples | 18.25 | 20.311 | met on the schematic |
-| IF output power of the 3.44 GHz tone into 100 ohm, for -40 dBm in | no limit | -20.751 | dBm | tt | -20.751 | -20.751 | measured on the schematic (stretch) |
-| Least current in either switching pair over the window | no limit | 0.67013 | mA | tt | 0.67013 | 0.67013 | measured on the schematic (stretch) |
-| Conversion gain, one value a sample | no limit | 19.201 | dB | tt sample 1 | 18.54 | 19.838 | measured on the schematic (stretch) |
-| Input IP3, one value a sample | no limit | -7.5425 | dBm | tt sample 1 | -8.5204 | -5.9985 | measured on the schematic (stretch) |
-| Supply power, one value a sample | no limit | 21.749 | mW | tt sample 1 | 21.005 | 22.449 | measured on the schematic (stretch) |
+| Conversion gain 17.20 to 3.44 GHz into 100 ohm, typical corner (transistors) | at least 14 | 19.922 | dB | tt | 19.922 | 19.922 | met on the schematic |
+| Conversion gain 17.20 to 3.44 GHz into 100 ohm (transistors, extracted core) | at least 14 | 19.922 | dB | tt | 19.922 | 19.922 | met on the schematic |
+| Input IP3, tones at 17.20 and 17.28 GHz, -40 dBm each (transistors) | at least -18 | -8.2887 | dBm | tt | -8.2887 | -8.2887 | met on the schematic |
+| Input IP3, stretch goal | at least -14 | -8.2887 | dBm | tt | -8.2887 | -8.2887 | met on the schematic (stretch) |
+| Supply power with the LO applied, typical corner | at most 43.5 | 21.808 | mW | tt | 21.808 | 21.808 | met on the schematic |
+| Supply current of the bias cell alone, with the LO applied | at most 0.5 | 0.37837 | mA | tt | 0.37837 | 0.37837 | met on the schematic |
+| Conversion gain, mean less three sigma over 16 fixed-seed mismatch samples | at least 14 | 19.127 | dB | tt, 3sigma of 16 samples | 19.127 | 20.866 | met on the schematic |
+| Highest collector-emitter voltage of Q1/Q2 over the 5 to 17.5 ns window of the tones run, against the npn13G2 BVCEO of 1.4 V minimum | at most 1.35 | 1.1308 | V | tt | 1.1308 | 1.1308 | met on the schematic |
+| IF output power of the 3.44 GHz tone into 100 ohm, for -40 dBm in | no limit | -20.078 | dBm | tt | -20.078 | -20.078 | measured on the schematic (stretch) |
+| Least current in either switching pair over the window | no limit | 0.55364 | mA | tt | 0.55364 | 0.55364 | measured on the schematic (stretch) |
+| Conversion gain, one value a sample | no limit | 19.509 | dB | tt sample 1 | 19.319 | 20.385 | measured on the schematic (stretch) |
+| Input IP3, one value a sample | no limit | -8.4993 | dBm | tt sample 1 | -8.8359 | -7.2696 | measured on the schematic (stretch) |
+| Supply power, one value a sample | no limit | 20.696 | mW | tt sample 1 | 20.648 | 23.287 | measured on the schematic (stretch) |

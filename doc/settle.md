@@ -5,7 +5,7 @@ signoff sim exited with 0.
 
 | Corner | Gain at 5 ns (dB) | Gain at 17.5 ns (dB) | IIP3 at 5 ns (dBm) | IIP3 at 17.5 ns (dBm) | Agree |
 |---|---|---|---|---|---|
-| tt | 19.249 | 19.249 | -7.71 | -7.52 | yes |
-| ss_cold | 19.747 | 19.746 | -9.52 | -9.36 | yes |
+| tt | 19.922 | 19.922 | -8.29 | -8.06 | yes |
+| ss_cold | 20.346 | 20.346 | -9.84 | -9.63 | yes |
 
 The windows must agree within 0.1 dB of gain and 0.3 dB of IIP3.
