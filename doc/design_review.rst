@@ -80,7 +80,7 @@ Review of the first cut
 
 The first cut met every bench row at every locked corner. It was then reviewed from its netlists
 and benches, with confirming runs, mismatch samples, the range crossings and a 30 ns tones run. The
-rows below are the findings on gain margin, mismatch, linearity and settling.
+rows below are its findings, with the fix that was built for each.
 
 .. list-table::
    :header-rows: 1
@@ -90,6 +90,22 @@ rows below are the findings on gain margin, mismatch, linearity and settling.
      - Severity
      - Fix
      - Covered by
+   * - The common-mode stability run measured an open port. CT sat on 1 Mohm with the quad and LO
+       pair detached and an ideal supply, so abs(S22) was 0.9999 and mu read 1.00005 at every
+       corner whatever the circuit did.
+     - serious
+     - Port 2 of the common mode is CT itself, terminated by the real sink, quad and LO pair with
+       the LO static at its zero crossing and at its peak, and VCC comes through its bond wire and
+       pad. A current kick into CT times the ringing at CT and at the IF tank's midpoint.
+     - ``stability``: project row ``lna_stability_cm``; ``cm_kick``: project row
+       ``cm_kick_settle`` (0.5 ns at most); ``make crossings``
+   * - The LNA's Vce passed BVCEO (1.4 V minimum) inside the range. At ss, 1.6 V and -20 C it sat
+       at 1.363 V DC and peaked at 1.39 V at -40 dBm, because the centre-tap drop is least where
+       the PTAT current is least.
+     - serious
+     - Centre-tap feed raised from 72 to 97 ohm and Cn re-centred at 0.81 of the new Cbc.
+     - ``tones``: project row ``lna_vce_peak`` (1.35 V at most); the crossing ss_highv_cold in
+       ``make crossings``; the value at -28 dBm in ``make sweep``
    * - Mismatch moved the gain by 0.52 dB sigma at tt, with the supply power, because the PTAT
        core and the LNA reference were single npn instances and the kit gives each instance a 10 %
        area mismatch. At ss_hot, 14.2 dB nominal, a part one sigma low missed 14 dB.

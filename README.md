@@ -30,27 +30,27 @@ named is the worst one. Transients are measured over 5 to 17.5 ns at ngspice's d
 | Conversion gain, 17.2 to 3.44 GHz into 100 ohm | 14 dB min | 19.9 dB | 16.5 dB (ss_hot) | extracted core |
 | Conversion gain at ss_hot, mean less 3 sigma of 16 mismatch samples (project row) | 14 dB min | | 15.5 dB | extracted core |
 | IIP3, tones at 17.20 and 17.28 GHz, -40 dBm each | -18 dBm min | -8.3 dBm | -10.0 dBm (ss_hot) | extracted core |
-| S11, 17.00 to 17.35 GHz, bond wires included | -10 dB max | -20.1 dB | -15.9 dB (ss_cold) | schematic |
-| LNA noise figure at 17.2 GHz, 290 K source | 4.5 dB max | 2.9 dB | 3.5 dB (ss_hot) | schematic, .noise |
+| S11, 17.00 to 17.35 GHz, bond wires included | -10 dB max | -20.1 dB | -15.9 dB (ss_cold) | extracted core |
+| LNA noise figure at 17.2 GHz, 290 K source | 4.5 dB max | 2.9 dB | 3.5 dB (ss_hot) | extracted core, .noise |
 | LO leakage at the RF pins, 16 mismatch samples | -55 dBm max | -63.4 dBm (worst sample) | | extracted core |
 | Power with the LO applied | 43.5 mW max | 21.8 mW | | extracted core |
-| LNA stability, least mu 1 to 60 GHz, differential | 1 min | 1.10 | 1.08 (ff_cold) | schematic |
+| LNA stability, least mu 1 to 60 GHz, differential | 1 min | 1.10 | 1.08 (ff_cold) | schematic (the core is not in this two-port) |
 | Common-mode stability, least mu 1 to 60 GHz, RF pins to CT (project row) | 1 min | 1.55 | 1.35 (ff_cold) | extracted core |
 | Common-mode kick, settling to -20 dB at CT and the IF midpoint (project row) | 0.5 ns max | 0.34 ns | 0.39 ns (ss_cold) | extracted core |
 | LNA peak Vce in the tones run (project row) | 1.35 V max | 1.13 V | 1.27 V (ff_cold) | extracted core |
-| Beta-helper loop phase margin | 45 deg min | 66 deg | 58 deg (ff_cold) | schematic |
-| Vbe reference loop phase margin (project row) | 45 deg min | 85 deg | 84 deg (ff_hot) | schematic |
+| Beta-helper loop phase margin | 45 deg min | 66 deg | 58 deg (ff_cold) | extracted core |
+| Vbe reference loop phase margin (project row) | 45 deg min | 85 deg | 84 deg (ff_hot) | extracted core |
 | Supply current 25 to 30 us after a 10 us ramp | 7.25 mA min | 14.4 mA | 12.1 mA (ss_cold) | extracted core |
-| Bias cell supply current (project row) | 0.5 mA max | 0.38 mA | 0.45 mA (ff_hot) | schematic |
-| Helper PMOS headroom (project row) | 0.15 V min | 0.44 V | 0.29 V (ss_cold) | schematic |
+| Bias cell supply current (project row) | 0.5 mA max | 0.38 mA | 0.45 mA (ff_hot) | extracted core |
+| Helper PMOS headroom (project row) | 0.15 V min | 0.44 V | 0.29 V (ss_cold) | extracted core |
 | IF output power per tone, -40 dBm in | | -20.1 dBm | -23.5 dBm (ss_hot) | extracted core |
 | Input P1dB | -28 dBm min | not built | | model |
 | Model against transistors on gain | 1 dB max | not built | | model |
 
 The last line of that run is SIGNOFF OPEN: every row that has a bench is met, and the rows that
 need the cascade model stand on the pending list. Only a run whose last line reads SIGNOFF PASS is
-signed off. `signoff/pending` lists what is not built yet (the model, the model's planted fault,
-the recorded corner crossings and the datasheet).
+signed off. `signoff/pending` lists what is not built yet (the model, the model's planted fault
+and the datasheet). MIMIX has no logic, so no logic bench, fault or OpenROAD flow applies.
 
 Runs too long for CI are make targets that write their tables into `doc/`: the range crossings
 (`doc/crossings.md`, least gain 16.1 dB at ss_hot_capbcs), single-tone compression
@@ -137,8 +137,9 @@ the tones and leakage benches, which is 9 minutes with `-j 3`.
 | `blocks/` | one subcircuit a file: `mimix_lna`, `mimix_core`, `mimix_lo_buffer`, `mimix_bias`, `mimix_if_buffer`, and the IP `mimix` in `mimix.spice` |
 | `passives/` | lumped coil, centre-tapped coil, transformer, bond wire and pad |
 | `benches/` | ngspice decks, one for each figure, and the DC ladder |
-| `mimix/` | coherent single-bin DFT, bench figures, DC ladder table |
+| `mimix/` | coherent single-bin DFT, bench figures, DC ladder, record tables and the settling check |
 | `layout/` | the core's KLayout script and the picture script |
 | `signoff/` | the configurations, the locked limits copies and the pending list |
+| `records/` | configurations for the runs kept outside CI (crossings, compression, mismatch, settling) |
 | `tests/` | pytest, test cases, and the planted faults |
-| `doc/` | design review, DC ladder, failure notes |
+| `doc/` | design review, DC ladder, records, failure notes, layout picture |

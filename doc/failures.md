@@ -100,6 +100,25 @@ block bench, so most of these were found there before the front end was put toge
   cost 3 dB of gain, so it was left out. The ringing stays inside its row at every corner and
   crossing.
 
+## Core layout
+
+- **pSD spacing in the quad.** The two quad rows first left their pSD outlines 0.14 um apart,
+  under the 0.31 um minimum. The rows now abut, so the outlines merge.
+- **CT shorted to TAIL.** A wrong y offset made the CT and TAIL bars overlap, and LVS saw one net
+  (Xm1 and Xm2 merged, TAIL unmatched). The bar positions were corrected.
+- **Minimum area and off-grid shapes.** Single-via poly contacts and one-column Metal1 to Metal3
+  stacks failed the Metal1 and Metal2 minimum-area rules, and fractional placements put Metal2,
+  Metal3 and Via2 off the 5 nm grid. The script now uses Metal1 pads and 2 x 2 stacks and snaps
+  every coordinate to 5 nm.
+- **TAIL coupling into CT.** The first row ran the CT and TAIL bars side by side for 48 um, with
+  8.8 fF between them. TAIL swings at twice the LO, and the least quad pair current fell from 0.64
+  to 0.33 mA at tt. TAIL now goes round the ends of the row to a bar under it, which leaves 0.8 fF.
+- **Tank detuned by the extraction.** The kit's cap_cmim model has no bottom-plate capacitance, so
+  the extracted core added about 10 fF from each IF node to ground and 5 fF across, and the gain at
+  ss_hot fell from 14.14 to 13.82 dB with the first tank. Removing the extracted parasitics one
+  group at a time at ss_hot put most of the loss on the IF nets. The tank capacitors are now sized
+  with the extraction counted.
+
 ## Benches
 
 - **ngspice redirection.** A `let` with `>=` in the tones bench was read as an output redirection,
