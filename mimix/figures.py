@@ -154,11 +154,17 @@ def kick(table, path, start):
     return found
 
 
-def _run_dir():
+def run_dir():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasurementError("SIGNOFF_DIR is not set, so the run's folder is unknown")
     return Path(folder)
+
+
+def print_figures(found):
+    """One 'name = value' line a figure, the form signoff reads."""
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
 
 
 def main(argv=None):
@@ -176,7 +182,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        paths = [Path(name) for name in args.table] if args.table else [_run_dir() / f"{args.bench}.dat"]
+        paths = [Path(name) for name in args.table] if args.table else [run_dir() / f"{args.bench}.dat"]
         if args.bench == "stability":
             references = (args.source, args.source if args.port2 is None else args.port2)
             found = stability([(path, read_table(path)) for path in paths], references, args.mode)
@@ -201,8 +207,7 @@ def main(argv=None):
         print(f"mimix.figures: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(found)
     return 0
 
 

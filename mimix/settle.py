@@ -1,7 +1,6 @@
 """Settling of the two-tone run: the figures from the specification's window against a later one."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -66,19 +65,13 @@ def main(argv=None):
         return 0 if settled else 1
 
     try:
-        if args.table:
-            path = Path(args.table)
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"], "settle.dat")
-        else:
-            raise MeasurementError("SIGNOFF_DIR is not set, so the run's folder is unknown")
+        path = Path(args.table) if args.table else figures.run_dir() / "settle.dat"
         found = compare(read_table(path), path, args.pin_dbm, args.load)
     except MeasurementError as error:
         print(f"mimix.settle: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    figures.print_figures(found)
     return 0
 
 
