@@ -107,7 +107,11 @@ def samples(records):
 
 
 def pivot(records, rows=None):
-    """Markdown table of rows against places, in the order first met."""
+    """Markdown table of rows against places, in the order first met.
+
+    A place can hold several values of one row (signoff gives both ends of a 3 sigma spread), and
+    the cell then lists them all.
+    """
     places, names, cells, units = [], [], {}, {}
     for row, where, value, unit in records:
         if rows is not None and row not in rows:
@@ -116,13 +120,13 @@ def pivot(records, rows=None):
             places.append(where)
         if row not in names:
             names.append(row)
-        cells[row, where] = value
+        cells.setdefault((row, where), []).append(value)
         units[row] = unit
     if not names:
         raise MeasurementError("none of the asked rows has a value")
     lines = ["| Row | Unit | " + " | ".join(places) + " |", "|---|---|" + "---|" * len(places)]
     for name in names:
-        values = [f"{cells[name, where]:.4g}" if (name, where) in cells else "" for where in places]
+        values = [" / ".join(f"{value:.4g}" for value in cells.get((name, where), [])) for where in places]
         lines.append(f"| {name} | {units[name]} | " + " | ".join(values) + " |")
     return "\n".join(lines)
 

@@ -87,6 +87,13 @@ def test_pivot_puts_each_value_under_its_place(tmp_path):
     assert lines[3] == "| nf | dB |  | 3.7 |"
 
 
+def test_pivot_keeps_every_value_of_a_place(tmp_path):
+    rows = [("gain_mismatch", "ss_hot, 3sigma of 16 samples", 15.46, "dB"),
+            ("gain_mismatch", "ss_hot, 3sigma of 16 samples", 17.77, "dB")]
+    lines = records.pivot(records.read_values(write_values(tmp_path / "v.csv", rows))).splitlines()
+    assert lines[2] == "| gain_mismatch | dB | 15.46 / 17.77 |"
+
+
 # bad inputs
 
 @pytest.mark.parametrize("case", ["missing_values.csv", "garbled_values.csv", "wrong_header_values.csv"])

@@ -21,7 +21,7 @@ headroom.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/mimix.toml -j 3` on 2026-12-20, with the
+Every figure below comes from `signoff run signoff/mimix.toml` on 2026-12-20 (`make test` in a fresh clone), with the
 extracted mixer core and the other blocks as schematics, at the five locked corners. The corner
 named is the worst one. Transients are measured over 5 to 17.5 ns at ngspice's default tolerance.
 
