@@ -3,15 +3,7 @@
 .include common/supply.sp
 .include common/lo.sp
 .include common/rf_pins.sp
-
-* 17.20 and 17.28 GHz at -40 dBm available each, 2 x 50 ohm
-.param vtone = {sqrt(8*100*1e-7)/2}
-Vrfp1 rfp_e1 0 sin(0 {vtone} 17.2g)
-Vrfp2 rfp_e rfp_e1 sin(0 {vtone} 17.28g)
-Vrfn1 rfn_e1 0 sin(0 {-vtone} 17.2g)
-Vrfn2 rfn_e rfn_e1 sin(0 {-vtone} 17.28g)
-Rsp rfp_e rfp_src 50
-Rsn rfn_e rfn_src 50
+.include common/two_tones.sp
 
 Xdut rfp rfn lop lon ifp ifn vcc 0 mimix
 Rload ifp ifn 100
