@@ -109,7 +109,7 @@ catches it.
 | `make test` | the unit tests, then `signoff run` whole on `signoff/mimix.toml` and `signoff/core.toml`, then the pending list |
 | `make dc CORNER=ss_cold` | prints the DC ladder at one corner, from a 2 us transient |
 | `make dc-doc` | regenerates `doc/dc_ladder.md` at tt and ss_cold |
-| `make crossings` | runs the tones, stability, s11, lna_noise and startup benches at the five range crossings into `doc/crossings.md` |
+| `make crossings` | runs the tones, stability, cm_kick, s11, lna_noise and startup benches at the five range crossings into `doc/crossings.md` |
 | `make sweep` | single-tone compression from -40 to -20 dBm at the five corners into `doc/compression.md` |
 | `make mc` | 16 fixed-seed mismatch samples of the tones bench at tt into `doc/mismatch.md` |
 | `make settle` | the tones stimulus run to 30 ns at tt and ss_cold, comparing the 5 ns window with one at 17.5 ns, into `doc/settle.md` |
@@ -117,8 +117,8 @@ catches it.
 | `make layout-png` | redraws `doc/mimix_core_layout.png` from that GDS |
 
 `make typ` installs the Python packages on first use. One tones run takes about 30 s of CPU on one
-core. The whole `signoff run` takes about 25 minutes of CPU, most of it the 16 mismatch samples of
-the tones and leakage benches, which is 9 minutes with `-j 3`.
+core, or about 60 s with the extracted core. `make test` in a fresh clone took 10 minutes on 8 cores
+(66 minutes of CPU) on 2026-12-20, most of it the 16 mismatch samples of the tones and leakage benches.
 
 ## Tools
 
