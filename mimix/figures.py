@@ -21,21 +21,29 @@ KICK_GUARD = 1e-9
 KICK_STATES = ("crossing", "switched")
 
 
-def tones(table, path, pin_dbm, load, start=None, length=None):
-    """Gain, IF power and IIP3 of the two-tone run, from the differential IF voltage.
+def if_powers(table, path, bins, load, start=None, length=None):
+    """Power in dBm of each IF bin (a multiple of 80 MHz) of the differential IF voltage.
 
-    The RF tones at 215 and 216 x 80 MHz land at 43 and 44 x 80 MHz with a low-side LO at 172;
-    the IM3 products land at 42 (2 f1 - f2) and 45 (2 f2 - f1). The window is the specification's
-    unless start and length are given.
+    The window is the specification's unless start and length are given.
     """
     start = START if start is None else start
     length = LENGTH if length is None else length
     time = column(table, "time", path)
     vif = column(table, "v(ifp)", path) - column(table, "v(ifn)", path)
-    power = {bin_: dbm(phasor(time, vif, bin_ * GRID, start, length), load) for bin_ in (42, 43, 44, 45)}
+    power = {bin_: dbm(phasor(time, vif, bin_ * GRID, start, length), load) for bin_ in bins}
     if not all(math.isfinite(value) for value in power.values()):
         raise MeasurementError(f"{path}: a tone has no power at all")
+    return power
 
+
+def tones(table, path, pin_dbm, load, start=None, length=None):
+    """Gain, IF power and IIP3 of the two-tone run.
+
+    The RF tones at 215 and 216 x 80 MHz land at 43 and 44 x 80 MHz with a low-side LO at 172;
+    the IM3 products land at 42 (2 f1 - f2) and 45 (2 f2 - f1). The window is the specification's
+    unless start and length are given.
+    """
+    power = if_powers(table, path, (42, 43, 44, 45), load, start, length)
     lower = pin_dbm + (power[43] - power[42]) / 2
     upper = pin_dbm + (power[44] - power[45]) / 2
     return {
@@ -49,11 +57,7 @@ def tones(table, path, pin_dbm, load, start=None, length=None):
 
 def single_tone(table, path, pin_dbm, load):
     """Gain and IF power of the single-tone run, the IF tone at 43 x 80 MHz."""
-    time = column(table, "time", path)
-    vif = column(table, "v(ifp)", path) - column(table, "v(ifn)", path)
-    power = dbm(phasor(time, vif, 43 * GRID, START, LENGTH), load)
-    if not math.isfinite(power):
-        raise MeasurementError(f"{path}: the IF tone has no power at all")
+    power = if_powers(table, path, (43,), load)[43]
     return {"gain_db": power - pin_dbm, "if_out_dbm": power}
 
 
