@@ -1,0 +1,3 @@
+"""Readers of the core's and the IF buffer's block benches."""
+
+READERS = {}

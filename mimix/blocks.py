@@ -1,0 +1,149 @@
+"""Block benches for the cascade model: deck assembly, ngspice runs and the readers' registry."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .waveform import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches" / "blocks"
+TOP = ROOT / "blocks" / "mimix.spice"
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+FAILED = re.compile(r"^(error|.*\bfatal\b|.*simulation\(s\) aborted|.*timestep too small)", re.IGNORECASE)
+
+
+class BlockError(Exception):
+    """A block bench that did not run, or whose result can't be read."""
+
+
+def top_glue():
+    """The top-level subcircuits of blocks/mimix.spice, without the block files it includes.
+
+    The blocks themselves come from signoff's netlist, so that the drawn core is the extracted one.
+    """
+    lines = [line for line in TOP.read_text().splitlines() if not INCLUDE.match(line)]
+    return "\n".join(lines) + "\n"
+
+
+def assemble(bench, header, netlist, glue):
+    """Deck text for one block bench: its title, then signoff's header and cells, then the bench.
+
+    The bench's own include of the top level is dropped, and its other includes are made absolute.
+    """
+    source = bench.read_text().splitlines()
+    if not source or not source[0].startswith("*"):
+        raise BlockError(f"{bench}: a deck must start with its title line")
+    body = []
+    for line in source[1:]:
+        match = INCLUDE.match(line)
+        if match:
+            target = (bench.parent / match.group(1)).resolve()
+            if target == TOP.resolve():
+                continue
+            if not target.is_file():
+                raise BlockError(f"{bench}: the include {match.group(1)} is not there")
+            line = f".include {target}"
+        body.append(line)
+    prelude = [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", f".include {Path(glue).resolve()}"]
+    return "\n".join([source[0], *prelude, *body]) + "\n"
+
+
+def simulate(name, run_dir, header, netlist):
+    """Run benches/blocks/NAME.sp in run_dir/NAME and return that folder."""
+    bench = BENCHES / f"{name}.sp"
+    if not bench.is_file():
+        raise BlockError(f"{bench}: no such block bench")
+    for path in (header, netlist):
+        if not path or not Path(path).is_file():
+            raise BlockError(f"signoff's header or netlist is missing ({path!r})")
+
+    folder = Path(run_dir) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    glue = folder / "top.spice"
+    glue.write_text(top_glue())
+    deck = folder / "deck.sp"
+    deck.write_text(assemble(bench, header, netlist, glue))
+
+    log = folder / "ngspice.log"
+    with log.open("w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if FAILED.match(line.strip())]
+    if result.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit status {result.returncode}"
+        raise BlockError(f"{name}: ngspice failed ({detail}); see {log}")
+    return folder
+
+
+def printed(folder, names):
+    """Values that the deck printed as 'name = value' in its log, for each of names."""
+    log = Path(folder) / "ngspice.log"
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no log")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1).lower() in names:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"{log}: {match.group(1)} is not a number ({match.group(2)})") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{log}: the deck printed no {', '.join(missing)}")
+    return found
+
+
+def readers():
+    """Reader of each block bench: it takes the bench's folder and returns its parameters."""
+    from . import back, front
+
+    return {**front.READERS, **back.READERS}
+
+
+def run(name, run_dir, header, netlist):
+    """Simulate one block bench and read it."""
+    read = readers().get(name)
+    if read is None:
+        raise BlockError(f"{name}: no reader for this block bench")
+    folder = simulate(name, run_dir, header, netlist)
+    try:
+        return read(folder)
+    except MeasurementError as error:
+        raise BlockError(f"{name}: {error}") from None
+
+
+def scalars(result):
+    """The scalar entries of a block result as (name, value), complex ones by their magnitude."""
+    for key, value in result.items():
+        if np.isscalar(value) and np.iscomplexobj(value):
+            yield f"{key}_mag", float(abs(value))
+        elif np.isscalar(value):
+            yield key, float(value)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run block benches in $SIGNOFF_DIR and print their parameters.")
+    parser.add_argument("names", nargs="+", help="benches under benches/blocks, without .sp")
+    args = parser.parse_args(argv)
+
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        for name in args.names:
+            for key, value in scalars(run(name, run_dir, header, netlist)):
+                print(f"{key} = {value:.6g}")
+    except BlockError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+"""Readers of the LNA's block benches."""
+
+READERS = {}
