@@ -1,0 +1,41 @@
+* MIMIX mixer core, one RF tone at 17.2 GHz stepped in level, LO running
+.include ../../blocks/mimix.spice
+.include ../common/supply.sp
+.include ../common/lo.sp
+.include ../common/rf_pins.sp
+
+* RF tone, prf dBm available from 2 x 50 ohm
+.param prf = -40
+.param vrf = {sqrt(8*100*1e-3*pow(10, prf/10))/2}
+Vrfp rfp_e 0 sin(0 {vrf} 17.2g)
+Vrfn rfn_e 0 sin(0 {-vrf} 17.2g)
+Rsp rfp_e rfp_src 50
+Rsn rfn_e rfn_src 50
+
+Xdut rfp rfn lop lon ifp ifn vcc 0 mimix
+Rload ifp ifn 100
+
+.save v(rfp_e) v(rfn_e) v(ifp) v(ifn) v(xdut.xback.iftp) v(xdut.xback.iftn)
++ l.xdut.xfront.xt.ls1#branch l.xdut.xfront.xt.ls2#branch
++ v(xdut.xback.xcore.loqp) v(xdut.xback.xcore.loqn) v(xdut.xback.lip) v(xdut.xback.lin)
++ v(xdut.ea) v(xdut.eb)
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach level -40 -34 -28 -24 -20 -16
+  alterparam prf = $level
+  reset
+
+  * The window is 12 IF cycles (60 RF and 48 LO cycles). The linearized step is 1/290 of an IF
+  * cycle, so the 5 ns start (4988 steps) and the window (3480 steps) both fall on the grid.
+  tran 1.00240577386p 8.4904n 0 1p
+
+  let pair_a = l.xdut.xfront.xt.ls1#branch
+  let pair_b = -l.xdut.xfront.xt.ls2#branch
+  linearize v(rfp_e) v(rfn_e) v(ifp) v(ifn) v(xdut.xback.iftp) v(xdut.xback.iftn) pair_a pair_b v(xdut.xback.xcore.loqp) v(xdut.xback.xcore.loqn) v(xdut.xback.lip) v(xdut.xback.lin) v(xdut.ea) v(xdut.eb)
+  wrdata core_tones_{$level}.dat v(rfp_e) v(rfn_e) v(ifp) v(ifn) v(xdut.xback.iftp) v(xdut.xback.iftn) pair_a pair_b v(xdut.xback.xcore.loqp) v(xdut.xback.xcore.loqn) v(xdut.xback.lip) v(xdut.xback.lin) v(xdut.ea) v(xdut.eb)
+  destroy all
+end
+.endc
+.end
