@@ -1,3 +1,215 @@
-"""Readers of the core's and the IF buffer's block benches."""
+"""Readers of the core's, the IF buffer's and the whole front end's block benches."""
 
-READERS = {}
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import figures
+from .spectrum import phasor, window
+from .waveform import MeasurementError, column, read_table
+
+RF = 17.2e9
+LO = 13.76e9
+IF = 3.44e9
+GRID = figures.GRID
+SETTLE = 5e-9
+SHORT_WINDOW = 12 / IF
+TONES_WINDOW = 12.5e-9
+TONES_PIN_DBM = -40.0
+LOAD = 100.0
+
+CORE_LEVELS = 6
+IF_LEVELS = 6
+TWO_TONE_LEVELS = 3
+
+TANK = ("v(xdut.xback.iftp)", "v(xdut.xback.iftn)")
+OUTPUT = ("v(ifp)", "v(ifn)")
+SOURCE = ("v(rfp_e)", "v(rfn_e)")
+NOISE_GROUPS = (("front", ".xfront."), ("if", ".xif."))
+
+
+def levels(folder, stem, least):
+    """Tables STEM_LEVEL.dat in folder as (level, path), lowest level first."""
+    found = []
+    for path in Path(folder).glob(f"{stem}_*.dat"):
+        try:
+            level = float(path.stem[len(stem) + 1:])
+        except ValueError:
+            raise MeasurementError(f"{path}: the file's name holds no level") from None
+        found.append((level, path))
+    if len(found) < least:
+        raise MeasurementError(f"{folder}: {len(found)} tables {stem}_LEVEL.dat, at least {least} expected")
+    return sorted(found)
+
+
+def differential(table, path, pair):
+    return column(table, pair[0], path) - column(table, pair[1], path)
+
+
+def tone(table, path, signal, frequency, length, start=SETTLE):
+    """Complex peak amplitude of signal at frequency over the window, with the table's path in any error."""
+    try:
+        value = complex(phasor(column(table, "time", path), signal, frequency, start, length))
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+        raise MeasurementError(f"{path}: the tone at {frequency:g} Hz is not finite")
+    return value
+
+
+def secondary(table, path):
+    """I_sec, half the difference of the pair currents, as seen at EA."""
+    return (column(table, "pair_a", path) - column(table, "pair_b", path)) / 2
+
+
+def rising(values, path, name):
+    if np.any(np.diff(values) <= 0):
+        raise MeasurementError(f"{path}: {name} does not rise with the level")
+
+
+def core_tones(folder):
+    """Core conversion and LO swing from one RF tone stepped in level, LO running."""
+    names = ("emf", "isec", "vtank", "vout", "quad_min")
+    curves = {name: [] for name in names}
+    tables = levels(folder, "core_tones", CORE_LEVELS)
+    for _, path in tables:
+        table = read_table(path)
+        isec = tone(table, path, secondary(table, path), RF, SHORT_WINDOW)
+        vtank = tone(table, path, differential(table, path, TANK), IF, SHORT_WINDOW)
+        curves["emf"].append(abs(tone(table, path, differential(table, path, SOURCE), RF, SHORT_WINDOW)))
+        curves["isec"].append(abs(isec))
+        curves["vtank"].append(abs(vtank))
+        curves["vout"].append(abs(tone(table, path, differential(table, path, OUTPUT), IF, SHORT_WINDOW)))
+        try:
+            index = window(column(table, "time", path), SETTLE, SHORT_WINDOW)
+        except MeasurementError as error:
+            raise MeasurementError(f"{path}: {error}") from None
+        curves["quad_min"].append(min(column(table, name, path)[index].min() for name in ("pair_a", "pair_b")))
+        if len(curves["emf"]) == 1:
+            lowest = (path, table, vtank / isec)
+    found = {name: np.array(values) for name, values in curves.items()}
+    rising(found["emf"], folder, "the EMF")
+
+    path, table, found["zc"] = lowest
+    for name, pair in (("lo_swing", ("v(xdut.xback.xcore.loqp)", "v(xdut.xback.xcore.loqn)")),
+                       ("lo_swing_pair", ("v(xdut.xback.lip)", "v(xdut.xback.lin)"))):
+        found[name] = abs(tone(table, path, differential(table, path, pair), LO, SHORT_WINDOW))
+    for name, node in (("residue_ea", "v(xdut.ea)"), ("residue_eb", "v(xdut.eb)")):
+        found[name] = tone(table, path, column(table, node, path), LO, SHORT_WINDOW)
+    return found
+
+
+def if_buffer(folder):
+    """IF buffer gain, compression and IM3, driven by a current across the tank with the LO static."""
+    vtank, vout, gain = [], [], None
+    for _, path in levels(folder, "if_tone", IF_LEVELS):
+        table = read_table(path)
+        tank = tone(table, path, differential(table, path, TANK), IF, SHORT_WINDOW)
+        out = tone(table, path, differential(table, path, OUTPUT), IF, SHORT_WINDOW)
+        vtank.append(abs(tank))
+        vout.append(abs(out))
+        if gain is None:
+            gain = out / tank
+    found = {"vtank": np.array(vtank), "vout": np.array(vout), "gain": gain}
+    rising(found["vtank"], folder, "the tank voltage")
+
+    bins = (("two_vtank", TANK, 43), ("two_fund", OUTPUT, 43), ("two_im3", OUTPUT, 42),
+            ("two_im3_upper", OUTPUT, 45), ("two_tank_im3", TANK, 42))
+    two = {name: [] for name, _, _ in bins}
+    for _, path in levels(folder, "if_two", TWO_TONE_LEVELS):
+        table = read_table(path)
+        for name, pair, bin_ in bins:
+            two[name].append(abs(tone(table, path, differential(table, path, pair), bin_ * GRID, TONES_WINDOW)))
+    found.update({name: np.array(values) for name, values in two.items()})
+    rising(found["two_vtank"], folder, "the two-tone tank voltage")
+    return found
+
+
+def read_values(path):
+    """The 'name = value' lines that ngspice's print writes for vectors of one point."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\S.*?)\s*=\s*(\S+)\s*", line)
+        try:
+            value = float(match.group(2)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}: not a finite 'name = value' line: {line.strip()}")
+        values[match.group(1).lower()] = value
+    if not values:
+        raise MeasurementError(f"{path}: the file is empty")
+    return values
+
+
+def device_noise(values, path, frequency=IF):
+    """Each device's output noise density in V^2/Hz, from the onoise_DEVICE vectors of one .noise point.
+
+    ngspice also gives a device's parts (onoise_DEVICE_PART) beside its total, so a vector whose name
+    is another's name plus a suffix is a part and is left out. The devices must add up to the
+    total output noise.
+    """
+    if "frequency" not in values or not math.isclose(values["frequency"], frequency, rel_tol=1e-6):
+        raise MeasurementError(f"{path}: no noise point at {frequency:g} Hz")
+    if "onoise_spectrum" not in values:
+        raise MeasurementError(f"{path}: no onoise_spectrum")
+    names = [name for name in values if name.startswith("onoise_") and name != "onoise_spectrum"]
+    if not names:
+        raise MeasurementError(f"{path}: no device noise vectors (onoise_DEVICE)")
+    known = set(names)
+    totals = [name for name in names
+              if not any(name[:index] in known for index, letter in enumerate(name) if letter == "_" and index > 7)]
+    density = {name[len("onoise_"):]: values[name] ** 2 for name in totals}
+    total = values["onoise_spectrum"] ** 2
+    if not math.isclose(sum(density.values()), total, rel_tol=1e-3):
+        raise MeasurementError(f"{path}: the devices add up to {sum(density.values()):.4g} V^2/Hz, "
+                               f"not the total {total:.4g} V^2/Hz")
+    return density
+
+
+def noise_groups(density):
+    """Output noise in V^2/Hz of the LNA (front), the IF buffer (if) and the rest, which is the core."""
+    groups = {"front": 0.0, "if": 0.0, "core": 0.0}
+    for device, value in density.items():
+        group = next((name for name, part in NOISE_GROUPS if part in device), "core")
+        groups[group] += value
+    return groups
+
+
+def back_noise(folder):
+    """Output noise at IFP-IFN of each group, with the LO static at its zero crossing and at its peak."""
+    found = {}
+    for state in ("cross", "peak"):
+        path = Path(folder) / f"back_noise_{state}.txt"
+        groups = noise_groups(device_noise(read_values(path), path))
+        for group, value in groups.items():
+            found[f"{group}_noise_{state}"] = value
+    return found
+
+
+def front_end(folder):
+    """The tones run again, with the secondary current and the tank voltage beside the output."""
+    path = Path(folder) / "front_end.dat"
+    table = read_table(path)
+    measured = figures.tones(table, path, TONES_PIN_DBM, LOAD)
+    found = {name: float(measured[name]) for name in ("gain_db", "iip3_dbm", "if_out_dbm")}
+
+    # 2 f1 - f2 and 2 f2 - f1 of the tones at 215 and 216 x 80 MHz, and their IF images
+    signals = (("isec", secondary(table, path), (215, 214, 217)),
+               ("vtank", differential(table, path, TANK), (43, 42, 45)),
+               ("vout", differential(table, path, OUTPUT), (43, 42, 45)))
+    for name, signal, (first, lower, upper) in signals:
+        for suffix, bin_ in (("f1", first), ("im3", lower), ("im3_upper", upper)):
+            found[f"{name}_{suffix}"] = tone(table, path, signal, bin_ * GRID, TONES_WINDOW)
+    found["emf"] = abs(tone(table, path, differential(table, path, SOURCE), RF, TONES_WINDOW))
+    return found
+
+
+READERS = {"core_tones": core_tones, "if_buffer": if_buffer, "back_noise": back_noise, "front_end": front_end}
