@@ -71,28 +71,25 @@ def rising(values, path, name):
 
 def core_tones(folder):
     """Core conversion and LO swing from one RF tone stepped in level, LO running."""
-    names = ("emf", "isec", "vtank", "vout", "quad_min")
-    curves = {name: [] for name in names}
-    tables = levels(folder, "core_tones", CORE_LEVELS)
-    for _, path in tables:
-        table = read_table(path)
-        isec = tone(table, path, secondary(table, path), RF, SHORT_WINDOW)
-        vtank = tone(table, path, differential(table, path, TANK), IF, SHORT_WINDOW)
+    tables = [(path, read_table(path)) for _, path in levels(folder, "core_tones", CORE_LEVELS)]
+    curves = {name: [] for name in ("emf", "isec", "vtank", "vout", "quad_min")}
+    for path, table in tables:
         curves["emf"].append(abs(tone(table, path, differential(table, path, SOURCE), RF, SHORT_WINDOW)))
-        curves["isec"].append(abs(isec))
-        curves["vtank"].append(abs(vtank))
+        curves["isec"].append(abs(tone(table, path, secondary(table, path), RF, SHORT_WINDOW)))
+        curves["vtank"].append(abs(tone(table, path, differential(table, path, TANK), IF, SHORT_WINDOW)))
         curves["vout"].append(abs(tone(table, path, differential(table, path, OUTPUT), IF, SHORT_WINDOW)))
         try:
             index = window(column(table, "time", path), SETTLE, SHORT_WINDOW)
         except MeasurementError as error:
             raise MeasurementError(f"{path}: {error}") from None
         curves["quad_min"].append(min(column(table, name, path)[index].min() for name in ("pair_a", "pair_b")))
-        if len(curves["emf"]) == 1:
-            lowest = (path, table, vtank / isec)
     found = {name: np.array(values) for name, values in curves.items()}
     rising(found["emf"], folder, "the EMF")
 
-    path, table, found["zc"] = lowest
+    # lowest level
+    path, table = tables[0]
+    isec = tone(table, path, secondary(table, path), RF, SHORT_WINDOW)
+    found["zc"] = tone(table, path, differential(table, path, TANK), IF, SHORT_WINDOW) / isec
     for name, pair in (("lo_swing", ("v(xdut.xback.xcore.loqp)", "v(xdut.xback.xcore.loqn)")),
                        ("lo_swing_pair", ("v(xdut.xback.lip)", "v(xdut.xback.lin)"))):
         found[name] = abs(tone(table, path, differential(table, path, pair), LO, SHORT_WINDOW))
