@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup typ test unit signoff pending dc dc-doc crossings mc sweep settle layout layout-png clean
+.PHONY: setup typ test unit signoff pending dc dc-doc crossings mc sweep settle views layout layout-png clean
 
 setup:
 	@mkdir -p build
@@ -77,6 +77,16 @@ settle: setup
 	  printf 'signoff sim exited with %s.\n\n' "$$status"; \
 	  $(PYTHON) -m mimix.settle --report build/settle/spec/settle --corners $(SETTLE_CORNERS) || status=1; } > doc/settle.md; \
 	cat doc/settle.md; exit $$status
+
+# Touchstone views of the LNA at one corner: the two-port from the stability bench's
+# differential Z-table, the input match from the lna block bench
+VIEWS_RUN := build/views-run/$(CORNER)
+
+views: setup layout
+	$(SIGNOFF) sim $(CONFIG) stability --corner $(CORNER) --samples 0 --out $(VIEWS_RUN)/stability
+	$(SIGNOFF) sim records/blocks.toml lna --corner $(CORNER) --samples 0 --out $(VIEWS_RUN)/lna
+	$(PYTHON) -m mimix.views --stability $(VIEWS_RUN)/stability/spec/stability/$(CORNER)/stability.dat \
+	  --match $(VIEWS_RUN)/lna/spec/lna/$(CORNER)/lna/lna_ac.dat --out build/views
 
 # The PCell library writes scratch files in TMPDIR, so each run gets its own folder
 layout:
