@@ -33,8 +33,11 @@ setplot noise1
 wrdata lna_noise.dat inoise_spectrum onoise_spectrum onoise_rsp onoise_rsn
 
 * forward gain and match, 40 MHz steps
+* The save list is set only now because .noise writes no vectors under one.
 save v(rfp_src) v(rfn_src) v(xdut.ea) v(xdut.eb) l.xdut.xfront.xt.ls1#branch l.xdut.xfront.xt.ls2#branch
 ac lin 451 8g 26g
+* Ls1 carries the current from EA into the winding and Ls2 the current out of it at EB, so their
+* mean is half the difference of the currents into EA and EB.
 let gm = (l.xdut.xfront.xt.ls1#branch + l.xdut.xfront.xt.ls2#branch)/2
 let s11 = 2*v(rfp_src, rfn_src) - 1
 wrdata lna_ac.dat gm s11

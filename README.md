@@ -113,6 +113,7 @@ catches it.
 | `make sweep` | single-tone compression from -40 to -20 dBm at the five corners into `doc/compression.md` |
 | `make mc` | 16 fixed-seed mismatch samples of the tones bench at tt into `doc/mismatch.md` |
 | `make settle` | the tones stimulus run to 30 ns at tt and ss_cold, comparing the 5 ns window with one at 17.5 ns, into `doc/settle.md` |
+| `make views CORNER=tt` | writes the LNA's two-port (RF pins to the secondary, 100 ohm differential at both ports) and the input match as Touchstone files in `build/views/` |
 | `make layout` | writes the core's GDS to `build/gds/mimix_core.gds` |
 | `make layout-png` | redraws `doc/mimix_core_layout.png` from that GDS |
 
