@@ -27,6 +27,8 @@ set wr_singlescale
 set wr_vecnames
 
 * one tone, 43 cycles after 5 ns
+* The reader in mimix/front.py opens each level's table by name, so its level lists must follow
+* any change here.
 foreach level 40 30 24 20 17 14
   alterparam tone_dbm = -$level
   reset
