@@ -112,14 +112,17 @@ def if_buffer(folder):
     found = {"vtank": np.array(vtank), "vout": np.array(vout), "gain": gain}
     rising(found["vtank"], folder, "the tank voltage")
 
-    bins = (("two_vtank", TANK, 43), ("two_fund", OUTPUT, 43), ("two_im3", OUTPUT, 42),
-            ("two_im3_upper", OUTPUT, 45), ("two_tank_im3", TANK, 42))
+    bins = (("two_tank_f1", TANK, 43), ("two_tank_f2", TANK, 44), ("two_tank_im3", TANK, 42),
+            ("two_out_f1", OUTPUT, 43), ("two_out_im3", OUTPUT, 42), ("two_out_im3_upper", OUTPUT, 45))
     two = {name: [] for name, _, _ in bins}
     for _, path in levels(folder, "if_two", TWO_TONE_LEVELS):
         table = read_table(path)
         for name, pair, bin_ in bins:
-            two[name].append(abs(tone(table, path, differential(table, path, pair), bin_ * GRID, TONES_WINDOW)))
-    found.update({name: np.array(values) for name, values in two.items()})
+            two[name].append(tone(table, path, differential(table, path, pair), bin_ * GRID, TONES_WINDOW))
+    two = {name: np.array(values) for name, values in two.items()}
+    found.update(two)
+    found.update({"two_vtank": np.abs(two["two_tank_f1"]), "two_fund": np.abs(two["two_out_f1"]),
+                  "two_im3": np.abs(two["two_out_im3"]), "two_im3_upper": np.abs(two["two_out_im3_upper"])})
     rising(found["two_vtank"], folder, "the two-tone tank voltage")
     return found
 
@@ -203,7 +206,7 @@ def front_end(folder):
                ("vtank", differential(table, path, TANK), (43, 42, 45)),
                ("vout", differential(table, path, OUTPUT), (43, 42, 45)))
     for name, signal, (first, lower, upper) in signals:
-        for suffix, bin_ in (("f1", first), ("im3", lower), ("im3_upper", upper)):
+        for suffix, bin_ in (("f1", first), ("f2", first + 1), ("im3", lower), ("im3_upper", upper)):
             found[f"{name}_{suffix}"] = tone(table, path, signal, bin_ * GRID, TONES_WINDOW)
     found["emf"] = abs(tone(table, path, differential(table, path, SOURCE), RF, TONES_WINDOW))
     return found

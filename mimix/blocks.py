@@ -120,12 +120,17 @@ def run(name, run_dir, header, netlist):
 
 
 def scalars(result):
-    """The scalar entries of a block result as (name, value), complex ones by their magnitude."""
+    """A block result as (name, value): complex scalars by magnitude and phase, curves by their first and last points."""
     for key, value in result.items():
         if np.isscalar(value) and np.iscomplexobj(value):
             yield f"{key}_mag", float(abs(value))
+            yield f"{key}_deg", float(np.degrees(np.angle(value)))
         elif np.isscalar(value):
             yield key, float(value)
+        else:
+            curve = np.abs(np.asarray(value))
+            yield f"{key}_first", float(curve[0])
+            yield f"{key}_last", float(curve[-1])
 
 
 def main(argv=None):

@@ -126,21 +126,24 @@ def lna_tones(folder):
         single_emf.append(abs(tone(time, emf, RF, SINGLE_WINDOW, path)))
         single_isec.append(abs(tone(time, isec, RF, SINGLE_WINDOW, path)))
 
-    two_emf, two_fund, two_im3, two_im3_upper = [], [], [], []
+    phasors = {name: [] for name in ("two_emf_f1", "two_emf_f2", "two_isec_f1", "two_isec_f2", "two_isec_im3", "two_isec_im3_upper")}
     for level in TWO_DBM:
         path, time, emf, isec = tones_table(folder, f"two_{-level}.dat")
-        two_emf.append(abs(tone(time, emf, RF, TWO_WINDOW, path)))
-        two_fund.append(abs(tone(time, isec, RF, TWO_WINDOW, path)))
-        two_im3.append(abs(tone(time, isec, 2 * RF - SECOND_TONE, TWO_WINDOW, path)))
-        two_im3_upper.append(abs(tone(time, isec, 2 * SECOND_TONE - RF, TWO_WINDOW, path)))
+        for name, signal, frequency in (("two_emf_f1", emf, RF), ("two_emf_f2", emf, SECOND_TONE),
+                                        ("two_isec_f1", isec, RF), ("two_isec_f2", isec, SECOND_TONE),
+                                        ("two_isec_im3", isec, 2 * RF - SECOND_TONE),
+                                        ("two_isec_im3_upper", isec, 2 * SECOND_TONE - RF)):
+            phasors[name].append(tone(time, signal, frequency, TWO_WINDOW, path))
+    phasors = {name: np.array(values) for name, values in phasors.items()}
 
     return {
         "single_emf": increasing(np.array(single_emf), "single-tone", folder),
         "single_isec": np.array(single_isec),
-        "two_emf": increasing(np.array(two_emf), "two-tone", folder),
-        "two_fund": np.array(two_fund),
-        "two_im3": np.array(two_im3),
-        "two_im3_upper": np.array(two_im3_upper),
+        "two_emf": increasing(np.abs(phasors["two_emf_f1"]), "two-tone", folder),
+        "two_fund": np.abs(phasors["two_isec_f1"]),
+        "two_im3": np.abs(phasors["two_isec_im3"]),
+        "two_im3_upper": np.abs(phasors["two_isec_im3_upper"]),
+        **phasors,
     }
 
 

@@ -32,7 +32,7 @@ set wr_vecnames
 foreach level 40 30 24 20 17 14
   alterparam tone_dbm = -$level
   reset
-  tran 1p 7.5n 0 1p
+  tran 2p 7.5n 0 2p
   let emf = v(rfp_e) - v(rfn_e)
   let isec = (l.xdut.xfront.xt.ls1#branch + l.xdut.xfront.xt.ls2#branch)/2
   linearize emf isec
@@ -44,7 +44,7 @@ alterparam two_tones = 1
 foreach level 35 29 23
   alterparam tone_dbm = -$level
   reset
-  tran 1p 17.5n 0 1p
+  tran 2p 17.5n 0 2p
   let emf = v(rfp_e) - v(rfn_e)
   let isec = (l.xdut.xfront.xt.ls1#branch + l.xdut.xfront.xt.ls2#branch)/2
   linearize emf isec

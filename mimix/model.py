@@ -1,0 +1,343 @@
+"""Cascade model of the front end: LNA, mixer core and IF buffer, fitted from the block benches at one corner."""
+
+import argparse
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq, curve_fit
+
+from . import blocks
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+SOURCE = 100.0
+LOAD = 100.0
+PIN_SOURCE = 50.0
+ONE_DB = 10 ** (-1 / 20)
+
+# what the model reads from each block bench, in the order they run
+NEEDS = {
+    "lna": ("gm", "gm_image", "noise_factor", "excess_noise", "excess_noise_image", "reverse_dd", "reverse_cc"),
+    "lna_tones": ("single_emf", "single_isec", "two_emf", "two_im3", "two_emf_f1", "two_emf_f2", "two_isec_f1", "two_isec_im3"),
+    "core_tones": ("emf", "isec", "vtank", "zc", "lo_swing", "residue_ea", "residue_eb"),
+    "if_buffer": ("vtank", "vout", "gain", "two_tank_f1", "two_tank_f2", "two_tank_im3", "two_out_f1", "two_out_im3"),
+    "back_noise": ("core_noise_cross", "core_noise_peak", "if_noise_cross", "if_noise_peak"),
+    "front_end": ("gain_db", "iip3_dbm", "isec_f1", "isec_f2", "isec_im3", "vtank_f1", "vtank_im3"),
+}
+BENCHES = tuple(NEEDS)
+LONGEST_FIRST = ("lna_tones", "core_tones", "if_buffer", "front_end", "lna", "back_noise")
+
+
+class ModelError(Exception):
+    """A block result that the model can't be fitted to."""
+
+
+# Levels
+
+def available_dbm(emf):
+    """Available power of a differential EMF amplitude behind the 100 ohm source."""
+    return 10 * np.log10(np.abs(emf) ** 2 / (8 * SOURCE) / 1e-3)
+
+
+def emf_of(dbm):
+    return np.sqrt(8 * SOURCE * 1e-3 * 10 ** (np.asarray(dbm) / 10))
+
+
+def load_dbm(amplitude):
+    """Power of a differential amplitude across the 100 ohm IF load."""
+    return 10 * np.log10(np.abs(amplitude) ** 2 / (2 * LOAD) / 1e-3)
+
+
+# Gain
+
+def cascade_gain_db(gm, zc, a_if):
+    """Transducer gain from the source's available power to the IF load: |gm zc a_if|^2 8 Rs / (2 RL)."""
+    return 20 * math.log10(abs(gm * zc * a_if)) + 10 * math.log10(8 * SOURCE / (2 * LOAD))
+
+
+# Noise
+
+def friis(source_noise, stages):
+    """Noise factor of a cascade, F = 1 + sum of each stage's added noise over the source's, referred to the input.
+
+    Each stage is (added noise density at its own input, power transfer from its input to its output), in
+    whatever units its input carries; with source_noise = kT0 and added = (F - 1) kT0 this is the usual
+    F1 + (F2 - 1)/G1 + (F3 - 1)/(G1 G2).
+    """
+    factor, ahead = 1.0, 1.0
+    for added, transfer in stages:
+        factor += added / (source_noise * ahead)
+        ahead *= transfer
+    return factor
+
+
+def lo_weight(swing):
+    """Share of the LO cycle that a quad pair spends between its states, |v_LO| under 4 Vt.
+
+    The core's noise is taken as this mix of its noise with the LO static at the crossing and at the peak;
+    ngspice has no periodic noise analysis, so the figure is an estimate.
+    """
+    thermal = 4 * 0.0259
+    if swing <= thermal:
+        return 1.0
+    return 2 / math.pi * math.asin(thermal / swing)
+
+
+# Intermodulation
+
+def kappa(in_f1, in_f2, out_f1, out_im3):
+    """Third-order coefficient of a stage, referred to its input: out_im3 = gain kappa in_f1^2 conj(in_f2).
+
+    A stage's own IIP3 is then 1 / sqrt(|kappa|) as an input amplitude, and the coefficient keeps the
+    phase that decides whether two stages' products add or cancel.
+    """
+    in_f1, in_f2, out_f1, out_im3 = (np.asarray(value, dtype=complex) for value in (in_f1, in_f2, out_f1, out_im3))
+    if np.any(in_f1 == 0) or np.any(in_f2 == 0) or np.any(out_f1 == 0):
+        raise ModelError("a two-tone fundamental is zero")
+    gain = out_f1 / in_f1
+    return out_im3 / (gain * in_f1 ** 2 * np.conj(in_f2))
+
+
+def small_signal_kappa(level, kappas):
+    """kappa at vanishing level, from kappa = kappa0 + lambda |level|^2 fitted over the levels.
+
+    The lambda term takes the fifth-order share that grows with level; one level gives itself.
+    """
+    level, kappas = np.abs(np.asarray(level, dtype=complex)), np.atleast_1d(np.asarray(kappas, dtype=complex))
+    if len(kappas) == 0 or level.shape != kappas.shape:
+        raise ModelError("the two-tone levels and coefficients do not pair up")
+    if len(kappas) == 1:
+        return complex(kappas[0])
+    basis = np.column_stack([np.ones_like(level), level ** 2])
+    solution, *_ = np.linalg.lstsq(basis, kappas, rcond=None)
+    return complex(solution[0])
+
+
+def im3_slope(level, im3):
+    """Slope of the IM3 product against the level, in dB/dB (3 for a clean cubic)."""
+    if len(level) < 2:
+        return float("nan")
+    return float(np.polyfit(np.log(np.abs(level)), np.log(np.abs(im3)), 1)[0])
+
+
+def im3_shares(stages):
+    """Each stage's third-order coefficient referred to the cascade's input: kappa_i |gain ahead of i|^2.
+
+    Each stage is (its kappa at its own input, its small-signal gain).
+    """
+    shares, ahead = [], 1.0
+    for coefficient, gain in stages:
+        shares.append(coefficient * abs(ahead) ** 2)
+        ahead *= gain
+    return shares
+
+
+def iip3_amplitude(shares):
+    """Input IIP3 amplitude of a cascade: 1/A^2 = |sum of the stages' shares|.
+
+    The shares add as phasors, so products of opposite phase partly cancel.
+    """
+    total = abs(sum(shares))
+    if not total > 0:
+        raise ModelError("the cascade has no third-order product at all")
+    return 1 / math.sqrt(total)
+
+
+# Compression
+
+def rapp(x, gain, saturation, smoothness):
+    """Rapp's soft limiter: y = g x / (1 + (g x / y_sat)^(2p))^(1/(2p))."""
+    u = gain * np.asarray(x) / saturation
+    return gain * np.asarray(x) / (1 + u ** (2 * smoothness)) ** (1 / (2 * smoothness))
+
+
+def fit_compression(x, y):
+    """Rapp curve (gain, saturation, smoothness) through a block's output amplitude against its input."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if len(x) < 3 or len(x) != len(y):
+        raise ModelError(f"a compression fit needs three or more levels, paired ({len(x)} inputs, {len(y)} outputs)")
+    if np.any(x <= 0) or np.any(y <= 0) or not np.all(np.isfinite(y)):
+        raise ModelError("a compression level is not positive and finite")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    gain = y[0] / x[0]
+    guess = (gain, 1.2 * y.max(), 2.0)
+    try:
+        params, _ = curve_fit(lambda x, g, s, p: np.log(rapp(x, g, s, p)), x, np.log(y), p0=guess,
+                              bounds=([0.5 * gain, 0.2 * y.max(), 0.3], [2 * gain, 100 * y.max(), 20]), maxfev=20000)
+    except (RuntimeError, ValueError) as error:
+        raise ModelError(f"the compression fit did not converge: {error}") from None
+    residual = np.max(np.abs(20 * np.log10(rapp(x, *params) / y)))
+    if residual > 0.5:
+        raise ModelError(f"the compression fit misses a level by {residual:.2f} dB")
+    return tuple(float(value) for value in params)
+
+
+def one_db_point(curve):
+    """Input amplitude at which a Rapp curve's gain has fallen by 1 dB."""
+    gain, saturation, smoothness = curve
+    u = (ONE_DB ** (-2 * smoothness) - 1) ** (1 / (2 * smoothness))
+    return u * saturation / gain
+
+
+def cascade_one_db_point(curves):
+    """Input amplitude at which the chained curves' gain has fallen by 1 dB."""
+    def chain(x):
+        for curve in curves:
+            x = rapp(x, *curve)
+        return x
+
+    linear = np.prod([curve[0] for curve in curves])
+    drop = lambda x: chain(x) / (linear * x) - ONE_DB
+    high = min(one_db_point(curve) / np.prod([c[0] for c in curves[:i]]) for i, curve in enumerate(curves))
+    low = high * 1e-3
+    for _ in range(20):
+        if drop(high) < 0:
+            return brentq(drop, low, high, xtol=1e-15, rtol=1e-10)
+        high *= 2
+    raise ModelError("the chained curves never compress by 1 dB")
+
+
+# The model at one corner
+
+
+
+def checked(results):
+    """The block results in the order of BENCHES, each holding every value the model reads, all finite."""
+    for name, keys in NEEDS.items():
+        if name not in results:
+            raise ModelError(f"no result from the block bench {name}")
+        for key in keys:
+            if key not in results[name]:
+                raise ModelError(f"the block bench {name} gave no {key}")
+            value = np.asarray(results[name][key])
+            if value.size == 0 or not np.all(np.isfinite(value)):
+                raise ModelError(f"the block bench {name} gave a {key} that is empty or not finite")
+    return [results[name] for name in BENCHES]
+
+
+def fit(results):
+    """Every figure of the model from the block results, a dict per bench."""
+    lna, tones, core, buffer, noise, front = checked(results)
+    gm, gm_image, zc, a_if = lna["gm"], lna["gm_image"], core["zc"], buffer["gain"]
+
+    # gain
+    gain_db = cascade_gain_db(gm, zc, a_if)
+
+    # SSB noise: the image band's source and LNA noise reach the IF through the quad too
+    source_noise = 4 * BOLTZMANN * T0 * SOURCE
+    image = abs(gm_image / gm) ** 2 * (source_noise + lna["excess_noise_image"])
+    weight = lo_weight(core["lo_swing"])
+    core_out = weight * noise["core_noise_cross"] + (1 - weight) * noise["core_noise_peak"]
+    if_out = weight * noise["if_noise_cross"] + (1 - weight) * noise["if_noise_peak"]
+    stages = [
+        (lna["excess_noise"] + image, abs(gm) ** 2),
+        (core_out / abs(zc * a_if) ** 2, abs(zc) ** 2),
+        (if_out / abs(a_if) ** 2, abs(a_if) ** 2),
+    ]
+    noise_factor = friis(source_noise, stages)
+
+    # IM3: the LNA and the buffer from their own two-tone runs; the core's own product is what is left at
+    # the tank once the LNA's product, converted as the tones are, is taken away
+    lna_kappa = small_signal_kappa(tones["two_emf_f1"], kappa(tones["two_emf_f1"], tones["two_emf_f2"],
+                                                              tones["two_isec_f1"], tones["two_isec_im3"]))
+    conversion = front["vtank_f1"] / front["isec_f1"]
+    core_own = front["vtank_im3"] - conversion * front["isec_im3"]
+    core_kappa = complex(kappa(front["isec_f1"], front["isec_f2"], front["vtank_f1"], core_own))
+    if_own = buffer["two_out_im3"] - buffer["gain"] * buffer["two_tank_im3"]
+    if_kappa = small_signal_kappa(buffer["two_tank_f1"], kappa(buffer["two_tank_f1"], buffer["two_tank_f2"],
+                                                               buffer["two_out_f1"], if_own))
+    shares = dict(zip(("lna", "core", "if"), im3_shares([(lna_kappa, gm), (core_kappa, zc), (if_kappa, a_if)])))
+    iip3 = iip3_amplitude(list(shares.values()))
+    in_phase = iip3_amplitude([abs(share) for share in shares.values()])
+
+    # compression
+    curves = [
+        fit_compression(tones["single_emf"], tones["single_isec"]),
+        fit_compression(core["isec"], core["vtank"]),
+        fit_compression(buffer["vtank"], buffer["vout"]),
+    ]
+    p1db = cascade_one_db_point(curves)
+
+    # LO leakage: the residue at the quad emitters through the LNA's reverse transfer
+    differential = core["residue_ea"] - core["residue_eb"]
+    common = (core["residue_ea"] + core["residue_eb"]) / 2
+    pins_d, pins_c = lna["reverse_dd"] * differential, lna["reverse_cc"] * common
+    watts = (abs(pins_c + pins_d / 2) ** 2 + abs(pins_c - pins_d / 2) ** 2) / (2 * PIN_SOURCE)
+    if not watts > 0:
+        raise ModelError("no LO residue reaches the RF pins, so the leakage can't be given in dBm")
+
+    figures = {
+        "gain_db": gain_db,
+        "iip3_dbm": available_dbm(iip3),
+        "p1db_dbm": available_dbm(p1db),
+        "cascade_nf_db": 10 * math.log10(noise_factor),
+        "lo_leak_dbm": 10 * math.log10(watts / 1e-3),
+        "tones_gain_db": front["gain_db"],
+        "tones_iip3_dbm": front["iip3_dbm"],
+        "gain_error_db": abs(gain_db - front["gain_db"]),
+        "lna_nf_db": 10 * math.log10(lna["noise_factor"]),
+        "lo_swing_v": core["lo_swing"],
+        "lo_noise_weight": weight,
+    }
+    figures["iip3_in_phase_dbm"] = available_dbm(in_phase)
+    figures["lna_im3_slope"] = im3_slope(tones["two_emf"], tones["two_im3"])
+    for name, share in shares.items():
+        figures[f"{name}_iip3_dbm"] = available_dbm(iip3_amplitude([share]))
+    ahead = 1.0
+    for name, curve in zip(("lna", "core", "if"), curves):
+        figures[f"{name}_p1db_dbm"] = available_dbm(one_db_point(curve) / ahead)
+        ahead *= curve[0]
+    curves_out = model_curves(curves, gain_db, figures["iip3_dbm"])
+    return figures, curves_out
+
+
+def model_curves(curves, gain_db, iip3_dbm, levels=np.arange(-40.0, -11.9, 1.0)):
+    """IF output of one tone through the chained curves, and the IM3 product a tone that the IIP3 gives."""
+    emf = emf_of(levels)
+    out = emf
+    for curve in curves:
+        out = rapp(out, *curve)
+    small = levels + gain_db
+    return {
+        "pin_dbm": levels,
+        "if_out_dbm": load_dbm(out) - (load_dbm(out[0]) - small[0]),
+        "im3_dbm": 3 * levels - 2 * iip3_dbm + gain_db,
+    }
+
+
+def write_curves(path, curves):
+    names = list(curves)
+    rows = np.column_stack([curves[name] for name in names])
+    np.savetxt(path, rows, delimiter=",", header=",".join(names), comments="", fmt="%.4f")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mimix.model",
+                                     description="Run the block benches in $SIGNOFF_DIR, fit the model and print its figures.")
+    parser.add_argument("--jobs", type=int, default=3, help="block benches run at once, one ngspice thread each")
+    args = parser.parse_args(argv)
+
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        # longest first, so that the slowest bench starts at once
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            runs = {name: pool.submit(blocks.run, name, run_dir, header, netlist) for name in LONGEST_FIRST}
+            results = {name: runs[name].result() for name in BENCHES}
+        figures, curves = fit(results)
+    except (blocks.BlockError, ModelError) as error:
+        print(f"error: the model can't be made: {error}", file=sys.stderr)
+        return 1
+    write_curves(run_dir / "model_curves.csv", curves)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,145 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from mimix import model
+from mimix.spectrum import phasor
+
+KT0 = model.BOLTZMANN * model.T0
+
+
+def test_gain_is_the_product_of_the_stages():
+    # 20 mA/V into 200 ohm into 0.5 V/V: 2 V/V of EMF to the load, and 8 x 100 / (2 x 100) = 4
+    assert model.cascade_gain_db(0.02, 200, 0.5) == pytest.approx(20 * math.log10(2) + 10 * math.log10(4))
+    assert model.cascade_gain_db(0.02j, -200, 0.5) == pytest.approx(model.cascade_gain_db(0.02, 200, 0.5))
+
+
+def test_friis_two_stages_both_orders():
+    quiet_first = [((2 - 1) * KT0, 10), ((5 - 1) * KT0, 100)]
+    noisy_first = [((5 - 1) * KT0, 100), ((2 - 1) * KT0, 10)]
+    assert model.friis(KT0, quiet_first) == pytest.approx(2 + 4 / 10)
+    assert model.friis(KT0, noisy_first) == pytest.approx(5 + 1 / 100)
+
+
+def test_friis_in_the_units_of_each_stage():
+    # a transconductor: 1 nV^2/Hz added at 4 nV^2/Hz of source, 0.01 A^2/V^2; then 1e-22 A^2/Hz added
+    stages = [(1e-18, 1e-4), (1e-22, 1.0)]
+    assert model.friis(4e-18, stages) == pytest.approx(1 + 0.25 + 1e-22 / (4e-18 * 1e-4))
+
+
+def test_iip3_cascade_two_stages_both_orders():
+    # kappa 1 (IIP3 1 V) with a gain of 10, then kappa 1/25 (IIP3 5 V): 1/A^2 = 1 + 100/25
+    assert model.iip3_amplitude(model.im3_shares([(1.0, 10), (1 / 25, 1)])) == pytest.approx(1 / math.sqrt(5))
+    # the other way round, the first with a gain of 2: 1/A^2 = 1/25 + 4
+    assert model.iip3_amplitude(model.im3_shares([(1 / 25, 2), (1.0, 1)])) == pytest.approx(1 / math.sqrt(4.04))
+
+
+def test_iip3_cascade_cancels_opposite_products():
+    shares = model.im3_shares([(1.0, 10), (-0.005, 1)])
+    assert shares[1] == pytest.approx(-0.5)
+    assert model.iip3_amplitude(shares) == pytest.approx(math.sqrt(2))
+    assert model.iip3_amplitude([abs(share) for share in shares]) == pytest.approx(1 / math.sqrt(1.5))
+    with pytest.raises(model.ModelError):
+        model.iip3_amplitude(model.im3_shares([(1.0, 10), (-0.01, 1)]))
+
+
+def two_tone_phasors(a1, a3, amplitude):
+    """Phasors of a memoryless cubic driven by two tones with unequal phases, through the project's DFT."""
+    time = np.arange(4000) / 4000
+    tones = amplitude * np.exp(0.3j), amplitude * np.exp(-1.1j)
+    x = np.real(tones[0] * np.exp(2j * np.pi * 5 * time) + tones[1] * np.exp(2j * np.pi * 6 * time))
+    y = a1 * x + a3 * x ** 3
+    take = lambda signal, frequency: phasor(time, signal, frequency, 0.0, 1.0)
+    return take(x, 5), take(x, 6), take(y, 5), take(y, 4)
+
+
+def test_kappa_of_a_cubic():
+    # y = a1 x + a3 x^3: IIP3 = sqrt(4/3 a1/|a3|) and kappa0 = 3 a3 / (4 a1), here negative (compressive)
+    a1, a3 = 4.0, -0.3
+    levels = (1e-2, 3e-2, 1e-1)
+    found = [two_tone_phasors(a1, a3, level) for level in levels]
+    kappas = [model.kappa(*phasors) for phasors in found]
+    small = model.small_signal_kappa([phasors[0] for phasors in found], kappas)
+    assert small == pytest.approx(3 * a3 / (4 * a1), rel=1e-3)
+    assert model.iip3_amplitude([small]) == pytest.approx(math.sqrt(4 / 3 * a1 / abs(a3)), rel=1e-3)
+
+
+def test_kappa_refuses_unpaired_levels():
+    with pytest.raises(model.ModelError):
+        model.small_signal_kappa([1e-3, 2e-3], [0.1])
+    with pytest.raises(model.ModelError):
+        model.kappa(0.0, 1.0, 1.0, 1e-6)
+
+
+def test_im3_slope():
+    level = np.array([1e-3, 3e-3, 1e-2])
+    assert model.im3_slope(level, 0.2 * level ** 3) == pytest.approx(3)
+
+
+def test_compression_fit_finds_a_known_one_db_point():
+    # tanh has its 1 dB point where tanh(x)/x = 10^(-1/20), x = 0.5458
+    known = brentq(lambda x: math.tanh(x) / x - model.ONE_DB, 0.1, 2)
+    x = np.geomspace(0.05, 1.5, 9)
+    curve = model.fit_compression(3 * x, 2 * np.tanh(x))
+    assert 20 * math.log10(model.one_db_point(curve) / (3 * known)) == pytest.approx(0, abs=0.25)
+    assert curve[0] == pytest.approx(2 / 3, rel=0.01)
+
+
+def test_compression_fit_of_its_own_curve_is_exact():
+    x = np.geomspace(1e-3, 1, 8)
+    curve = model.fit_compression(x, model.rapp(x, 5.0, 2.0, 1.5))
+    assert curve == pytest.approx((5.0, 2.0, 1.5), rel=1e-3)
+    u = (10 ** (2 * 1.5 / 20) - 1) ** (1 / 3)
+    assert model.one_db_point(curve) == pytest.approx(u * 2.0 / 5.0, rel=1e-3)
+
+
+def test_compression_fit_needs_three_levels():
+    with pytest.raises(model.ModelError):
+        model.fit_compression([1e-3, 1e-2], [1e-2, 1e-1])
+
+
+def test_cascade_one_db_point():
+    one = (5.0, 2.0, 1.5)
+    assert model.cascade_one_db_point([one]) == pytest.approx(model.one_db_point(one), rel=1e-6)
+    # a second stage that clips early, behind 5 V/V, sets the cascade's point in either order
+    late, early = (5.0, 2.0, 1.5), (1.0, 0.5, 1.5)
+    both = model.cascade_one_db_point([late, early])
+    assert both < model.one_db_point(early) / 5
+    assert model.cascade_one_db_point([early, (5.0, 10.0, 1.5)]) < model.one_db_point(early)
+
+
+def test_lo_weight():
+    assert model.lo_weight(0.05) == 1.0
+    assert model.lo_weight(0.2072) == pytest.approx(1 / 3, rel=1e-3)
+
+
+def complete():
+    return {name: {key: 1.0 for key in keys} for name, keys in model.NEEDS.items()}
+
+
+def test_a_missing_block_result_is_named():
+    results = complete()
+    del results["back_noise"]
+    with pytest.raises(model.ModelError, match="back_noise"):
+        model.fit(results)
+    results = complete()
+    del results["lna"]["reverse_cc"]
+    with pytest.raises(model.ModelError, match="lna gave no reverse_cc"):
+        model.fit(results)
+
+
+def test_a_garbled_block_result_is_named():
+    results = complete()
+    results["if_buffer"]["vout"] = np.array([1.0, np.nan, 2.0])
+    with pytest.raises(model.ModelError, match="if_buffer gave a vout"):
+        model.fit(results)
+
+
+def test_command_fails_without_signoff_files(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert model.main([]) == 1
+    assert "can't be made" in capsys.readouterr().err

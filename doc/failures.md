@@ -140,3 +140,24 @@ block bench, so most of these were found there before the front end was put toge
 - **Ratio before its run.** The first two-loop bias_loop deck took the Vbe loop's ratio right after
   the helper's first AC run, where that loop had no drive, and ngspice stopped on a division by
   zero. The ratio is now taken after the run that drives it.
+
+## Cascade model and block benches
+
+- **IM3 shares added in phase.** The first model took each stage's IIP3 as a magnitude and added
+  the shares as 1/IIP3^2, the usual worst case. At tt it gave -13.2 dBm against -8.3 dBm on
+  transistors. The LNA's own product is -11.5 dBm and the core's -8.5 dBm referred to the input, and
+  in the tones run they partly cancel: the secondary current carries IM3 at -58 dBc but the tank
+  only at -65 dBc. Each stage now gives a complex third-order coefficient from the phasors of its
+  two-tone run, and the shares add as phasors. The model then reads -8.45 dBm at tt.
+- **.save stops .noise output.** With a `.save` line in the deck, `.noise` wrote no vectors. The LNA
+  bench sets its save list with `save` only after the noise run.
+- **Plot names after .noise.** The AC plots after a noise run were not the names expected, so a
+  fixed plot name read the wrong run. The deck keeps `$curplot` after each run and reads from it.
+- **Variables in file names.** `wrdata single_$level.dat` made ngspice look for a variable called
+  `level.dat`. The decks write `single_{$level}.dat`.
+- **Noise vectors as a table.** `wrdata all` on the noise plot repeats the frequency column, which
+  the table reader takes as a complex vector, and some device vector names hold spaces. The output
+  noise deck prints its vectors as 'name = value' lines and the reader splits at the last ' = '.
+- **Step of the LNA transients.** The LNA's single- and two-tone runs took 349 s of CPU at tt with a
+  1 ps step. With the LO static they carry only the RF tones, and a 2 ps step moves the LNA's gain
+  by 0.01 dB and its IIP3 by 0.03 dB, at 212 s.
