@@ -1,4 +1,4 @@
-"""Tables for the records kept outside CI (crossings, mismatch, compression), from signoff's values.csv."""
+"""Tables for the records kept outside CI (crossings, mismatch, compression, two tones), from signoff's values.csv."""
 
 import argparse
 import csv
@@ -13,6 +13,9 @@ from .waveform import MeasurementError
 
 AT_LEVEL = re.compile(r"^(?P<corner>\S+) pin_dbm=(?P<level>-?[0-9.]+)$")
 AT_SAMPLE = re.compile(r"^(?P<corner>\S+) sample (?P<sample>[0-9]+)$")
+TWO_TONE_ROWS = {"two_tone_if_out": "if_out_dbm", "two_tone_im3_lower": "im3_lower_dbc",
+                 "two_tone_im3_upper": "im3_upper_dbc", "two_tone_iip3": "iip3_dbm"}
+MODEL_COLUMNS = ("pin_dbm", "if_out_dbm", "im3_dbm")
 
 
 def read_values(path):
@@ -89,6 +92,94 @@ def worst(table, key):
     return min(table, key=level)
 
 
+def two_tone(records, rows=TWO_TONE_ROWS):
+    """Per corner, the two-tone curves as arrays ordered by level, lowest first.
+
+    rows maps each row of values.csv to its figure. im3_dbm, the worse IM3 product at the output,
+    is the IF output plus the worse of the two sides in dBc.
+    """
+    found = {}
+    for row, where, value, _ in records:
+        match = AT_LEVEL.match(where)
+        if row in rows and match is not None:
+            found.setdefault(match["corner"], {}).setdefault(rows[row], {})[float(match["level"])] = value
+    if not found:
+        raise MeasurementError("no two-tone value is swept over pin_dbm")
+
+    curves = {}
+    for corner, figures in found.items():
+        levels = sorted(set().union(*(set(values) for values in figures.values())))
+        missing = [name for name in rows.values() if set(figures.get(name, {})) != set(levels)]
+        if missing:
+            raise MeasurementError(f"{corner}: {', '.join(missing)} has no value at some of the levels {levels}")
+        curve = {"pin_dbm": np.array(levels)}
+        for name in rows.values():
+            curve[name] = np.array([figures[name][level] for level in levels])
+        curve["im3_dbm"] = curve["if_out_dbm"] + np.maximum(curve["im3_lower_dbc"], curve["im3_upper_dbc"])
+        curves[corner] = curve
+    return curves
+
+
+def read_model_curves(path):
+    """The model's two-tone curves from its model_curves.csv, as arrays ordered by level."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such model curves file")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not set(MODEL_COLUMNS) <= set(reader.fieldnames):
+            raise MeasurementError(f"{path}: the header does not hold {','.join(MODEL_COLUMNS)}")
+        try:
+            rows = [[float(line[name]) for name in MODEL_COLUMNS] for line in reader]
+        except (TypeError, ValueError):
+            raise MeasurementError(f"{path}: a line is not all numbers") from None
+    values = np.array(rows, dtype=float).reshape(-1, len(MODEL_COLUMNS))
+    if len(values) < 2:
+        raise MeasurementError(f"{path}: a curve needs two or more levels")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    values = values[np.argsort(values[:, 0])]
+    if np.any(np.diff(values[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: a level appears twice")
+    return {name: values[:, index] for index, name in enumerate(MODEL_COLUMNS)}
+
+
+def model_at(model, levels, path=""):
+    """The model's IF output and IM3 at the given levels, linear between its own levels."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.min() < model["pin_dbm"][0] or levels.max() > model["pin_dbm"][-1]:
+        raise MeasurementError(f"{path}: the model's curve from {model['pin_dbm'][0]:g} to "
+                               f"{model['pin_dbm'][-1]:g} dBm does not cover {levels.min():g} to {levels.max():g} dBm")
+    return {name: np.interp(levels, model["pin_dbm"], model[name]) for name in ("if_out_dbm", "im3_dbm")}
+
+
+def two_tone_table(curves, models):
+    """Markdown tables of the two-tone curves, one a corner, with the model's beside where given."""
+    lines = []
+    for corner, curve in curves.items():
+        header = "| Input per tone (dBm) | IF out (dBm) | IM3 lower (dBc) | IM3 upper (dBc) | IM3 out (dBm) | IIP3 (dBm) |"
+        model = None
+        if corner in models:
+            path, own = models[corner]
+            model = model_at(own, curve["pin_dbm"], path)
+            header += " Model IF out (dBm) | Model IM3 out (dBm) |"
+        lines += [f"### {corner}", "", header, "|---" * header.count(" |") + "|"]
+        for index, level in enumerate(curve["pin_dbm"]):
+            cells = [f"{level:.0f}"] + [f"{curve[name][index]:.2f}" for name in
+                                        ("if_out_dbm", "im3_lower_dbc", "im3_upper_dbc", "im3_dbm", "iip3_dbm")]
+            if model is not None:
+                cells += [f"{model['if_out_dbm'][index]:.2f}", f"{model['im3_dbm'][index]:.2f}"]
+            lines.append("| " + " | ".join(cells) + " |")
+        lines.append("")
+    absent = [corner for corner in curves if corner not in models]
+    if absent:
+        lines.append(f"The model's curves were not given for {', '.join(absent)}.")
+    lowest = min(curves, key=lambda corner: curves[corner]["iip3_dbm"][0])
+    lines.append(f"The lowest IIP3 at {curves[lowest]['pin_dbm'][0]:.0f} dBm per tone is at {lowest}: "
+                 f"{curves[lowest]['iip3_dbm'][0]:.2f} dBm.")
+    return "\n".join(lines)
+
+
 def samples(records):
     """Per row: the sample values in sample order, with mean and standard deviation."""
     rows = {}
@@ -137,15 +228,29 @@ def _level(value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mimix.records")
-    parser.add_argument("kind", choices=("pivot", "compression", "samples"))
+    parser.add_argument("kind", choices=("pivot", "compression", "samples", "two_tone"))
     parser.add_argument("values", help="signoff's spec/values.csv")
     parser.add_argument("--rows", help="rows to keep, with commas between them")
+    parser.add_argument("--model", action="append", default=[], metavar="CORNER=CSV",
+                        help="two_tone: the model's model_curves.csv at one corner")
     args = parser.parse_args(argv)
 
     try:
         records = read_values(args.values)
         if args.kind == "pivot":
             print(pivot(records, args.rows.split(",") if args.rows else None))
+        elif args.kind == "two_tone":
+            models = {}
+            for item in args.model:
+                corner, separator, path = item.partition("=")
+                if not separator or not corner or not path:
+                    raise MeasurementError(f"--model {item}: give CORNER=CSV")
+                models[corner] = (path, read_model_curves(path))
+            curves = two_tone(records)
+            unused = set(models) - set(curves)
+            if unused:
+                raise MeasurementError(f"the model is given at {', '.join(sorted(unused))}, where no transistor curve is")
+            print(two_tone_table(curves, models))
         elif args.kind == "compression":
             table = compression(records, "single_tone_gain", ("single_tone_vce", "single_tone_quad_min"))
             print("| Corner | Gain at -40 dBm (dB) | Input 1 dB point (dBm) | Peak LNA Vce at -28 dBm (V) | Least pair current at -28 dBm (mA) |")

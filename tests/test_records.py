@@ -97,7 +97,7 @@ def test_pivot_keeps_every_value_of_a_place(tmp_path):
 # bad inputs
 
 @pytest.mark.parametrize("case", ["missing_values.csv", "garbled_values.csv", "wrong_header_values.csv"])
-@pytest.mark.parametrize("kind", ["pivot", "compression", "samples"])
+@pytest.mark.parametrize("kind", ["pivot", "compression", "samples", "two_tone"])
 def test_bad_values_fail_with_no_table(case, kind, capsys):
     assert records.main([kind, str(CASES / case)]) == 1
     out = capsys.readouterr()
@@ -109,3 +109,103 @@ def test_values_with_no_sweep_fail(tmp_path, capsys):
     path = write_values(tmp_path / "v.csv", [("gain", "tt", 17.7, "dB")])
     assert records.main(["compression", str(path)]) == 1
     assert "pin_dbm" in capsys.readouterr().err
+
+
+# two tones
+
+def two_tone_rows(corner, levels, if_out, lower, upper, iip3):
+    rows = []
+    for index, level in enumerate(levels):
+        where = f"{corner} pin_dbm={level:.1f}"
+        rows += [("two_tone_if_out", where, if_out[index], "dBm"), ("two_tone_im3_lower", where, lower[index], "dBc"),
+                 ("two_tone_im3_upper", where, upper[index], "dBc"), ("two_tone_iip3", where, iip3[index], "dBm")]
+    return rows
+
+
+def test_two_tone_curves_are_ordered_by_level(tmp_path):
+    rows = two_tone_rows("tt", [-20, -40, -36], [-1.0, -20.0, -16.0], [-40.0, -65.0, -57.0],
+                         [-39.0, -63.0, -58.0], [-0.5, -8.5, -7.5])
+    curves = records.two_tone(records.read_values(write_values(tmp_path / "v.csv", rows)))
+    assert list(curves["tt"]["pin_dbm"]) == [-40, -36, -20]
+    assert list(curves["tt"]["if_out_dbm"]) == [-20.0, -16.0, -1.0]
+    assert list(curves["tt"]["iip3_dbm"]) == [-8.5, -7.5, -0.5]
+
+
+@pytest.mark.parametrize("lower, upper", [(-65.0, -63.0), (-63.0, -65.0)])
+def test_two_tone_output_im3_takes_the_worse_side(tmp_path, lower, upper):
+    rows = two_tone_rows("tt", [-40, -36], [-20.0, -16.0], [lower, -57.0], [upper, -57.0], [-8.5, -7.5])
+    curves = records.two_tone(records.read_values(write_values(tmp_path / "v.csv", rows)))
+    assert curves["tt"]["im3_dbm"][0] == pytest.approx(-83.0)
+    assert curves["tt"]["im3_dbm"][1] == pytest.approx(-73.0)
+
+
+def test_two_tone_with_a_level_missing_fails(tmp_path):
+    rows = two_tone_rows("tt", [-40, -36], [-20.0, -16.0], [-65.0, -57.0], [-63.0, -58.0], [-8.5, -7.5])
+    rows = [row for row in rows if not (row[0] == "two_tone_iip3" and row[1].endswith("-36.0"))]
+    with pytest.raises(MeasurementError, match="iip3_dbm"):
+        records.two_tone(records.read_values(write_values(tmp_path / "v.csv", rows)))
+
+
+@pytest.mark.parametrize("first, second", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_two_tone_table_names_the_lowest_iip3_in_either_order(tmp_path, capsys, first, second):
+    iip3 = {"tt": [-8.3, -8.0], "ss_hot": [-10.0, -9.5]}
+    rows = []
+    for corner in (first, second):
+        rows += two_tone_rows(corner, [-40, -36], [-20.0, -16.0], [-65.0, -57.0], [-63.0, -58.0], iip3[corner])
+    assert records.main(["two_tone", str(write_values(tmp_path / "v.csv", rows))]) == 0
+    out = capsys.readouterr().out
+    assert "The lowest IIP3 at -40 dBm per tone is at ss_hot: -10.00 dBm." in out
+    assert "not given for " + ", ".join((first, second)) in out
+    assert "Model" not in out
+
+
+def test_model_curves_are_read_in_level_order():
+    model = records.read_model_curves(CASES / "model_curves.csv")
+    assert list(model["pin_dbm"]) == [-44, -40, -30, -20]
+    assert list(model["im3_dbm"]) == [-113.0, -101.0, -71.0, -40.0]
+
+
+def test_model_curves_print_beside_the_transistors(tmp_path, capsys):
+    rows = two_tone_rows("tt", [-40, -36, -24], [-20.1, -16.2, -5.0], [-65.0, -57.0, -33.0],
+                         [-63.0, -58.0, -34.0], [-8.3, -8.2, -7.0])
+    rows += two_tone_rows("ss_hot", [-40, -36], [-23.5, -19.6], [-62.0, -54.0], [-60.0, -55.0], [-10.0, -9.6])
+    path = write_values(tmp_path / "v.csv", rows)
+    assert records.main(["two_tone", str(path), "--model", f"tt={CASES / 'model_curves.csv'}"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    # 0.4 of the way from -40 to -30 dBm, and 0.6 of the way from -30 to -20 dBm
+    assert "| -36 | -16.20 | -57.00 | -58.00 | -73.20 | -8.20 | -16.00 | -89.00 |" in lines
+    assert "| -24 | -5.00 | -33.00 | -34.00 | -38.00 | -7.00 | -4.60 | -52.40 |" in lines
+    assert "| -40 | -23.50 | -62.00 | -60.00 | -83.50 | -10.00 |" in lines
+    assert "The model's curves were not given for ss_hot." in lines
+
+
+def test_model_curves_that_miss_a_level_fail(tmp_path, capsys):
+    rows = two_tone_rows("tt", [-40, -10], [-20.0, 5.0], [-65.0, -20.0], [-63.0, -21.0], [-8.3, 0.0])
+    path = write_values(tmp_path / "v.csv", rows)
+    assert records.main(["two_tone", str(path), "--model", f"tt={CASES / 'model_curves.csv'}"]) == 1
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert "does not cover" in out.err
+
+
+@pytest.mark.parametrize("case", ["missing_model_curves.csv", "garbled_model_curves.csv", "wrong_header_values.csv"])
+def test_bad_model_curves_fail_with_no_table(tmp_path, capsys, case):
+    rows = two_tone_rows("tt", [-40, -36], [-20.0, -16.0], [-65.0, -57.0], [-63.0, -58.0], [-8.5, -7.5])
+    path = write_values(tmp_path / "v.csv", rows)
+    assert records.main(["two_tone", str(path), "--model", f"tt={CASES / case}"]) == 1
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert "error" in out.err
+
+
+def test_model_at_a_corner_with_no_transistor_curve_fails(tmp_path, capsys):
+    rows = two_tone_rows("tt", [-40, -36], [-20.0, -16.0], [-65.0, -57.0], [-63.0, -58.0], [-8.5, -7.5])
+    path = write_values(tmp_path / "v.csv", rows)
+    assert records.main(["two_tone", str(path), "--model", f"ff_hot={CASES / 'model_curves.csv'}"]) == 1
+    assert "ff_hot" in capsys.readouterr().err
+
+
+def test_values_with_no_two_tone_sweep_fail(tmp_path, capsys):
+    path = write_values(tmp_path / "v.csv", sweep_rows("tt", [18.0, 17.8, 16.8, 14.0]))
+    assert records.main(["two_tone", str(path)]) == 1
+    assert "two-tone" in capsys.readouterr().err
