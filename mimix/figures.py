@@ -13,6 +13,7 @@ from .spectrum import dbm, phasor
 from .waveform import MeasurementError, column, read_table
 
 GRID = 80e6
+LO_BIN = 172
 START, LENGTH = 5e-9, 12.5e-9
 BOLTZMANN = 1.380649e-23
 KICK_START = 0.2e-9
@@ -55,9 +56,20 @@ def tones(table, path, pin_dbm, load, start=None, length=None):
     }
 
 
-def single_tone(table, path, pin_dbm, load):
-    """Gain and IF power of the single-tone run, the IF tone at 43 x 80 MHz."""
-    power = if_powers(table, path, (43,), load)[43]
+def if_bin(rf):
+    """IF bin of an RF tone on the 80 MHz grid, below it the low-side LO at 172 x 80 MHz."""
+    bin_ = round(rf / GRID)
+    if abs(bin_ * GRID - rf) > 1e-6 * GRID:
+        raise MeasurementError(f"{rf:g} Hz is not on the {GRID:g} Hz grid, so its IF has no whole cycles in the window")
+    if bin_ <= LO_BIN:
+        raise MeasurementError(f"{rf:g} Hz is not above the LO")
+    return bin_ - LO_BIN
+
+
+def single_tone(table, path, pin_dbm, load, rf=17.2e9):
+    """Gain and IF power of the single-tone run, the IF tone at 43 x 80 MHz for 17.2 GHz."""
+    bin_ = if_bin(rf)
+    power = if_powers(table, path, (bin_,), load)[bin_]
     return {"gain_db": power - pin_dbm, "if_out_dbm": power}
 
 
@@ -66,30 +78,71 @@ def leakage(table, path, source):
     time = column(table, "time", path)
     watts = 0.0
     for name in ("v(rfp_src)", "v(rfn_src)"):
-        amplitude = phasor(time, column(table, name, path), 172 * GRID, START, LENGTH)
+        amplitude = phasor(time, column(table, name, path), LO_BIN * GRID, START, LENGTH)
         watts += abs(amplitude) ** 2 / (2 * source)
     if watts <= 0:
         raise MeasurementError(f"{path}: no LO power at all at the RF pins")
     return {"lo_leak_dbm": 10 * math.log10(watts / 1e-3)}
 
 
-def noise_figure(table, path, frequency, source, kelvin):
-    """Noise figure referred to a 290 K source.
+def point(frequencies, frequency, path):
+    """Index of the swept point at frequency, which must be one of the sweep's."""
+    index = int(np.argmin(abs(frequencies - frequency)))
+    if abs(frequencies[index] - frequency) > 1e-6 * frequency:
+        raise MeasurementError(f"{path}: no swept point at {frequency:g} Hz")
+    return index
+
+
+def noise_figures(table, path, source, kelvin):
+    """Frequencies and noise figures in dB over the whole .noise sweep, referred to a 290 K source.
 
     ngspice's inoise holds the output noise referred to the input source, which includes the source
     resistance's own noise at the simulation temperature; that share is replaced by its 290 K value.
     """
-    frequencies = column(table, "frequency", path)
-    index = int(np.argmin(abs(frequencies - frequency)))
-    if abs(frequencies[index] - frequency) > 1e-6 * frequency:
-        raise MeasurementError(f"{path}: no noise point at {frequency:g} Hz")
-    total = column(table, "inoise_spectrum", path)[index] ** 2
+    frequencies = np.real(column(table, "frequency", path))
+    total = np.real(column(table, "inoise_spectrum", path)) ** 2
     own = 4 * BOLTZMANN * kelvin * source
     reference = 4 * BOLTZMANN * 290 * source
     excess = total - own
-    if excess < 0:
+    if np.any(excess < -1e-9 * own):
         raise MeasurementError(f"{path}: the input noise is below the source's own, so the source noise is not what was assumed")
-    return {"nf_db": 10 * math.log10((excess + reference) / reference)}
+    return frequencies, 10 * np.log10((np.maximum(excess, 0) + reference) / reference)
+
+
+def noise_figure(table, path, frequency, source, kelvin):
+    """Noise figure at one swept frequency, referred to a 290 K source."""
+    frequencies, figures = noise_figures(table, path, source, kelvin)
+    return {"nf_db": float(figures[point(frequencies, frequency, path)])}
+
+
+def band(match, match_path, noise, noise_path, source, kelvin, marks):
+    """S11 and noise figure in dB over the band, and both at each marked frequency.
+
+    match holds the complex S11 and noise the .noise sweep, on the same frequencies.
+    """
+    frequencies = np.real(column(match, "frequency", match_path))
+    s11 = column(match, "s11", match_path)
+    if not np.iscomplexobj(s11):
+        raise MeasurementError(f"{match_path}: s11 is not complex")
+    noise_frequencies, nf_db = noise_figures(noise, noise_path, source, kelvin)
+    if len(noise_frequencies) != len(frequencies) or np.any(abs(noise_frequencies - frequencies) > 1e-6 * frequencies):
+        raise MeasurementError(f"{noise_path}: the noise sweep is not on the frequencies of {match_path}")
+    if np.any(s11 == 0):
+        raise MeasurementError(f"{match_path}: S11 is exactly zero somewhere, which no real match gives")
+    curve = {"frequency_ghz": frequencies / 1e9, "s11_db": 20 * np.log10(abs(s11)), "nf_db": nf_db}
+    found = {}
+    for frequency in marks:
+        index = point(frequencies, frequency, match_path)
+        found[f"s11_{frequency / 1e6:.0f}_db"] = float(curve["s11_db"][index])
+        found[f"nf_{frequency / 1e6:.0f}_db"] = float(curve["nf_db"][index])
+    return curve, found
+
+
+def write_curve(path, curve):
+    """Columns of equal length into a CSV file, the names in the header."""
+    names = list(curve)
+    lines = [",".join(names)] + [",".join(f"{value:.6g}" for value in row) for row in zip(*(curve[name] for name in names))]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def mu_factor(s11, s12, s21, s22):
@@ -165,6 +218,13 @@ def run_dir():
     return Path(folder)
 
 
+def kelvin():
+    """Simulated temperature of the run, from signoff's SIGNOFF_TEMP."""
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise MeasurementError("SIGNOFF_TEMP is not set, so the source's simulated temperature is unknown")
+    return float(os.environ["SIGNOFF_TEMP"]) + 273.15
+
+
 def print_figures(found):
     """One 'name = value' line a figure, the form signoff reads."""
     for name, value in found.items():
@@ -173,7 +233,7 @@ def print_figures(found):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mimix.figures")
-    parser.add_argument("bench", choices=("tones", "sweep", "leakage", "noise", "stability", "kick"))
+    parser.add_argument("bench", choices=("tones", "sweep", "leakage", "noise", "band", "stability", "kick"))
     parser.add_argument("--table", action="append",
                         help="waveform table (default: the bench's own in $SIGNOFF_DIR); stability takes one for each state")
     parser.add_argument("--pin-dbm", type=float, default=-40.0, help="available power of each RF tone")
@@ -181,6 +241,8 @@ def main(argv=None):
     parser.add_argument("--source", type=float, default=50.0, help="source resistance, ohm")
     parser.add_argument("--port2", type=float, help="reference resistance of the stability two-port's port 2 (default: --source)")
     parser.add_argument("--frequency", type=float, default=17.2e9)
+    parser.add_argument("--rf-mhz", type=float, default=17200.0, help="frequency of the single RF tone, MHz")
+    parser.add_argument("--mark", type=float, action="append", help="band: a frequency (Hz) whose S11 and NF are printed")
     parser.add_argument("--mode", default="", help="suffix of the printed mu figure")
     parser.add_argument("--start", type=float, default=KICK_START, help="time of the common-mode kick, s")
     args = parser.parse_args(argv)
@@ -190,6 +252,14 @@ def main(argv=None):
         if args.bench == "stability":
             references = (args.source, args.source if args.port2 is None else args.port2)
             found = stability([(path, read_table(path)) for path in paths], references, args.mode)
+        elif args.bench == "band":
+            # The match table first, then the noise table; the curve goes beside them as band.csv
+            paths = paths if args.table else [run_dir() / "match.dat", run_dir() / "noise.dat"]
+            if len(paths) != 2:
+                raise MeasurementError("band reads two tables, the match and then the noise")
+            curve, found = band(read_table(paths[0]), paths[0], read_table(paths[1]), paths[1],
+                                args.source, kelvin(), args.mark or [])
+            write_curve(paths[0].parent / "band.csv", curve)
         else:
             if len(paths) > 1:
                 raise MeasurementError(f"{args.bench} reads one table")
@@ -198,13 +268,11 @@ def main(argv=None):
             if args.bench == "tones":
                 found = tones(table, path, args.pin_dbm, args.load)
             elif args.bench == "sweep":
-                found = single_tone(table, path, args.pin_dbm, args.load)
+                found = single_tone(table, path, args.pin_dbm, args.load, args.rf_mhz * 1e6)
             elif args.bench == "leakage":
                 found = leakage(table, path, args.source)
             elif args.bench == "noise":
-                if "SIGNOFF_TEMP" not in os.environ:
-                    raise MeasurementError("SIGNOFF_TEMP is not set, so the source's simulated temperature is unknown")
-                found = noise_figure(table, path, args.frequency, args.source, float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+                found = noise_figure(table, path, args.frequency, args.source, kelvin())
             else:
                 found = kick(table, path, args.start)
     except MeasurementError as error:

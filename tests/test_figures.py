@@ -364,3 +364,79 @@ def test_single_tone_without_its_tone_fails(tmp_path, capsys):
     path = write_table(tmp_path / "sweep.dat", {"time": time, "v(ifp)": 0 * time, "v(ifn)": 0 * time})
     assert figures.main(["sweep", "--table", str(path)]) == 1
     assert "no power" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("rf_mhz, bin_, other", [("16800", 38, 43), ("17600", 48, 38)])
+def test_single_tone_reads_the_if_bin_of_its_rf(tmp_path, capsys, rf_mhz, bin_, other):
+    time = np.arange(0, 17.5e-9 + STEP / 2, STEP)
+    vif = tone(time, -25.0, bin_, 100) + tone(time, -15.0, other, 100)
+    path = write_table(tmp_path / "sweep.dat", {"time": time, "v(ifp)": vif / 2, "v(ifn)": -vif / 2})
+    assert figures.main(["sweep", "--table", str(path), "--pin-dbm", "-40", "--rf-mhz", rf_mhz]) == 0
+    assert float(printed(capsys)["gain_db"]) == pytest.approx(15.0, abs=0.01)
+
+
+@pytest.mark.parametrize("rf_mhz", ["17210", "13000"])
+def test_single_tone_off_the_grid_or_below_the_lo_fails(tmp_path, capsys, rf_mhz):
+    time = np.arange(0, 17.5e-9 + STEP / 2, STEP)
+    vif = tone(time, -25.0, 43, 100)
+    path = write_table(tmp_path / "sweep.dat", {"time": time, "v(ifp)": vif / 2, "v(ifn)": -vif / 2})
+    assert figures.main(["sweep", "--table", str(path), "--rf-mhz", rf_mhz]) == 1
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert "error" in out.err
+
+
+# match and noise over the band
+
+def band_tables(tmp_path, kelvin=290.0, noise_frequencies=None):
+    frequencies = np.array([17.0e9, 17.2e9, 17.35e9])
+    # |S11| of 0.1 is -20 dB and of 0.5 is -6.02 dB; the sign of the phase must not matter
+    s11 = np.array([0.1j, -0.5, 0.1 * np.exp(-2j)])
+    reference = 4 * figures.BOLTZMANN * 290 * 100
+    own = 4 * figures.BOLTZMANN * kelvin * 100
+    noise = np.sqrt(own + reference * np.array([0.0, 1.0, 3.0]))
+    match = write_table(tmp_path / "match.dat", {"frequency": frequencies, "s11": s11})
+    noise_path = write_table(tmp_path / "noise.dat", {"frequency": frequencies if noise_frequencies is None else noise_frequencies,
+                                                      "inoise_spectrum": noise})
+    return match, noise_path
+
+
+@pytest.mark.parametrize("kelvin", [290.0, 358.15])
+def test_band_gives_s11_and_nf_at_each_mark(tmp_path, capsys, monkeypatch, kelvin):
+    match, noise = band_tables(tmp_path, kelvin)
+    monkeypatch.setenv("SIGNOFF_TEMP", str(kelvin - 273.15))
+    assert figures.main(["band", "--table", str(match), "--table", str(noise), "--source", "100",
+                         "--mark", "17.2e9", "--mark", "17.35e9"]) == 0
+    found = printed(capsys)
+    assert float(found["s11_17200_db"]) == pytest.approx(-6.0206, abs=1e-3)
+    assert float(found["s11_17350_db"]) == pytest.approx(-20.0, abs=1e-3)
+    assert float(found["nf_17200_db"]) == pytest.approx(10 * math.log10(2), abs=1e-4)
+    assert float(found["nf_17350_db"]) == pytest.approx(10 * math.log10(4), abs=1e-4)
+    assert "s11_17000_db" not in found
+    curve = np.genfromtxt(tmp_path / "band.csv", delimiter=",", names=True)
+    assert list(curve["frequency_ghz"]) == [17.0, 17.2, 17.35]
+    assert curve["nf_db"][0] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_band_mark_off_the_sweep_fails(tmp_path, capsys, monkeypatch):
+    match, noise = band_tables(tmp_path)
+    monkeypatch.setenv("SIGNOFF_TEMP", "16.85")
+    assert figures.main(["band", "--table", str(match), "--table", str(noise), "--mark", "17.1e9"]) == 1
+    assert "no swept point" in capsys.readouterr().err
+
+
+def test_band_of_two_sweeps_fails(tmp_path, capsys, monkeypatch):
+    match, noise = band_tables(tmp_path, noise_frequencies=np.array([17.0e9, 17.25e9, 17.35e9]))
+    monkeypatch.setenv("SIGNOFF_TEMP", "16.85")
+    assert figures.main(["band", "--table", str(match), "--table", str(noise), "--mark", "17.0e9"]) == 1
+    assert "not on the frequencies" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("case", ["missing_tones.dat", "empty_tones.dat", "garbled_tones.dat"])
+def test_band_with_a_bad_table_fails(tmp_path, capsys, monkeypatch, case):
+    match, _ = band_tables(tmp_path)
+    monkeypatch.setenv("SIGNOFF_TEMP", "16.85")
+    assert figures.main(["band", "--table", str(match), "--table", str(CASES / case), "--mark", "17.0e9"]) == 1
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert "error" in out.err
