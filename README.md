@@ -53,10 +53,11 @@ signed off. `signoff/pending` lists what is not built yet (the model, the model'
 and the datasheet). MIMIX has no logic, so no logic bench, fault or OpenROAD flow applies.
 
 Runs too long for CI are make targets that write their tables into `doc/`: the range crossings
-(`doc/crossings.md`, least gain 16.1 dB at ss_hot_capbcs), single-tone compression
-(`doc/compression.md`, lowest input 1 dB point -21.3 dBm at ss_cold), mismatch at typical
+(`doc/crossings.md`, least gain 16.1 dB at ss_hot_capbcs), single-tone compression and two-tone
+IM3 against input power (`doc/compression.md`, lowest input 1 dB point -21.3 dBm at ss_cold), mismatch at typical
 (`doc/mismatch.md`, gain sigma 0.29 dB) and the settling of the tones window (`doc/settle.md`).
-These are transistor figures, not the model's P1dB. The DC ladder at tt and ss_cold is in
+These are transistor figures, not the model's P1dB. `make datasheet` draws the datasheet's
+curves at tt into `doc/datasheet_*.png`, each with its data table (`.csv`) and a one-line caption (`.txt`). The DC ladder at tt and ss_cold is in
 `doc/dc_ladder.md`, the design failures met so far in `doc/failures.md`, and the reviews of the plan
 and of the first cut in `doc/design_review.rst`.
 
@@ -110,7 +111,8 @@ catches it.
 | `make dc CORNER=ss_cold` | prints the DC ladder at one corner, from a 2 us transient |
 | `make dc-doc` | regenerates `doc/dc_ladder.md` at tt and ss_cold |
 | `make crossings` | runs the tones, stability, cm_kick, s11, lna_noise and startup benches at the five range crossings into `doc/crossings.md` |
-| `make sweep` | single-tone compression from -40 to -20 dBm at the five corners into `doc/compression.md` |
+| `make sweep` | single-tone compression from -40 to -20 dBm at the five corners, and two tones from -40 to -20 dBm per tone at tt and ss_hot, into `doc/compression.md` |
+| `make datasheet` | gain against RF frequency, S11 and LNA NF from 15 to 19.5 GHz, and the two-tone curves (from `make sweep` when its run is there), at tt, then the plots and the layout picture |
 | `make mc` | 16 fixed-seed mismatch samples of the tones bench at tt into `doc/mismatch.md` |
 | `make settle` | the tones stimulus run to 30 ns at tt and ss_cold, comparing the 5 ns window with one at 17.5 ns, into `doc/settle.md` |
 | `make layout` | writes the core's GDS to `build/gds/mimix_core.gds` |
@@ -137,9 +139,9 @@ core, or about 60 s with the extracted core. `make test` in a fresh clone took 1
 | `blocks/` | one subcircuit a file: `mimix_lna`, `mimix_core`, `mimix_lo_buffer`, `mimix_bias`, `mimix_if_buffer`, and the IP `mimix` in `mimix.spice` |
 | `passives/` | lumped coil, centre-tapped coil, transformer, bond wire and pad |
 | `benches/` | ngspice decks, one for each figure, and the DC ladder |
-| `mimix/` | coherent single-bin DFT, bench figures, DC ladder, record tables and the settling check |
+| `mimix/` | coherent single-bin DFT, bench figures, DC ladder, record tables, the settling check and the datasheet plots |
 | `layout/` | the core's KLayout script and the picture script |
 | `signoff/` | the configurations, the locked limits copies and the pending list |
-| `records/` | configurations for the runs kept outside CI (crossings, compression, mismatch, settling) |
+| `records/` | configurations for the runs kept outside CI (crossings, compression and two tones, mismatch, settling, datasheet curves) |
 | `tests/` | pytest, test cases, and the planted faults |
-| `doc/` | design review, DC ladder, records, failure notes, layout picture |
+| `doc/` | design review, DC ladder, records, failure notes, layout picture, datasheet plots and their data |
