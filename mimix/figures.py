@@ -253,7 +253,7 @@ def main(argv=None):
             references = (args.source, args.source if args.port2 is None else args.port2)
             found = stability([(path, read_table(path)) for path in paths], references, args.mode)
         elif args.bench == "band":
-            # The match table first, then the noise table; the curve goes beside them as band.csv
+            # match table, then noise table
             paths = paths if args.table else [run_dir() / "match.dat", run_dir() / "noise.dat"]
             if len(paths) != 2:
                 raise MeasurementError("band reads two tables, the match and then the noise")
