@@ -18,6 +18,7 @@ SOURCE = 100.0
 LOAD = 100.0
 PIN_SOURCE = 50.0
 ONE_DB = 10 ** (-1 / 20)
+FIT_DEPTH_DB = 6.0
 
 # what the model reads from each block bench, in the order they run
 NEEDS = {
@@ -155,15 +156,26 @@ def rapp(x, gain, saturation, smoothness):
     return gain * np.asarray(x) / (1 + u ** (2 * smoothness)) ** (1 / (2 * smoothness))
 
 
-def fit_compression(x, y):
-    """Rapp curve (gain, saturation, smoothness) through a block's output amplitude against its input."""
+def fit_compression(x, y, depth_db=FIT_DEPTH_DB):
+    """Rapp curve (gain, saturation, smoothness) through a block's output amplitude against its input.
+
+    Only the levels up to the first that is depth_db below the lowest level's gain are fitted. Deep in
+    saturation a stage's gain can rise again, which no soft limiter follows, and those levels say
+    nothing about the 1 dB point.
+    """
     x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
-    if len(x) < 3 or len(x) != len(y):
-        raise ModelError(f"a compression fit needs three or more levels, paired ({len(x)} inputs, {len(y)} outputs)")
+    if len(x) != len(y):
+        raise ModelError(f"a compression fit needs paired levels ({len(x)} inputs, {len(y)} outputs)")
     if np.any(x <= 0) or np.any(y <= 0) or not np.all(np.isfinite(y)):
         raise ModelError("a compression level is not positive and finite")
     order = np.argsort(x)
     x, y = x[order], y[order]
+    drop = 20 * np.log10((y[0] / x[0]) / (y / x))
+    deep = np.nonzero(drop > depth_db)[0]
+    if len(deep):
+        x, y = x[:deep[0] + 1], y[:deep[0] + 1]
+    if len(x) < 3:
+        raise ModelError(f"a compression fit needs three or more levels within {depth_db:g} dB of compression, {len(x)} given")
     gain = y[0] / x[0]
     guess = (gain, 1.2 * y.max(), 2.0)
     try:

@@ -171,6 +171,12 @@ def two_tone_table(curves, models):
                 cells += [f"{model['if_out_dbm'][index]:.2f}", f"{model['im3_dbm'][index]:.2f}"]
             lines.append("| " + " | ".join(cells) + " |")
         lines.append("")
+    for corner in curves:
+        if corner in models:
+            own = models[corner][1]
+            model_iip3 = own["pin_dbm"][0] + (own["if_out_dbm"][0] - own["im3_dbm"][0]) / 2
+            lines.append(f"At {corner} the model's IIP3 is {model_iip3:.2f} dBm, against {curves[corner]['iip3_dbm'][0]:.2f} dBm "
+                         f"on transistors at {curves[corner]['pin_dbm'][0]:.0f} dBm per tone.")
     absent = [corner for corner in curves if corner not in models]
     if absent:
         lines.append(f"The model's curves were not given for {', '.join(absent)}.")
@@ -226,11 +232,20 @@ def _level(value):
     return "beyond the sweep" if value is None else f"{value:.1f}"
 
 
+def model_points(records):
+    """The model's input 1 dB point at each corner, from the p1db row of a model run."""
+    found = {where: value for row, where, value, _ in records if row == "p1db"}
+    if not found:
+        raise MeasurementError("the model run holds no p1db row")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mimix.records")
     parser.add_argument("kind", choices=("pivot", "compression", "samples", "two_tone"))
     parser.add_argument("values", help="signoff's spec/values.csv")
     parser.add_argument("--rows", help="rows to keep, with commas between them")
+    parser.add_argument("--model-values", help="compression: the values.csv of a model run, for its P1dB beside the sweep's")
     parser.add_argument("--model", action="append", default=[], metavar="CORNER=CSV",
                         help="two_tone: the model's model_curves.csv at one corner")
     args = parser.parse_args(argv)
@@ -253,11 +268,17 @@ def main(argv=None):
             print(two_tone_table(curves, models))
         elif args.kind == "compression":
             table = compression(records, "single_tone_gain", ("single_tone_vce", "single_tone_quad_min"))
-            print("| Corner | Gain at -40 dBm (dB) | Input 1 dB point (dBm) | Peak LNA Vce at -28 dBm (V) | Least pair current at -28 dBm (mA) |")
-            print("|---|---|---|---|---|")
+            model = model_points(read_values(args.model_values)) if args.model_values else {}
+            missing = set(model) and set(table) - set(model)
+            if missing:
+                raise MeasurementError(f"{args.model_values}: no model P1dB at {', '.join(sorted(missing))}")
+            extra = " Model P1dB (dBm) |" if model else ""
+            print("| Corner | Gain at -40 dBm (dB) | Input 1 dB point (dBm) | Peak LNA Vce at -28 dBm (V) | Least pair current at -28 dBm (mA) |" + extra)
+            print("|---|---|---|---|---|" + ("---|" if model else ""))
             for corner, entry in table.items():
+                cell = f" {model[corner]:.1f} |" if model else ""
                 print(f"| {corner} | {entry['gain_db']:.2f} | {_level(entry['p1db_dbm'])} "
-                      f"| {entry['single_tone_vce']:.3f} | {entry['single_tone_quad_min']:.3f} |")
+                      f"| {entry['single_tone_vce']:.3f} | {entry['single_tone_quad_min']:.3f} |" + cell)
             corner = worst(table, "p1db_dbm")
             print(f"\nThe lowest input 1 dB point is at {corner}: {_level(table[corner]['p1db_dbm'])} dBm.")
         else:

@@ -95,6 +95,15 @@ def test_compression_fit_of_its_own_curve_is_exact():
     assert model.one_db_point(curve) == pytest.approx(u * 2.0 / 5.0, rel=1e-3)
 
 
+def test_compression_fit_leaves_out_deep_saturation():
+    # the gain comes back up past 8 dB of compression, as a starved follower's does
+    x = np.geomspace(1e-3, 1, 8)
+    y = model.rapp(x, 5.0, 0.5, 2.0)
+    y[-1] = 5.0 * x[-1] * 10 ** (-3 / 20)
+    curve = model.fit_compression(x, y)
+    assert curve == pytest.approx((5.0, 0.5, 2.0), rel=1e-3)
+
+
 def test_compression_fit_needs_three_levels():
     with pytest.raises(model.ModelError):
         model.fit_compression([1e-3, 1e-2], [1e-2, 1e-1])

@@ -27,8 +27,9 @@ Iif2 xdut.xback.iftn xdut.xback.iftp sin(0 {itwo*1u} 3.52g)
 set wr_singlescale
 set wr_vecnames
 
-* one tone, a window of 12 IF cycles on a grid of 1/75 cycle
-foreach level 20 1000 2000 3000 4000 5000 6000 7000
+* one tone in uA, log-spaced so that a weak buffer still has levels ahead of its knee, a window of
+* 12 IF cycles on a grid of 1/75 cycle
+foreach level 20 60 200 600 1200 2500 4000 5500 7000
   alterparam itone = $level
   reset
   tran 3.87596899225p 8.4962n 0 4p
