@@ -19,6 +19,7 @@ LOAD = 100.0
 PIN_SOURCE = 50.0
 ONE_DB = 10 ** (-1 / 20)
 FIT_DEPTH_DB = 6.0
+FIT_TOLERANCE_DB = 0.5
 
 # what the model reads from each block bench, in the order they run
 NEEDS = {
@@ -156,12 +157,21 @@ def rapp(x, gain, saturation, smoothness):
     return gain * np.asarray(x) / (1 + u ** (2 * smoothness)) ** (1 / (2 * smoothness))
 
 
-def fit_compression(x, y, depth_db=FIT_DEPTH_DB):
-    """Rapp curve (gain, saturation, smoothness) through a block's output amplitude against its input.
+def limiter(x, gain, saturation, smoothness, through=0.0):
+    """A Rapp limiter beside a linear path that keeps the share `through` of the small-signal gain.
 
-    Only the levels up to the first that is depth_db below the lowest level's gain are fitted. Deep in
-    saturation a stage's gain can rise again, which no soft limiter follows, and those levels say
-    nothing about the 1 dB point.
+    A push-pull follower whose sink runs out still passes one half of the swing, so its gain falls to
+    a lower value and stays there rather than to zero; with through = 0 this is Rapp's curve.
+    """
+    return through * gain * np.asarray(x) + rapp(x, (1 - through) * gain, saturation, smoothness)
+
+
+def fit_compression(x, y, depth_db=FIT_DEPTH_DB):
+    """Limiter (gain, saturation, smoothness, through) fitted to a block's output amplitude against its input.
+
+    Only the levels up to the first that is depth_db below the lowest level's gain, or up to the least
+    gain if that comes first, are fitted. Deep in saturation a stage's gain can rise again, which no
+    limiter follows, and those levels say nothing about the 1 dB point.
     """
     x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
     if len(x) != len(y):
@@ -172,45 +182,45 @@ def fit_compression(x, y, depth_db=FIT_DEPTH_DB):
     x, y = x[order], y[order]
     drop = 20 * np.log10((y[0] / x[0]) / (y / x))
     deep = np.nonzero(drop > depth_db)[0]
-    if len(deep):
-        x, y = x[:deep[0] + 1], y[:deep[0] + 1]
-    if len(x) < 3:
-        raise ModelError(f"a compression fit needs three or more levels within {depth_db:g} dB of compression, {len(x)} given")
+    last = min(deep[0] if len(deep) else len(x) - 1, int(np.argmax(drop)))
+    x, y = x[:last + 1], y[:last + 1]
+    if len(x) < 4:
+        raise ModelError(f"a compression fit needs four or more levels within {depth_db:g} dB of compression, {len(x)} given")
+
     gain = y[0] / x[0]
-    guess = (gain, 1.2 * y.max(), 2.0)
     try:
-        params, _ = curve_fit(lambda x, g, s, p: np.log(rapp(x, g, s, p)), x, np.log(y), p0=guess,
-                              bounds=([0.5 * gain, 0.2 * y.max(), 0.3], [2 * gain, 100 * y.max(), 20]), maxfev=20000)
+        params, _ = curve_fit(lambda x, *curve: np.log(limiter(x, *curve)), x, np.log(y),
+                              p0=(gain, 1.2 * y.max(), 2.0, 0.05),
+                              bounds=([0.5 * gain, 0.01 * y.max(), 0.3, 0.0], [2 * gain, 100 * y.max(), 20, 0.95]),
+                              maxfev=20000)
     except (RuntimeError, ValueError) as error:
         raise ModelError(f"the compression fit did not converge: {error}") from None
-    residual = np.max(np.abs(20 * np.log10(rapp(x, *params) / y)))
-    if residual > 0.5:
+    residual = np.max(np.abs(20 * np.log10(limiter(x, *params) / y)))
+    if residual > FIT_TOLERANCE_DB:
         raise ModelError(f"the compression fit misses a level by {residual:.2f} dB")
     return tuple(float(value) for value in params)
 
 
 def one_db_point(curve):
-    """Input amplitude at which a Rapp curve's gain has fallen by 1 dB."""
-    gain, saturation, smoothness = curve
-    u = (ONE_DB ** (-2 * smoothness) - 1) ** (1 / (2 * smoothness))
-    return u * saturation / gain
+    """Input amplitude at which a fitted curve's gain has fallen by 1 dB."""
+    return cascade_one_db_point([curve])
 
 
 def cascade_one_db_point(curves):
     """Input amplitude at which the chained curves' gain has fallen by 1 dB."""
     def chain(x):
         for curve in curves:
-            x = rapp(x, *curve)
+            x = limiter(x, *curve)
         return x
 
     linear = np.prod([curve[0] for curve in curves])
     drop = lambda x: chain(x) / (linear * x) - ONE_DB
-    high = min(one_db_point(curve) / np.prod([c[0] for c in curves[:i]]) for i, curve in enumerate(curves))
-    low = high * 1e-3
-    for _ in range(20):
+    # from below the first stage's saturation upwards until the chain is 1 dB down
+    low = high = 1e-3 * curves[0][1] / curves[0][0]
+    for _ in range(60):
         if drop(high) < 0:
             return brentq(drop, low, high, xtol=1e-15, rtol=1e-10)
-        high *= 2
+        low, high = high, 2 * high
     raise ModelError("the chained curves never compress by 1 dB")
 
 
@@ -313,7 +323,7 @@ def model_curves(curves, gain_db, iip3_dbm, levels=np.arange(-40.0, -11.9, 1.0))
     emf = emf_of(levels)
     out = emf
     for curve in curves:
-        out = rapp(out, *curve)
+        out = limiter(out, *curve)
     small = levels + gain_db
     return {
         "pin_dbm": levels,

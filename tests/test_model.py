@@ -90,9 +90,17 @@ def test_compression_fit_finds_a_known_one_db_point():
 def test_compression_fit_of_its_own_curve_is_exact():
     x = np.geomspace(1e-3, 1, 8)
     curve = model.fit_compression(x, model.rapp(x, 5.0, 2.0, 1.5))
-    assert curve == pytest.approx((5.0, 2.0, 1.5), rel=1e-3)
+    assert curve[:3] == pytest.approx((5.0, 2.0, 1.5), rel=1e-3)
+    assert curve[3] == pytest.approx(0, abs=1e-3)
     u = (10 ** (2 * 1.5 / 20) - 1) ** (1 / 3)
     assert model.one_db_point(curve) == pytest.approx(u * 2.0 / 5.0, rel=1e-3)
+
+
+def test_compression_fit_with_a_path_that_stays_linear():
+    # a quarter of the gain stays past saturation, so the gain settles 12 dB down
+    x = np.geomspace(1e-3, 3, 10)
+    y = model.limiter(x, 2.0, 0.2, 2.0, 0.25)
+    assert model.fit_compression(x, y, depth_db=20) == pytest.approx((2.0, 0.2, 2.0, 0.25), rel=1e-3)
 
 
 def test_compression_fit_leaves_out_deep_saturation():
@@ -100,23 +108,36 @@ def test_compression_fit_leaves_out_deep_saturation():
     x = np.geomspace(1e-3, 1, 8)
     y = model.rapp(x, 5.0, 0.5, 2.0)
     y[-1] = 5.0 * x[-1] * 10 ** (-3 / 20)
-    curve = model.fit_compression(x, y)
-    assert curve == pytest.approx((5.0, 0.5, 2.0), rel=1e-3)
+    assert model.fit_compression(x, y)[:3] == pytest.approx((5.0, 0.5, 2.0), rel=1e-3)
 
 
-def test_compression_fit_needs_three_levels():
+def test_compression_fit_stops_at_the_least_gain():
+    # a starved buffer: 6 dB of compression is never reached, and the gain recovers at the top
+    x = np.geomspace(1e-3, 1, 9)
+    y = model.limiter(x, 0.3, 0.03, 1.5, 0.6)
+    y[-2:] = y[-3] / x[-3] * x[-2:] * np.array([1.05, 1.1])
+    assert np.max(20 * np.log10(0.3 * x / y)) < 6
+    assert model.fit_compression(x, y) == pytest.approx((0.3, 0.03, 1.5, 0.6), rel=1e-3)
+
+
+def test_compression_fit_needs_four_levels():
     with pytest.raises(model.ModelError):
-        model.fit_compression([1e-3, 1e-2], [1e-2, 1e-1])
+        model.fit_compression([1e-3, 1e-2, 1e-1], [1e-2, 1e-1, 0.9])
 
 
 def test_cascade_one_db_point():
-    one = (5.0, 2.0, 1.5)
-    assert model.cascade_one_db_point([one]) == pytest.approx(model.one_db_point(one), rel=1e-6)
+    one = (5.0, 2.0, 1.5, 0.0)
+    u = (10 ** (2 * 1.5 / 20) - 1) ** (1 / 3)
+    assert model.cascade_one_db_point([one]) == pytest.approx(u * 2.0 / 5.0, rel=1e-6)
     # a second stage that clips early, behind 5 V/V, sets the cascade's point in either order
-    late, early = (5.0, 2.0, 1.5), (1.0, 0.5, 1.5)
-    both = model.cascade_one_db_point([late, early])
-    assert both < model.one_db_point(early) / 5
-    assert model.cascade_one_db_point([early, (5.0, 10.0, 1.5)]) < model.one_db_point(early)
+    late, early = (5.0, 2.0, 1.5, 0.0), (1.0, 0.5, 1.5, 0.0)
+    assert model.cascade_one_db_point([late, early]) < model.one_db_point(early) / 5
+    assert model.cascade_one_db_point([early, (5.0, 10.0, 1.5, 0.0)]) < model.one_db_point(early)
+
+
+def test_a_stage_that_keeps_most_of_its_gain_never_compresses_1_db():
+    with pytest.raises(model.ModelError):
+        model.one_db_point((1.0, 0.1, 2.0, 0.95))
 
 
 def test_lo_weight():

@@ -53,6 +53,25 @@ def test_worst_corner_is_the_lowest_point_in_either_order(tmp_path, first, secon
     assert records.worst(table, "p1db_dbm") == "ss_cold"
 
 
+def test_model_p1db_prints_beside_the_sweep(tmp_path, capsys):
+    rows = sweep_rows("tt", [18.0, 17.8, 16.8, 14.0]) + sweep_rows("ss_cold", [18.0, 16.0, 15.0, 14.0])
+    sweep = write_values(tmp_path / "sweep.csv", rows)
+    model = write_values(tmp_path / "model.csv", [("p1db", "ss_cold", -23.04, "dBm"), ("p1db", "tt", -21.16, "dBm"),
+                                                  ("cascade_nf", "tt", 5.9, "dB")])
+    assert records.main(["compression", str(sweep), "--model-values", str(model)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "| tt | 18.00 | -26.0 | 1.250 | 0.200 | -21.2 |" in lines
+    assert "| ss_cold | 18.00 | -35.0 | 1.250 | 0.200 | -23.0 |" in lines
+
+
+def test_model_p1db_missing_at_a_corner_fails(tmp_path, capsys):
+    rows = sweep_rows("tt", [18.0, 17.8, 16.8, 14.0]) + sweep_rows("ss_cold", [18.0, 16.0, 15.0, 14.0])
+    sweep = write_values(tmp_path / "sweep.csv", rows)
+    model = write_values(tmp_path / "model.csv", [("p1db", "tt", -21.16, "dBm")])
+    assert records.main(["compression", str(sweep), "--model-values", str(model)]) == 1
+    assert "no model P1dB at ss_cold" in capsys.readouterr().err
+
+
 def test_a_corner_beyond_the_sweep_counts_at_its_top(tmp_path):
     rows = sweep_rows("ff_hot", [18.0, 17.9, 17.6, 17.5]) + sweep_rows("tt", [18.0, 17.9, 17.6, 16.0])
     table = records.compression(records.read_values(write_values(tmp_path / "v.csv", rows)), "single_tone_gain")
@@ -177,6 +196,8 @@ def test_model_curves_print_beside_the_transistors(tmp_path, capsys):
     assert "| -24 | -5.00 | -33.00 | -34.00 | -38.00 | -7.00 | -4.60 | -52.40 |" in lines
     assert "| -40 | -23.50 | -62.00 | -60.00 | -83.50 | -10.00 |" in lines
     assert "The model's curves were not given for ss_hot." in lines
+    # the model's lowest level, -44 dBm: -44 + (-24 + 113) / 2
+    assert "At tt the model's IIP3 is 0.50 dBm, against -8.30 dBm on transistors at -40 dBm per tone." in lines
 
 
 def test_model_curves_that_miss_a_level_fail(tmp_path, capsys):
