@@ -129,6 +129,7 @@ datasheet: setup
 	$(DATASHEET_PLOT) two-tone doc/datasheet_two_tone.csv doc/datasheet_two_tone.png $(MODEL_ARGS)
 	$(DATASHEET_PLOT) band doc/datasheet_band.csv doc/datasheet_band.png
 	$(MAKE) layout-png
+	$(PYTHON) -m mimix.datasheet --run build/signoff/mimix/spec --doc doc/datasheet.md
 
 # The PCell library writes scratch files in TMPDIR, so each run gets its own folder
 layout:

@@ -132,3 +132,45 @@ rows below are its findings, with the fix that was built for each.
      - The start-up senses the core through a PMOS copy into an NMOS mirror.
      - ``make settle``: windows at 5 and 17.5 ns agree within 0.1 dB of gain and 0.3 dB of IIP3
        at tt and ss_cold
+
+Review of the cascade model
+---------------------------
+
+The model's first fit was held against the transistors at the five corners and against the planted
+fault of the IF followers. These cases came out of that, each with the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 9 30 29
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The stages' IIP3 shares added in phase put the model's IIP3 at -13.5 dBm at tt against
+       -8.3 dBm on transistors. The LNA's product (-11.5 dBm alone) and the core's (-8.5 dBm) are
+       of opposite phase and partly cancel in the tones run.
+     - serious
+     - Each stage gives a complex third-order coefficient from the phasors of its own two-tone
+       run, and the shares add as phasors. The model then reads -8.5 dBm at tt.
+     - ``model``: ``iip3_dbm`` beside ``tones_iip3_dbm`` at every corner; ``make sweep``
+       (the model's curves beside the two-tone sweep)
+   * - With the IF followers' sinks starved, the buffer's gain falls from -9.8 to -15.8 dB and
+       then rises again, which no soft limiter follows. The fit stopped the model with an error,
+       so the fault was caught by a crash and not by a moved figure.
+     - serious
+     - The fit takes the levels up to 6 dB of compression or up to the least gain, and the limiter
+       has a linear path beside it. The faulted model reads a P1dB of -33.3 dBm at tt.
+     - ``tests/faults/starved_if_sinks.patch`` (fails ``p1db``); ``tests/test_model.py``
+   * - The model reads 0.3 to 0.7 dB high on gain. The LNA's transconductance comes from an AC
+       run with the LO static, where the quad's emitter impedance is a little lower than when it
+       switches.
+     - moderate
+     - None. The error stays inside the 1 dB limit at every corner.
+     - ``model``: ``model_agreement``
+   * - The LNA rejects the image by only 3.7 dB at tt and 3.3 dB at ss_hot (its secondary current
+       at 10.32 GHz is close to that at 17.2 GHz), so the image band's noise adds 1.2 dB to the SSB
+       figure at both corners, which reaches 7.1 dB at ss_hot against the 7 dB stretch goal.
+     - moderate
+     - None. The row is a stretch goal and stays printed as a miss.
+     - ``model``: ``cascade_nf`` (stretch)

@@ -1,0 +1,172 @@
+"""Datasheet tables from a signoff run: every row at every corner, and the model's figures."""
+
+import argparse
+import datetime
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from .records import read_values
+from .waveform import MeasurementError
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+CONFIGS = ("signoff/mimix.limits.toml", "signoff/mimix.toml")
+MODEL_FIGURES = (
+    ("gain_db", "Conversion gain (dB)"),
+    ("tones_gain_db", "Conversion gain, tones run (dB)"),
+    ("gain_error_db", "Gain error, magnitude (dB)"),
+    ("p1db_dbm", "Input P1dB (dBm)"),
+    ("iip3_dbm", "IIP3, shares as phasors (dBm)"),
+    ("tones_iip3_dbm", "IIP3, tones run (dBm)"),
+    ("iip3_in_phase_dbm", "IIP3, shares in phase (dBm)"),
+    ("lna_iip3_dbm", "LNA share of IIP3 (dBm)"),
+    ("core_iip3_dbm", "Core share of IIP3 (dBm)"),
+    ("if_iip3_dbm", "IF buffer share of IIP3 (dBm)"),
+    ("lna_p1db_dbm", "LNA alone, input P1dB (dBm)"),
+    ("core_p1db_dbm", "Core alone, input P1dB (dBm)"),
+    ("if_p1db_dbm", "IF buffer alone, input P1dB (dBm)"),
+    ("cascade_nf_db", "Cascade SSB NF, estimate (dB)"),
+    ("lna_nf_db", "LNA NF (dB)"),
+    ("lo_leak_dbm", "LO leakage, no mismatch (dBm)"),
+    ("lo_swing_v", "LO swing at the quad bases (V)"),
+)
+BEGIN, END = "<!-- begin {} -->", "<!-- end {} -->"
+
+
+def spec_rows(root):
+    """The [[spec]] rows of the locked limits and the project's configuration, in file order."""
+    rows = []
+    for name in CONFIGS:
+        path = Path(root) / name
+        if not path.is_file():
+            raise MeasurementError(f"{path}: no such configuration")
+        rows += tomllib.loads(path.read_text()).get("spec", [])
+    if not rows:
+        raise MeasurementError("no [[spec]] rows in the configurations")
+    return rows
+
+
+def limit_text(row):
+    if "min" in row:
+        return f"at least {row['min']:g}"
+    if "max" in row:
+        return f"at most {row['max']:g}"
+    return "none"
+
+
+def holds(row, value):
+    if "min" in row:
+        return value >= row["min"]
+    if "max" in row:
+        return value <= row["max"]
+    return True
+
+
+def cell(row, values):
+    """One row's figure at one corner: a value, or the worst of its mismatch samples, flagged if missed."""
+    if not values:
+        return ""
+    if row.get("statistic") == "3sigma":
+        low, high = min(values), max(values)
+        value = low if "min" in row else high
+        text = f"{value:.2f} (3 sigma)"
+    elif len(values) > 1:
+        value = min(values) if "min" in row else max(values)
+        text = f"{value:.2f} (worst of {len(values)})"
+    else:
+        value = values[0]
+        text = f"{value:.2f}"
+    if not holds(row, value):
+        text += " missed"
+    return text
+
+
+def source(row):
+    if row["figure"].startswith("model."):
+        return "model"
+    return "transistors"
+
+
+def performance(rows, records):
+    """Markdown table of every row at every corner."""
+    found = {}
+    for name, where, value, _ in records:
+        corner = re.match(r"\w+", where).group()
+        found.setdefault(name, {}).setdefault(corner, []).append(value)
+    missing = [row["name"] for row in rows if row["name"] not in found and row.get("min", row.get("max")) is not None]
+    if missing:
+        raise MeasurementError(f"the run holds no value for {', '.join(missing)}")
+
+    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for row in rows:
+        values = found.get(row["name"], {})
+        label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        cells = [cell(row, values.get(corner, [])) for corner in CORNERS]
+        lines.append(f"| {label} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {source(row)} |")
+    return "\n".join(lines)
+
+
+def model_logs(folder):
+    """The model bench's printed figures at each corner, from its command logs."""
+    figures = {}
+    for corner in CORNERS:
+        log = Path(folder) / corner / "command.log"
+        if not log.is_file():
+            raise MeasurementError(f"{log}: no model log at {corner}")
+        printed = {}
+        for line in log.read_text(errors="replace").splitlines():
+            match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
+            if match:
+                printed[match.group(1)] = float(match.group(2))
+        missing = [name for name, _ in MODEL_FIGURES if name not in printed]
+        if missing:
+            raise MeasurementError(f"{log}: no {', '.join(missing)}")
+        figures[corner] = printed
+    return figures
+
+
+def model_table(figures):
+    lines = ["| Model figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for name, label in MODEL_FIGURES:
+        lines.append(f"| {label} | " + " | ".join(f"{figures[corner][name]:.2f}" for corner in CORNERS) + " |")
+    return "\n".join(lines)
+
+
+def replace_section(text, name, body):
+    begin, end = BEGIN.format(name), END.format(name)
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise MeasurementError(f"the datasheet must hold {begin} and {end} once each, in that order")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{body}\n{end}{tail}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mimix.datasheet")
+    parser.add_argument("--run", default="build/signoff/mimix/spec", help="spec folder of a signoff run of signoff/mimix.toml")
+    parser.add_argument("--doc", default="doc/datasheet.md")
+    parser.add_argument("--root", default=".")
+    args = parser.parse_args(argv)
+
+    try:
+        run = Path(args.run)
+        values = run / "values.csv"
+        records = read_values(values)
+        when = datetime.datetime.fromtimestamp(values.stat().st_mtime, datetime.timezone.utc).date()
+        stamp = f"Generated by make datasheet from {values} of `signoff run signoff/mimix.toml` on {when}."
+        doc = Path(args.doc)
+        text = doc.read_text()
+        text = replace_section(text, "performance", stamp + "\n\n" + performance(spec_rows(args.root), records))
+        text = replace_section(text, "model", stamp.replace(str(values), str(run / "model")) + "\n\n"
+                               + model_table(model_logs(run / "model")))
+        doc.write_text(text)
+    except (MeasurementError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"mimix.datasheet: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

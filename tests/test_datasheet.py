@@ -1,0 +1,58 @@
+import pytest
+
+from mimix import datasheet
+from mimix.waveform import MeasurementError
+from test_records import write_values
+
+
+def test_cell_flags_a_miss_on_either_side():
+    assert datasheet.cell({"min": 14}, [16.5]) == "16.50"
+    assert datasheet.cell({"min": 14}, [13.9]) == "13.90 missed"
+    assert datasheet.cell({"max": 7}, [7.11]) == "7.11 missed"
+    assert datasheet.cell({}, [-20.08]) == "-20.08"
+
+
+@pytest.mark.parametrize("samples", [[-72.7, -63.4, -100.5], [-100.5, -63.4, -72.7]])
+def test_cell_takes_the_worst_sample_in_either_order(samples):
+    assert datasheet.cell({"max": -55}, samples) == "-63.40 (worst of 3)"
+    assert datasheet.cell({"min": -80}, samples) == "-100.50 (worst of 3) missed"
+
+
+@pytest.mark.parametrize("spread", [[15.46, 17.77], [17.77, 15.46]])
+def test_cell_takes_the_lower_end_of_a_three_sigma_spread_for_a_minimum(spread):
+    assert datasheet.cell({"min": 14, "statistic": "3sigma"}, spread) == "15.46 (3 sigma)"
+
+
+def test_performance_places_each_corner(tmp_path):
+    rows = [{"name": "gain", "figure": "tones.gain_db", "min": 14, "unit": "dB"},
+            {"name": "p1db", "figure": "model.p1db_dbm", "min": -28, "unit": "dBm"}]
+    values = write_values(tmp_path / "v.csv", [("gain", "ss_hot", 16.5, "dB"), ("gain", "tt", 19.9, "dB"),
+                                               ("p1db", "ss_cold", -23.0, "dBm")])
+    table = datasheet.performance(rows, datasheet.read_values(values)).splitlines()
+    assert table[2] == "| gain | at least 14 | dB | 19.90 | 16.50 |  |  |  | transistors |"
+    assert table[3] == "| p1db | at least -28 | dBm |  |  | -23.00 |  |  | model |"
+
+
+def test_a_row_with_a_limit_but_no_value_fails(tmp_path):
+    rows = [{"name": "gain", "figure": "tones.gain_db", "min": 14}]
+    values = write_values(tmp_path / "v.csv", [("power", "tt", 21.8, "mW")])
+    with pytest.raises(MeasurementError, match="no value for gain"):
+        datasheet.performance(rows, datasheet.read_values(values))
+
+
+def test_sections_need_their_markers():
+    text = "a\n<!-- begin model -->\nold\n<!-- end model -->\nb\n"
+    assert datasheet.replace_section(text, "model", "new") == "a\n<!-- begin model -->\nnew\n<!-- end model -->\nb\n"
+    with pytest.raises(MeasurementError):
+        datasheet.replace_section("no markers", "model", "new")
+
+
+def test_model_logs_must_hold_every_figure(tmp_path):
+    for corner in datasheet.CORNERS:
+        (tmp_path / corner).mkdir()
+        lines = [f"{name} = 1.5" for name, _ in datasheet.MODEL_FIGURES]
+        (tmp_path / corner / "command.log").write_text("\n".join(lines) + "\n")
+    assert datasheet.model_logs(tmp_path)["ff_hot"]["p1db_dbm"] == 1.5
+    (tmp_path / "ss_cold" / "command.log").write_text("gain_db = 20\n")
+    with pytest.raises(MeasurementError, match="ss_cold"):
+        datasheet.model_logs(tmp_path)
