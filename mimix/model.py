@@ -13,6 +13,7 @@ from scipy.optimize import brentq, curve_fit
 from . import blocks
 
 BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
 T0 = 290.0
 SOURCE = 100.0
 LOAD = 100.0
@@ -21,7 +22,7 @@ ONE_DB = 10 ** (-1 / 20)
 FIT_DEPTH_DB = 6.0
 FIT_TOLERANCE_DB = 0.5
 
-# what the model reads from each block bench, in the order they run
+# what the model reads from each block bench
 NEEDS = {
     "lna": ("gm", "gm_image", "noise_factor", "excess_noise", "excess_noise_image", "reverse_dd", "reverse_cc"),
     "lna_tones": ("single_emf", "single_isec", "two_emf", "two_im3", "two_emf_f1", "two_emf_f2", "two_isec_f1", "two_isec_im3"),
@@ -77,13 +78,13 @@ def friis(source_noise, stages):
     return factor
 
 
-def lo_weight(swing):
+def lo_weight(swing, kelvin):
     """Share of the LO cycle that a quad pair spends between its states, |v_LO| under 4 Vt.
 
     The core's noise is taken as this mix of its noise with the LO static at the crossing and at the peak;
     ngspice has no periodic noise analysis, so the figure is an estimate.
     """
-    thermal = 4 * 0.0259
+    thermal = 4 * BOLTZMANN * kelvin / CHARGE
     if swing <= thermal:
         return 1.0
     return 2 / math.pi * math.asin(thermal / swing)
@@ -242,8 +243,8 @@ def checked(results):
     return [results[name] for name in BENCHES]
 
 
-def fit(results):
-    """Every figure of the model from the block results, a dict per bench."""
+def fit(results, kelvin=300.15):
+    """Every figure of the model from the block results, a dict per bench, at the corner's temperature."""
     lna, tones, core, buffer, noise, front = checked(results)
     gm, gm_image, zc, a_if = lna["gm"], lna["gm_image"], core["zc"], buffer["gain"]
 
@@ -253,7 +254,7 @@ def fit(results):
     # SSB noise: the image band's source and LNA noise reach the IF through the quad too
     source_noise = 4 * BOLTZMANN * T0 * SOURCE
     image = abs(gm_image / gm) ** 2 * (source_noise + lna["excess_noise_image"])
-    weight = lo_weight(core["lo_swing"])
+    weight = lo_weight(core["lo_swing"], kelvin)
     core_out = weight * noise["core_noise_cross"] + (1 - weight) * noise["core_noise_peak"]
     if_out = weight * noise["if_noise_cross"] + (1 - weight) * noise["if_noise_peak"]
     stages = [
@@ -351,7 +352,7 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             runs = {name: pool.submit(blocks.run, name, run_dir, header, netlist) for name in LONGEST_FIRST}
             results = {name: runs[name].result() for name in BENCHES}
-        figures, curves = fit(results)
+        figures, curves = fit(results, 273.15 + float(os.environ.get("SIGNOFF_TEMP", "27")))
     except (blocks.BlockError, ModelError) as error:
         print(f"error: the model can't be made: {error}", file=sys.stderr)
         return 1

@@ -141,8 +141,10 @@ def test_a_stage_that_keeps_most_of_its_gain_never_compresses_1_db():
 
 
 def test_lo_weight():
-    assert model.lo_weight(0.05) == 1.0
-    assert model.lo_weight(0.2072) == pytest.approx(1 / 3, rel=1e-3)
+    # 4 Vt is 103.4 mV at 300 K and 123.6 mV at 358 K
+    assert model.lo_weight(0.05, 300.0) == 1.0
+    assert model.lo_weight(2 * 0.10341, 300.0) == pytest.approx(1 / 3, rel=1e-3)
+    assert model.lo_weight(0.2, 358.15) > model.lo_weight(0.2, 253.15)
 
 
 def complete():

@@ -1,0 +1,51 @@
+import numpy as np
+import pytest
+
+from mimix import blocks
+from mimix.waveform import MeasurementError
+
+
+def test_assemble_puts_signoff_files_first_and_drops_the_top_level(tmp_path):
+    bench = blocks.BENCHES / "lna.sp"
+    text = blocks.assemble(bench, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "top.spice")
+    lines = text.splitlines()
+    assert lines[0] == bench.read_text().splitlines()[0]
+    assert lines[1:4] == [f".include {tmp_path / name}" for name in ("header.spice", "cells.spice", "top.spice")]
+    assert not any("blocks/mimix.spice" in line for line in lines)
+    assert f".include {blocks.ROOT / 'benches' / 'common' / 'supply.sp'}" in lines
+
+
+def test_assemble_refuses_a_missing_include_and_a_missing_title(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include nowhere.sp\n.end\n")
+    with pytest.raises(blocks.BlockError, match="nowhere.sp"):
+        blocks.assemble(deck, "h", "c", "t")
+    deck.write_text(".include nowhere.sp\n")
+    with pytest.raises(blocks.BlockError, match="title"):
+        blocks.assemble(deck, "h", "c", "t")
+
+
+def test_top_glue_keeps_the_top_level_without_the_blocks():
+    glue = blocks.top_glue()
+    assert ".subckt mimix RFP RFN LOP LON IFP IFN VCC GND" in glue
+    assert ".include" not in glue
+
+
+def test_simulate_refuses_missing_signoff_files(tmp_path):
+    with pytest.raises(blocks.BlockError, match="header or netlist"):
+        blocks.simulate("lna", tmp_path, None, tmp_path / "cells.spice")
+
+
+def test_printed_reads_named_values(tmp_path):
+    (tmp_path / "ngspice.log").write_text("Note: x\ngain = 1.5e-02\nother = 3\n")
+    assert blocks.printed(tmp_path, ["gain"]) == {"gain": 0.015}
+    with pytest.raises(MeasurementError, match="no phase"):
+        blocks.printed(tmp_path, ["gain", "phase"])
+    (tmp_path / "ngspice.log").write_text("gain = nope\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        blocks.printed(tmp_path, ["gain"])
+
+
+def test_scalars_of_a_result():
+    found = dict(blocks.scalars({"gm": 0.03j, "nf_db": 2.9, "curve": np.array([1.0, -4.0])}))
+    assert found == pytest.approx({"gm_mag": 0.03, "gm_deg": 90.0, "nf_db": 2.9, "curve_first": 1.0, "curve_last": 4.0})
