@@ -26,6 +26,9 @@ Rload ifp ifn 100
 set wr_singlescale
 set wr_vecnames
 
+* The step is 2 ps, against 1 ps where the LO runs: only the RF tones move here, and 1 ps moved the
+* LNA's gain by 0.01 dB and its IIP3 by 0.03 dB at tt for 1.6 times the CPU.
+
 * one tone, 43 cycles after 5 ns
 * The reader in mimix/front.py opens each level's table by name, so its level lists must follow
 * any change here.
