@@ -7,20 +7,13 @@ import pytest
 
 from mimix import back
 from mimix.waveform import MeasurementError
+from test_figures import write_table
 
 CASES = Path(__file__).parent / "cases"
 CORE_STEP = 1 / (3.44e9 * 290)
 IF_STEP = 1 / (3.44e9 * 75)
 TONES_STEP = 4e-12
 CORE_LEVELS = (-40, -34, -28, -24, -20, -16)
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def grid(step, stop):

@@ -6,6 +6,7 @@ import pytest
 from mimix import front
 from mimix.figures import BOLTZMANN
 from mimix.waveform import MeasurementError
+from test_figures import write_table as write_columns
 
 STEP = 1e-12
 GM = 0.025 - 0.012j
@@ -16,18 +17,7 @@ REVERSE_CC = -0.005 + 0.0015j
 
 
 def write_table(path, scale, columns):
-    names, parts = [scale[0]], [scale[1]]
-    for name, values in columns.items():
-        if np.iscomplexobj(values):
-            names += [name, name]
-            parts += [values.real, values.imag]
-        else:
-            names.append(name)
-            parts.append(values)
-    rows = np.column_stack(parts)
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return write_columns(path, {scale[0]: scale[1], **columns})
 
 
 # lna
