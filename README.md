@@ -111,8 +111,8 @@ catches it.
 | `make dc CORNER=ss_cold` | prints the DC ladder at one corner, from a 2 us transient |
 | `make dc-doc` | regenerates `doc/dc_ladder.md` at tt and ss_cold |
 | `make crossings` | runs the tones, stability, cm_kick, s11, lna_noise and startup benches at the five range crossings into `doc/crossings.md` |
-| `make sweep` | single-tone compression from -40 to -20 dBm at the five corners, and two tones from -40 to -20 dBm per tone at tt and ss_hot, into `doc/compression.md` |
-| `make datasheet` | gain against RF frequency, S11 and LNA NF from 15 to 19.5 GHz, and the two-tone curves (from `make sweep` when its run is there), at tt, then the plots and the layout picture |
+| `make sweep` | single-tone compression from -40 to -20 dBm at the five corners, two tones from -40 to -20 dBm per tone at tt and ss_hot, and the model at the five corners, into `doc/compression.md` with the model's P1dB and curves beside the transistors' |
+| `make datasheet` | gain against RF frequency, S11 and LNA NF from 15 to 19.5 GHz, and the two-tone curves (from `make sweep` when its run is there), at tt, then the plots, the layout picture and the tables of `doc/datasheet.md` from the last `signoff run` in `build/signoff/mimix` |
 | `make mc` | 16 fixed-seed mismatch samples of the tones bench at tt into `doc/mismatch.md` |
 | `make settle` | the tones stimulus run to 30 ns at tt and ss_cold, comparing the 5 ns window with one at 17.5 ns, into `doc/settle.md` |
 | `make views CORNER=tt` | writes the LNA's two-port (RF pins to the secondary, 100 ohm differential at both ports) and the input match as Touchstone files in `build/views/` |
@@ -139,10 +139,10 @@ core, or about 60 s with the extracted core. `make test` in a fresh clone took 1
 |---|---|
 | `blocks/` | one subcircuit a file: `mimix_lna`, `mimix_core`, `mimix_lo_buffer`, `mimix_bias`, `mimix_if_buffer`, and the IP `mimix` in `mimix.spice` |
 | `passives/` | lumped coil, centre-tapped coil, transformer, bond wire and pad |
-| `benches/` | ngspice decks, one for each figure, and the DC ladder |
-| `mimix/` | coherent single-bin DFT, bench figures, DC ladder, record tables, the settling check and the datasheet plots |
+| `benches/` | ngspice decks, one for each figure, the DC ladder, and in `benches/blocks/` the block benches of the cascade model |
+| `mimix/` | coherent single-bin DFT, bench figures, the block benches' runner and readers, the cascade model, DC ladder, record tables, the settling check, the datasheet plots and tables, and the Touchstone views |
 | `layout/` | the core's KLayout script and the picture script |
 | `signoff/` | the configurations, the locked limits copies and the pending list |
 | `records/` | configurations for the runs kept outside CI (crossings, compression and two tones, mismatch, settling, datasheet curves) |
 | `tests/` | pytest, test cases, and the planted faults |
-| `doc/` | design review, DC ladder, records, failure notes, layout picture, datasheet plots and their data |
+| `doc/` | the datasheet with its plots and their data, design review, DC ladder, records, failure notes, layout picture |
