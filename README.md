@@ -21,19 +21,23 @@ headroom.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/mimix.toml` on 2026-12-20 (`make test` in a fresh clone), with the
-extracted mixer core and the other blocks as schematics, at the five locked corners. The corner
-named is the worst one. Transients are measured over 5 to 17.5 ns at ngspice's default tolerance.
+Every figure below comes from `signoff run signoff/mimix.toml` on 2026-12-20 (`make test` in a fresh
+clone), with the extracted mixer core and the other blocks as schematics, at the five locked
+corners. The corner named is the worst one. Transients are measured over 5 to 17.5 ns at ngspice's
+default tolerance. `doc/datasheet.md` has every row at every corner.
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
 | Conversion gain, 17.2 to 3.44 GHz into 100 ohm | 14 dB min | 19.9 dB | 16.5 dB (ss_hot) | extracted core |
 | Conversion gain at ss_hot, mean less 3 sigma of 16 mismatch samples (project row) | 14 dB min | | 15.5 dB | extracted core |
-| IIP3, tones at 17.20 and 17.28 GHz, -40 dBm each | -18 dBm min | -8.3 dBm | -10.0 dBm (ss_hot) | extracted core |
+| IIP3, tones at 17.20 and 17.28 GHz, -40 dBm each (stretch goal -14 dBm) | -18 dBm min | -8.3 dBm | -10.0 dBm (ss_hot) | extracted core |
+| Input P1dB | -28 dBm min | -21.1 dBm | -23.0 dBm (ss_cold) | model |
 | S11, 17.00 to 17.35 GHz, bond wires included | -10 dB max | -20.1 dB | -15.9 dB (ss_cold) | extracted core |
 | LNA noise figure at 17.2 GHz, 290 K source | 4.5 dB max | 2.9 dB | 3.5 dB (ss_hot) | extracted core, .noise |
+| Cascade SSB noise figure (stretch) | 7 dB max | 5.9 dB | 7.1 dB (ss_hot), missed | model, estimate |
 | LO leakage at the RF pins, 16 mismatch samples | -55 dBm max | -63.4 dBm (worst sample) | | extracted core |
 | Power with the LO applied | 43.5 mW max | 21.8 mW | | extracted core |
+| Model against transistors on conversion gain | 1 dB max | 0.41 dB | 0.65 dB (ss_cold) | model and extracted core |
 | LNA stability, least mu 1 to 60 GHz, differential | 1 min | 1.10 | 1.08 (ff_cold) | schematic (the core is not in this two-port) |
 | Common-mode stability, least mu 1 to 60 GHz, RF pins to CT (project row) | 1 min | 1.55 | 1.35 (ff_cold) | extracted core |
 | Common-mode kick, settling to -20 dB at CT and the IF midpoint (project row) | 0.5 ns max | 0.34 ns | 0.39 ns (ss_cold) | extracted core |
@@ -44,22 +48,30 @@ named is the worst one. Transients are measured over 5 to 17.5 ns at ngspice's d
 | Bias cell supply current (project row) | 0.5 mA max | 0.38 mA | 0.45 mA (ff_hot) | extracted core |
 | Helper PMOS headroom (project row) | 0.15 V min | 0.44 V | 0.29 V (ss_cold) | extracted core |
 | IF output power per tone, -40 dBm in | | -20.1 dBm | -23.5 dBm (ss_hot) | extracted core |
-| Input P1dB | -28 dBm min | not built | | model |
-| Model against transistors on gain | 1 dB max | not built | | model |
 
-The last line of that run is SIGNOFF OPEN: every row that has a bench is met, and the rows that
-need the cascade model stand on the pending list. Only a run whose last line reads SIGNOFF PASS is
-signed off. `signoff/pending` lists what is not built yet (the model, the model's planted fault
-and the datasheet). MIMIX has no logic, so no logic bench, fault or OpenROAD flow applies.
+The last line of that run is SIGNOFF PASS, and so is that of `signoff run signoff/core.toml`. Only
+a run whose last line reads SIGNOFF PASS is signed off. Both planted circuit faults are caught: the
+start-up fault by the startup row, and IF followers' sinks at a tenth of their width by the
+model's P1dB, which falls to -30.5 to -36.0 dBm. `signoff/pending` lists the one open item, the
+cascade noise figure's stretch goal, missed at ss_hot. MIMIX has no logic, so no logic bench, fault
+or OpenROAD flow applies.
+
+The cascade model (`mimix/model.py`) is fitted at each corner from the block benches in
+`benches/blocks/`: the LNA's transconductance, noise, reverse transfer, compression and IM3 with
+the LO static; the core's conversion and compression with the LO running; the IF buffer's gain,
+compression and IM3; the core's and the buffer's noise with the LO static at two states; and one
+tones run of the whole front end to hold the model against. The model bench runs them three at a
+time and takes about 10 minutes of CPU a corner.
 
 Runs too long for CI are make targets that write their tables into `doc/`: the range crossings
 (`doc/crossings.md`, least gain 16.1 dB at ss_hot_capbcs), single-tone compression and two-tone
-IM3 against input power (`doc/compression.md`, lowest input 1 dB point -21.3 dBm at ss_cold), mismatch at typical
+IM3 against input power with the model beside them (`doc/compression.md`, lowest input 1 dB point
+-21.3 dBm at ss_cold on transistors against -23.0 dBm from the model), mismatch at typical
 (`doc/mismatch.md`, gain sigma 0.29 dB) and the settling of the tones window (`doc/settle.md`).
-These are transistor figures, not the model's P1dB. `make datasheet` draws the datasheet's
-curves at tt into `doc/datasheet_*.png`, each with its data table (`.csv`) and a one-line caption (`.txt`). The DC ladder at tt and ss_cold is in
-`doc/dc_ladder.md`, the design failures met so far in `doc/failures.md`, and the reviews of the plan
-and of the first cut in `doc/design_review.rst`.
+`make datasheet` draws the datasheet's curves at tt into `doc/datasheet_*.png`, each with its data
+table (`.csv`) and a one-line caption (`.txt`), and fills the tables of `doc/datasheet.md`. The DC
+ladder at tt and ss_cold is in `doc/dc_ladder.md`, the design failures in `doc/failures.md`, and the
+reviews of the plan, of the first cut and of the model in `doc/design_review.rst`.
 
 ## Drawn core
 
@@ -120,8 +132,10 @@ catches it.
 | `make layout-png` | redraws `doc/mimix_core_layout.png` from that GDS |
 
 `make typ` installs the Python packages on first use. One tones run takes about 30 s of CPU on one
-core, or about 60 s with the extracted core. `make test` in a fresh clone took 10 minutes on 8 cores
-(66 minutes of CPU) on 2026-12-20, most of it the 16 mismatch samples of the tones and leakage benches.
+core, or about 60 s with the extracted core. `make test` in a fresh clone took 27.5 minutes on 8
+cores (186 minutes of CPU) on 2026-12-20. The model bench at five corners, and again under its
+planted fault, is most of it, and the 16 mismatch samples of the tones and leakage benches most of
+the rest.
 
 ## Tools
 

@@ -71,7 +71,7 @@ end to hold the model against (`signoff sim signoff/mimix.toml model --corner tt
   ngspice has no periodic noise analysis, so this is an estimate.
 - IM3 adds each stage's third-order coefficient referred to the input. The coefficients are
   complex, taken from the phasors of each stage's own two-tone run, because the LNA's product and
-  the core's partly cancel. Adding them in phase, the usual worst case, reads 4 to 5 dB low.
+  the core's partly cancel. Adding them in phase, the usual worst case, reads 2 to 7 dB low.
 - Compression chains each stage's fitted limiter curve and finds the input where the chain's gain
   has fallen 1 dB.
 - LO leakage is the LO residue at the quad emitters times the LNA's reverse transfer to the RF
@@ -82,10 +82,18 @@ end to hold the model against (`signoff sim signoff/mimix.toml model --corner tt
 
 The model reads 0.3 to 0.7 dB high on gain at every corner. Most of it is the LNA's
 transconductance, which is taken from an AC run with the LO static, where the quad presents a
-slightly lower emitter impedance than when it switches. At every corner the LNA sets the model's
-1 dB point within a dB or so of the cascade's own, and the LNA's third-order product is the largest
-share of IIP3, most of all at the cold corners. The core's product has the opposite phase, which is
-why the transistors' IIP3 beats the LNA's alone.
+slightly lower emitter impedance than when it switches. The LNA compresses first at every corner,
+and the cascade's 1 dB point lies 0.1 to 0.7 dB below the LNA's own. The LNA's third-order product is
+also the largest share of IIP3 at every corner, and at ss_cold it is -13.1 dBm on its own. The
+core's product has the opposite phase, which is why the transistors' IIP3 beats the LNA's alone and
+why the IIP3 stretch goal of -14 dBm is met with 4 dB to spare at every corner.
+
+Against the transistor sweeps of `make sweep` (`doc/compression.md`, 2026-12-20) the model's
+input 1 dB point is 0.3 to 1.7 dB lower than the single-tone sweep's, the most at ss_cold (-23.0
+against -21.3 dBm). Its IIP3 is within 0.3 dB at tt and 0.8 dB at ss_hot of the two-tone sweep at
+-40 dBm per tone. The model's IM3 is third order only, so above -32 dBm per tone it falls short of
+the transistors' product by up to 7 dB at tt, and its output for two tones uses the one-tone compression
+curve, 2.9 dB above the transistors at -20 dBm per tone at tt.
 
 ## Linearity
 
@@ -96,8 +104,9 @@ as lines. Drawn by `python3 -m mimix.plots two-tone doc/datasheet_two_tone.csv d
 (`make datasheet`), from the two-tone sweep and the model runs of `make sweep`.
 
 The specification's IIP3 is taken at -40 dBm per tone. Above -32 dBm per tone the IM3 product rises
-faster than 3:1, because the quad pairs' current swings to near zero at the top of the RF envelope,
-so the intercept read from each level falls to about -12 dBm at tt. `doc/compression.md` holds the
+faster than 3:1, so the intercept read from each level falls to about -12 dBm at tt. The least
+pair current of the single-tone sweep is 0.22 mA at -28 dBm at tt, which points at the quad pairs
+running short of current at the top of the RF envelope; this was not traced further. `doc/compression.md` holds the
 single-tone 1 dB points at the five corners and the two-tone curves with the model beside them.
 
 ## Frequency response

@@ -149,6 +149,12 @@ block bench, so most of these were found there before the front end was put toge
   in the tones run they partly cancel: the secondary current carries IM3 at -58 dBc but the tank
   only at -65 dBc. Each stage now gives a complex third-order coefficient from the phasors of its
   two-tone run, and the shares add as phasors. The model then reads -8.45 dBm at tt.
+- **A starved stage crashed the fit.** With the IF followers' sinks at a tenth of their width, the
+  buffer's gain fell from -9.8 to -15.8 dB and then rose again, and the Rapp limiter missed a level
+  by 1.7 dB, so the model stopped with an error. The IF bench's levels were linear from 1 to 7 mA
+  with one small-signal point, so no level sat near the starved buffer's knee. The levels are now
+  log-spaced from 20 uA, the fit stops at 6 dB of compression or at the least gain, and the limiter
+  has a linear path beside it. The faulted model then reads a P1dB of -33.3 dBm at tt.
 - **.save stops .noise output.** With a `.save` line in the deck, `.noise` wrote no vectors. The LNA
   bench sets its save list with `save` only after the noise run.
 - **Plot names after .noise.** The AC plots after a noise run were not the names expected, so a
