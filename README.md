@@ -21,7 +21,7 @@ headroom.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/mimix.toml` on 2026-12-20 (`make test` in a fresh
+Every figure below comes from `signoff run signoff/mimix.toml` on 2026-12-21 (`make test` in a fresh
 clone), with the extracted mixer core and the other blocks as schematics, at the five locked
 corners. The corner named is the worst one. Transients are measured over 5 to 17.5 ns at ngspice's
 default tolerance. `doc/datasheet.md` has every row at every corner.
@@ -133,7 +133,7 @@ catches it.
 
 `make typ` installs the Python packages on first use. One tones run takes about 30 s of CPU on one
 core, or about 60 s with the extracted core. `make test` in a fresh clone took 27.5 minutes on 8
-cores (186 minutes of CPU) on 2026-12-20. The model bench at five corners, and again under its
+cores (186 minutes of CPU), ending on 2026-12-21. The model bench at five corners, and again under its
 planted fault, is most of it, and the 16 mismatch samples of the tones and leakage benches most of
 the rest.
 
