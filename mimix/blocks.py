@@ -81,25 +81,6 @@ def simulate(name, run_dir, header, netlist):
     return folder
 
 
-def printed(folder, names):
-    """Values that the deck printed as 'name = value' in its log, for each of names."""
-    log = Path(folder) / "ngspice.log"
-    if not log.is_file():
-        raise MeasurementError(f"{log}: no log")
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", line)
-        if match and match.group(1).lower() in names:
-            try:
-                found[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise MeasurementError(f"{log}: {match.group(1)} is not a number ({match.group(2)})") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasurementError(f"{log}: the deck printed no {', '.join(missing)}")
-    return found
-
-
 def readers():
     """Reader of each block bench: it takes the bench's folder and returns its parameters."""
     from . import back, front

@@ -2,7 +2,6 @@ import numpy as np
 import pytest
 
 from mimix import blocks
-from mimix.waveform import MeasurementError
 
 
 def test_assemble_puts_signoff_files_first_and_drops_the_top_level(tmp_path):
@@ -34,16 +33,6 @@ def test_top_glue_keeps_the_top_level_without_the_blocks():
 def test_simulate_refuses_missing_signoff_files(tmp_path):
     with pytest.raises(blocks.BlockError, match="header or netlist"):
         blocks.simulate("lna", tmp_path, None, tmp_path / "cells.spice")
-
-
-def test_printed_reads_named_values(tmp_path):
-    (tmp_path / "ngspice.log").write_text("Note: x\ngain = 1.5e-02\nother = 3\n")
-    assert blocks.printed(tmp_path, ["gain"]) == {"gain": 0.015}
-    with pytest.raises(MeasurementError, match="no phase"):
-        blocks.printed(tmp_path, ["gain", "phase"])
-    (tmp_path / "ngspice.log").write_text("gain = nope\n")
-    with pytest.raises(MeasurementError, match="not a number"):
-        blocks.printed(tmp_path, ["gain"])
 
 
 def test_scalars_of_a_result():
