@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from . import figures
-from .spectrum import phasor, window
+from . import spectrum
+from .spectrum import window
 from .waveform import MeasurementError, column, read_table
 
 RF = 17.2e9
@@ -50,13 +51,7 @@ def differential(table, path, pair):
 
 def tone(table, path, signal, frequency, length, start=SETTLE):
     """Complex peak amplitude of signal at frequency over the window, with the table's path in any error."""
-    try:
-        value = complex(phasor(column(table, "time", path), signal, frequency, start, length))
-    except MeasurementError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if not (math.isfinite(value.real) and math.isfinite(value.imag)):
-        raise MeasurementError(f"{path}: the tone at {frequency:g} Hz is not finite")
-    return value
+    return spectrum.tone(path, column(table, "time", path), signal, frequency, start, length)
 
 
 def secondary(table, path):

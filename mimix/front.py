@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .figures import BOLTZMANN
-from .spectrum import phasor
+from . import spectrum
 from .waveform import MeasurementError, column, read_table
 
 RF = 17.2e9
@@ -41,10 +41,7 @@ def complex_column(table, name, path):
 
 
 def tone(time, signal, frequency, length, path):
-    try:
-        return phasor(time, signal, frequency, SETTLE, length)
-    except MeasurementError as error:
-        raise MeasurementError(f"{path}: {error}") from None
+    return spectrum.tone(path, time, signal, frequency, SETTLE, length)
 
 
 def excess_noise(table, path):

@@ -32,6 +32,17 @@ def phasor(time, signal, frequency, start, length):
     return 2 / len(index) * np.sum(v * np.exp(-2j * np.pi * frequency * t))
 
 
+def tone(path, time, signal, frequency, start, length):
+    """phasor() of a table read from path, with the path in any error, and checked to be finite."""
+    try:
+        value = complex(phasor(time, signal, frequency, start, length))
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if not (np.isfinite(value.real) and np.isfinite(value.imag)):
+        raise MeasurementError(f"{path}: the tone at {frequency:g} Hz is not finite")
+    return value
+
+
 def dbm(amplitude, resistance):
     """Power in dBm of a sine of the given peak amplitude (V) across a resistance (ohm)."""
     watts = abs(amplitude) ** 2 / (2 * resistance)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mimix import figures
+from mimix import figures, spectrum
 from mimix.spectrum import dbm, phasor
 from mimix.waveform import MeasurementError, read_table
 
@@ -440,3 +440,11 @@ def test_band_with_a_bad_table_fails(tmp_path, capsys, monkeypatch, case):
     out = capsys.readouterr()
     assert out.out == ""
     assert "error" in out.err
+
+
+def test_tone_names_its_table_in_an_error():
+    time = np.arange(1000) * 1e-12
+    signal = np.cos(2 * np.pi * 5e9 * time)
+    assert abs(spectrum.tone("run/a.dat", time, signal, 5e9, 0.0, 1e-9)) == pytest.approx(1.0)
+    with pytest.raises(MeasurementError, match="run/a.dat: the window holds"):
+        spectrum.tone("run/a.dat", time, signal, 5.5e9, 0.0, 1e-9)
