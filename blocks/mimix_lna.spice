@@ -1,5 +1,5 @@
 * Differential common-emitter LNA, neutralized, driving the transformer primary
-.subckt mimix_lna INP INN EP EN CP CN PCT VB VCC GND
+.subckt mimix_lna INP INN EP EN CP CN TP TN PCT VB VCC GND
 
 * input pair
 Xq1 CP B1 EP GND npn13G2 Nx=10 ; 2 mA at 0.2 mA per emitter
@@ -18,7 +18,13 @@ Xc3 CN B1 cap_cmim w=3.06u l=3.06u ; 14.5 fF, under Cbc at every crossing
 Xc4 CP B2 cap_cmim w=3.06u l=3.06u ; 14.5 fF, under Cbc at every crossing
 
 * primary tuning
-Xc5 CP CN cap_cmim w=8u l=8u ; 97 fF, centres Gm x aT on 17.2 GHz with lp 0.7 nH
+Xc5 CP CN cap_cmim w=8.4u l=8.4u ; 106 fF, centres Gm x aT on 17.2 GHz with lp 0.7 nH and the trap's inductive share
+
+* image trap
+* A series resonance across the primary at 10.32 GHz shunts the collector current there, the LNA's own
+* noise included, which the input match alone can't reject. The coil is lumped outside the cell.
+Xc7 CP TP cap_cmim w=8u l=8u ; 96 fF, in series with Xc8 resonates with 5 nH at 10.32 GHz
+Xc8 CN TN cap_cmim w=8u l=8u ; 96 fF, in series with Xc7 resonates with 5 nH at 10.32 GHz
 
 * centre-tap feed
 * The least drop, and so the highest Vce, is at -20 C and 1.6 V, where the PTAT current is least.
