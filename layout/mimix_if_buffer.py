@@ -1,0 +1,259 @@
+"""Draws mimix_if_buffer from the SG13G2 PCells into build/gds/mimix_if_buffer.gds."""
+
+import os
+import sys
+
+KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# Device sizes, as in blocks/mimix_if_buffer.spice
+FOLLOWER_NX = 10            # Xq9, Xq10
+SINK_FINGERS = 25           # Xm1, Xm2
+REF_FINGERS = 1             # Xm3
+FINGER_W = 4.0              # every NMOS finger
+GATE_L = 0.5
+CROSS_CAP = "25.8u"         # Xc2, Xc3 (square)
+REF_CAP = "25.8u"           # Xc1 (square)
+FEED_RES = ("0.5u", "9.6u")  # Xr1, Xr2 (w, l)
+
+OUTPUT = "build/gds/mimix_if_buffer.gds"
+
+M1, M2, M3, M4, M5, TM1, POLY = 8, 10, 30, 50, 67, 126, 5
+METALS = [M1, M2, M3, M4, M5, TM1]
+
+# npn13G2 PCell: emitter pitch, outline beyond the outer emitters, outline top and bottom
+NPN_PITCH = 1.85
+NPN_EDGE = 3.35
+NPN_TOP = 3.78
+NPN_BOTTOM = 3.33
+LAYER_NAMES = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5",
+               TM1: "TopMetal1", POLY: "GatPoly"}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("mimix_if_buffer")
+
+
+# Drawing helpers
+def pcell(name, **params):
+    return layout.create_cell(name, "SG13_dev", params)
+
+
+def place(cell, x, y, flip_x=False, flip_y=False):
+    """Places a cell and returns a map from its own coordinates to the top cell's."""
+    x, y = snap(x), snap(y)
+    code = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
+            (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}[(flip_x, flip_y)]
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y)) * db.DTrans(code)))
+    sx, sy = (-1 if flip_x else 1), (-1 if flip_y else 1)
+    return lambda rx, ry: (x + sx * rx, y + sy * ry)
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x1, y1, x2, y2):
+    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
+    top.shapes(layout.layer(layer, 0)).insert(
+        db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def local_box(at, layer, x1, y1, x2, y2):
+    box(layer, *at(x1, y1), *at(x2, y2))
+
+
+def via(bottom, upper, x, y, columns=1, rows=1):
+    cell = pcell("via_stack", b_layer=LAYER_NAMES[bottom], t_layer=LAYER_NAMES[upper],
+                 vn_columns=columns, vn_rows=rows)
+    place(cell, x, y)
+
+    # The PCell's middle pads of a one- or two-cut stack fall under the minimum metal
+    # area (0.144 um2), so they get a square of their own.
+    if bottom in METALS and columns * rows <= 2:
+        for layer in METALS[METALS.index(bottom) + 1:METALS.index(upper)]:
+            box(layer, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def label(layer, x, y, text):
+    top.shapes(layout.layer(layer, 25)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def npn_span(nx):
+    return NPN_PITCH * (nx - 1)
+
+
+def microns(value):
+    return float(value[:-1])
+
+
+# Sinks and reference in one row of 4 um fingers: Xm1 left, Xm3 on the axis, Xm2 right,
+# a grounded dummy finger at each end. Each list holds the nets of an island's strips,
+# left to right; the gate between two GND strips is a dummy.
+PITCH = GATE_L + 0.38
+ISLAND_GAP = 0.6
+ROW_Y = 0.0
+BAR_Y = ROW_Y - 0.75
+
+sink = ["GND" if k % 2 == 0 else "IFP" for k in range(SINK_FINGERS + 1)]
+islands = [
+    ["GND"] + sink,
+    ["GND" if k % 2 == 0 else "IREFIF" for k in range(REF_FINGERS + 1)],
+    [{"IFP": "IFN"}.get(net, net) for net in sink[::-1]] + ["GND"],
+]
+widths = [(len(strips) - 1) * PITCH + 0.3 for strips in islands]
+x = -widths[0] - ISLAND_GAP - widths[1] / 2
+strip_x = []
+bars = []
+for strips, width in zip(islands, widths):
+    fingers = len(strips) - 1
+    place(pcell("nmos", w="%gu" % (fingers * FINGER_W), l="%gu" % GATE_L, ng=fingers), x, ROW_Y)
+    centres = [x + 0.15 + k * PITCH for k in range(len(strips))]
+    edges = []
+    for k in range(fingers):
+        gate = x + 0.34 + k * PITCH + GATE_L / 2
+        if strips[k] == strips[k + 1] == "GND":
+            box(POLY, gate - GATE_L / 2, ROW_Y - 0.18, gate + GATE_L / 2, ROW_Y - 0.9)
+            via(POLY, M1, gate, BAR_Y)
+            box(M1, centres[k], ROW_Y - 0.855, centres[k + 1], ROW_Y - 0.645)
+        else:
+            box(POLY, gate - GATE_L / 2, ROW_Y - 0.18, gate + GATE_L / 2, ROW_Y - 0.6)
+            edges += [gate - GATE_L / 2, gate + GATE_L / 2]
+    edges += [centre + side * 0.15 for net, centre in zip(strips, centres) if net != "GND"
+              for side in (-1, 1)]
+    bars.append((min(edges), max(edges)))
+    strip_x += list(zip(strips, centres))
+    x += width + ISLAND_GAP
+row_right = strip_x[-1][1] + 0.15
+
+# gate bars under the row: GP under Xm1, IREFIF under Xm3, GN under Xm2
+for left, right in bars:
+    box(POLY, left, ROW_Y - 0.55, right, ROW_Y - 0.95)
+    box(M2, left, ROW_Y - 0.55, right, ROW_Y - 0.95)
+
+# drains up to the output straps, sources down to the GND strap
+STRAP_Y = ROW_Y + FINGER_W + 0.8
+STRAP_H = 2.0
+GND_TOP = ROW_Y - 1.8
+GND_BOTTOM = GND_TOP - 3.0
+for net, centre in strip_x:
+    if net == "GND":
+        box(M1, centre - 0.15, ROW_Y + FINGER_W, centre + 0.15, GND_TOP)
+        continue
+    via(POLY, M2, centre, BAR_Y)
+    box(M1, centre - 0.15, ROW_Y - 0.93, centre + 0.15, ROW_Y - 0.57)
+    if net == "IREFIF":
+        box(M1, centre - 0.08, ROW_Y, centre + 0.08, BAR_Y)
+    else:
+        box(M1, centre - 0.15, ROW_Y, centre + 0.15, STRAP_Y + 1.8)
+        via(M1, M3, centre, STRAP_Y + 1.0, 1, 2)
+
+# Output straps on Metal3, 2 um wide for 2 mA a side. The kit's tech LEF (sg13g2_tech.lef)
+# allows 2 mA/um DC on Metal2 to Metal5, 1 mA/um on Metal1 and 0.4 mA a via cut, so the straps
+# have twice the width they need, and each side crosses every via level through 12 cuts or more.
+for side, net in ((-1, "IFP"), (1, "IFN")):
+    inner = ISLAND_GAP + widths[1] / 2
+    box(M3, side * inner, STRAP_Y, side * (inner + widths[0]), STRAP_Y + STRAP_H)
+    label(M3, side * (inner + widths[0] / 2), STRAP_Y + STRAP_H / 2, net)
+
+# GND strap on Metal1 and Metal2 with the substrate contacts under it
+GND_X = row_right + 0.5
+box(M1, -GND_X, GND_BOTTOM, GND_X, GND_TOP)
+box(M2, -GND_X, GND_BOTTOM, GND_X, GND_TOP)
+for x in range(-20, 21, 8):
+    via(M1, M2, x, GND_BOTTOM + 0.5, 10, 1)
+    place(pcell("ptap1", w="6u", l="1u"), x - 3.0, GND_BOTTOM + 1.2)
+label(M2, 0, GND_BOTTOM + 0.5, "GND")
+
+
+# Followers over their sinks, mirrored about the axis, first emitter nearest the axis.
+# Each emitter band drops to its output strap on Metal3 in three places.
+FOLLOWER_X = 0.3 + NPN_EDGE
+FOLLOWER_Y = STRAP_Y + STRAP_H + 0.5 + NPN_BOTTOM
+span = npn_span(FOLLOWER_NX)
+BASE_X = FOLLOWER_X + span + NPN_EDGE + 1.5
+VCC_Y = FOLLOWER_Y + 1.5
+follower = pcell("npn13G2", Nx=FOLLOWER_NX)
+for side in (-1, 1):
+    at = place(follower, side * FOLLOWER_X, FOLLOWER_Y, flip_x=side < 0)
+    local_box(at, M1, -0.925, 1.02, span + 0.925, 2.6)
+    local_box(at, M1, -0.975, -2.0, BASE_X - FOLLOWER_X + 0.35, -1.02)
+    for fraction in (0.15, 0.5, 0.85):
+        x, y = at(span * fraction, 0)
+        via(M2, M3, x, y, 4, 2)
+        box(M3, x - 0.75, y + 0.3, x + 0.75, STRAP_Y + 1.0)
+        via(M1, M3, *at(span * fraction, 2.05), 2, 2)
+    via(M1, TM1, side * BASE_X, FOLLOWER_Y - 1.5, 2, 2)
+
+box(M3, -FOLLOWER_X - span - NPN_EDGE, VCC_Y, FOLLOWER_X + span + NPN_EDGE, VCC_Y + 3.0)
+label(M3, 0, VCC_Y + 1.5, "VCC")
+
+
+# Gate capacitors under the GND strap, each at the side of the tank node that drives it:
+# Xc3 left from IFTP, Xc2 right from IFTN. Each bottom plate crosses to the other side's
+# gate bar, and the two runs are mirror images. Where they pass each other GP runs on
+# Metal4 under GN on Metal5, which is their only difference.
+CROSS_Y = GND_BOTTOM - 1.5
+cross_side = microns(CROSS_CAP)
+CAP_X = 5.1
+CAP_TOP = CROSS_Y - 1.9
+PLATE_X = CAP_X + 0.4
+GATE_X = 2.0
+cross_cap = pcell("cmim", w=CROSS_CAP, l=CROSS_CAP)
+for side in (-1, 1):
+    place(cross_cap, CAP_X if side > 0 else -CAP_X - cross_side, CAP_TOP - cross_side)
+
+    # top plate straight up the outer edge to the follower's base
+    box(TM1, side * (BASE_X - 1.0), CAP_TOP - 1.0, side * (BASE_X + 1.0), FOLLOWER_Y - 1.5)
+
+    box(M5, side * (PLATE_X - 0.3), CAP_TOP + 0.6, side * (PLATE_X + 0.3), CROSS_Y)
+
+# GP from Xc2 to Xm1
+via(M4, M5, PLATE_X, CROSS_Y, 2, 2)
+box(M4, PLATE_X, CROSS_Y - 0.3, -GATE_X - 0.3, CROSS_Y + 0.3)
+box(M4, -GATE_X - 0.3, CROSS_Y, -GATE_X + 0.3, BAR_Y)
+via(M2, M4, -GATE_X, BAR_Y)
+
+# GN from Xc3 to Xm2
+box(M5, -PLATE_X, CROSS_Y - 0.3, GATE_X + 0.3, CROSS_Y + 0.3)
+box(M5, GATE_X - 0.3, CROSS_Y, GATE_X + 0.3, BAR_Y)
+via(M2, M5, GATE_X, BAR_Y)
+
+label(TM1, -BASE_X, CAP_TOP + 4.0, "IFTP")
+label(TM1, BASE_X, CAP_TOP + 4.0, "IFTN")
+
+
+# Gate feeds between the capacitors, mirrored: the top of each goes to the bottom plate
+# beside it, the foot to IREFIF on the axis.
+FEED_X = 3.0
+feed_w, feed_l = microns(FEED_RES[0]), microns(FEED_RES[1])
+FEED_Y = CAP_TOP - 1.8 - feed_l
+feed = pcell("rppd", w=FEED_RES[0], l=FEED_RES[1], b=0)
+for side in (-1, 1):
+    place(feed, side * FEED_X - feed_w / 2, FEED_Y)
+    via(M1, M5, side * FEED_X, FEED_Y + feed_l + 0.28)
+    box(M5, side * FEED_X, FEED_Y + feed_l, side * (CAP_X - 0.3), FEED_Y + feed_l + 0.56)
+    via(M1, M3, side * FEED_X, FEED_Y - 0.28)
+    box(M3, 0, FEED_Y - 0.58, side * (FEED_X + 0.15), FEED_Y + 0.02)
+
+
+# Reference capacitor under the others: top plate to IREFIF, which runs down the axis on
+# Metal3 from Xm3's bar, bottom plate to GND through a Metal2 pair beside it.
+ref_side = microns(REF_CAP)
+REF_TOP = CAP_TOP - cross_side - 2.2
+place(pcell("cmim", w=REF_CAP, l=REF_CAP), -ref_side / 2, REF_TOP - ref_side)
+via(M2, M3, 0, BAR_Y)
+box(M3, -0.3, BAR_Y, 0.3, REF_TOP + 1.6)
+via(M3, TM1, 0, REF_TOP + 1.6, 2, 2)
+box(TM1, -1.0, REF_TOP - 1.5, 1.0, REF_TOP + 2.4)
+label(M3, 0, CROSS_Y - 3.0, "IREFIF")
+for side in (-1, 1):
+    box(M2, side * 1.5 - 0.3, GND_BOTTOM, side * 1.5 + 0.3, REF_TOP + 0.4)
+    via(M2, M5, side * 1.5, REF_TOP + 0.4, 1, 2)
+
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
