@@ -90,6 +90,12 @@ def microns(value):
     return float(value[:-1])
 
 
+# Each follower sits over its own sink, first emitter nearest the axis
+FOLLOWER_X = 0.3 + NPN_EDGE
+span = npn_span(FOLLOWER_NX)
+FOLLOWER_REACH = FOLLOWER_X + span + NPN_EDGE
+
+
 # Sinks and reference in one row of 4 um fingers: Xm1 left, Xm3 on the axis, Xm2 right,
 # a grounded dummy finger at each end. Each list holds the nets of an island's strips,
 # left to right; the gate between two GND strips is a dummy.
@@ -156,11 +162,12 @@ for net, centre in strip_x:
 # have twice the width they need, and each side crosses every via level through 12 cuts or more.
 for side, net in ((-1, "IFP"), (1, "IFN")):
     inner = ISLAND_GAP + widths[1] / 2
-    box(M3, side * inner, STRAP_Y, side * (inner + widths[0]), STRAP_Y + STRAP_H)
+    outer = max(inner + widths[0], FOLLOWER_REACH)
+    box(M3, side * inner, STRAP_Y, side * outer, STRAP_Y + STRAP_H)
     label(M3, side * (inner + widths[0] / 2), STRAP_Y + STRAP_H / 2, net)
 
 # GND strap on Metal1 and Metal2 with the substrate contacts under it
-GND_X = row_right + 0.5
+GND_X = max(row_right, FOLLOWER_REACH) + 0.5
 box(M1, -GND_X, GND_BOTTOM, GND_X, GND_TOP)
 box(M2, -GND_X, GND_BOTTOM, GND_X, GND_TOP)
 for x in range(-20, 21, 8):
@@ -169,12 +176,10 @@ for x in range(-20, 21, 8):
 label(M2, 0, GND_BOTTOM + 0.5, "GND")
 
 
-# Followers over their sinks, mirrored about the axis, first emitter nearest the axis.
-# Each emitter band drops to its output strap on Metal3 in three places.
-FOLLOWER_X = 0.3 + NPN_EDGE
+# Followers mirrored about the axis. Each emitter band drops to its output strap on
+# Metal3 in three places.
 FOLLOWER_Y = STRAP_Y + STRAP_H + 0.5 + NPN_BOTTOM
-span = npn_span(FOLLOWER_NX)
-BASE_X = FOLLOWER_X + span + NPN_EDGE + 1.5
+BASE_X = FOLLOWER_REACH + 1.5
 VCC_Y = FOLLOWER_Y + 1.5
 follower = pcell("npn13G2", Nx=FOLLOWER_NX)
 for side in (-1, 1):
@@ -188,7 +193,7 @@ for side in (-1, 1):
         via(M1, M3, *at(span * fraction, 2.05), 2, 2)
     via(M1, TM1, side * BASE_X, FOLLOWER_Y - 1.5, 2, 2)
 
-box(M3, -FOLLOWER_X - span - NPN_EDGE, VCC_Y, FOLLOWER_X + span + NPN_EDGE, VCC_Y + 3.0)
+box(M3, -FOLLOWER_REACH, VCC_Y, FOLLOWER_REACH, VCC_Y + 3.0)
 label(M3, 0, VCC_Y + 1.5, "VCC")
 
 
