@@ -16,14 +16,13 @@ LO = 13.76e9
 IF = 3.44e9
 GRID = figures.GRID
 SETTLE = 5e-9
-SHORT_WINDOW = 12 / IF
-TONES_WINDOW = 12.5e-9
+WINDOW = 12.5e-9
 TONES_PIN_DBM = -40.0
 LOAD = 100.0
 
-CORE_LEVELS = 6
-IF_LEVELS = 6
-TWO_TONE_LEVELS = 3
+# levels of the one_tone (dBm) and if_buffer (uA) decks, which name their tables by them
+LEVELS = (-40, -24, -20, -16)
+IF_LEVELS = (20, 2500, 4000, 5500, 7000)
 
 TANK = ("v(xdut.xback.iftp)", "v(xdut.xback.iftn)")
 OUTPUT = ("v(ifp)", "v(ifn)")
@@ -64,17 +63,19 @@ def rising(values, path, name):
         raise MeasurementError(f"{path}: {name} does not rise with the level")
 
 
-def core_tones(folder):
-    """Core conversion and LO swing from one RF tone stepped in level, LO running."""
-    tables = [(path, read_table(path)) for _, path in levels(folder, "core_tones", CORE_LEVELS)]
+def one_tone(folder):
+    """Each stage's input and output from one RF tone stepped in level with the LO running, and the
+    small-signal figures of the lowest level: the core's transimpedance, the IF buffer's gain, the LO
+    swing and its residue at the quad emitters."""
+    tables = [(path, read_table(path)) for _, path in levels(folder, "one_tone", len(LEVELS))]
     curves = {name: [] for name in ("emf", "isec", "vtank", "vout", "quad_min")}
     for path, table in tables:
-        curves["emf"].append(abs(tone(table, path, differential(table, path, SOURCE), RF, SHORT_WINDOW)))
-        curves["isec"].append(abs(tone(table, path, secondary(table, path), RF, SHORT_WINDOW)))
-        curves["vtank"].append(abs(tone(table, path, differential(table, path, TANK), IF, SHORT_WINDOW)))
-        curves["vout"].append(abs(tone(table, path, differential(table, path, OUTPUT), IF, SHORT_WINDOW)))
+        curves["emf"].append(abs(tone(table, path, differential(table, path, SOURCE), RF, WINDOW)))
+        curves["isec"].append(abs(tone(table, path, secondary(table, path), RF, WINDOW)))
+        curves["vtank"].append(abs(tone(table, path, differential(table, path, TANK), IF, WINDOW)))
+        curves["vout"].append(abs(tone(table, path, differential(table, path, OUTPUT), IF, WINDOW)))
         try:
-            index = window(column(table, "time", path), SETTLE, SHORT_WINDOW)
+            index = window(column(table, "time", path), SETTLE, WINDOW)
         except MeasurementError as error:
             raise MeasurementError(f"{path}: {error}") from None
         curves["quad_min"].append(min(column(table, name, path)[index].min() for name in ("pair_a", "pair_b")))
@@ -83,42 +84,31 @@ def core_tones(folder):
 
     # lowest level
     path, table = tables[0]
-    isec = tone(table, path, secondary(table, path), RF, SHORT_WINDOW)
-    found["zc"] = tone(table, path, differential(table, path, TANK), IF, SHORT_WINDOW) / isec
+    isec = tone(table, path, secondary(table, path), RF, WINDOW)
+    vtank = tone(table, path, differential(table, path, TANK), IF, WINDOW)
+    found["zc"] = vtank / isec
+    found["gain"] = tone(table, path, differential(table, path, OUTPUT), IF, WINDOW) / vtank
     for name, pair in (("lo_swing", ("v(xdut.xback.xcore.loqp)", "v(xdut.xback.xcore.loqn)")),
                        ("lo_swing_pair", ("v(xdut.xback.lip)", "v(xdut.xback.lin)"))):
-        found[name] = abs(tone(table, path, differential(table, path, pair), LO, SHORT_WINDOW))
+        found[name] = abs(tone(table, path, differential(table, path, pair), LO, WINDOW))
     for name, node in (("residue_ea", "v(xdut.ea)"), ("residue_eb", "v(xdut.eb)")):
-        found[name] = tone(table, path, column(table, node, path), LO, SHORT_WINDOW)
+        found[name] = tone(table, path, column(table, node, path), LO, WINDOW)
     return found
 
 
 def if_buffer(folder):
-    """IF buffer gain, compression and IM3, driven by a current across the tank with the LO static."""
+    """IF buffer gain and compression, driven by a current across the tank with the LO static."""
     vtank, vout, gain = [], [], None
-    for _, path in levels(folder, "if_tone", IF_LEVELS):
+    for _, path in levels(folder, "if_tone", len(IF_LEVELS)):
         table = read_table(path)
-        tank = tone(table, path, differential(table, path, TANK), IF, SHORT_WINDOW)
-        out = tone(table, path, differential(table, path, OUTPUT), IF, SHORT_WINDOW)
+        tank = tone(table, path, differential(table, path, TANK), IF, WINDOW)
+        out = tone(table, path, differential(table, path, OUTPUT), IF, WINDOW)
         vtank.append(abs(tank))
         vout.append(abs(out))
         if gain is None:
             gain = out / tank
     found = {"vtank": np.array(vtank), "vout": np.array(vout), "gain": gain}
     rising(found["vtank"], folder, "the tank voltage")
-
-    bins = (("two_tank_f1", TANK, 43), ("two_tank_f2", TANK, 44), ("two_tank_im3", TANK, 42),
-            ("two_out_f1", OUTPUT, 43), ("two_out_im3", OUTPUT, 42), ("two_out_im3_upper", OUTPUT, 45))
-    two = {name: [] for name, _, _ in bins}
-    for _, path in levels(folder, "if_two", TWO_TONE_LEVELS):
-        table = read_table(path)
-        for name, pair, bin_ in bins:
-            two[name].append(tone(table, path, differential(table, path, pair), bin_ * GRID, TONES_WINDOW))
-    two = {name: np.array(values) for name, values in two.items()}
-    found.update(two)
-    found.update({"two_vtank": np.abs(two["two_tank_f1"]), "two_fund": np.abs(two["two_out_f1"]),
-                  "two_im3": np.abs(two["two_out_im3"]), "two_im3_upper": np.abs(two["two_out_im3_upper"])})
-    rising(found["two_vtank"], folder, "the two-tone tank voltage")
     return found
 
 
@@ -202,9 +192,12 @@ def front_end(folder):
                ("vout", differential(table, path, OUTPUT), (43, 42, 45)))
     for name, signal, (first, lower, upper) in signals:
         for suffix, bin_ in (("f1", first), ("f2", first + 1), ("im3", lower), ("im3_upper", upper)):
-            found[f"{name}_{suffix}"] = tone(table, path, signal, bin_ * GRID, TONES_WINDOW)
-    found["emf"] = abs(tone(table, path, differential(table, path, SOURCE), RF, TONES_WINDOW))
+            found[f"{name}_{suffix}"] = tone(table, path, signal, bin_ * GRID, WINDOW)
+    emf = differential(table, path, SOURCE)
+    for suffix, bin_ in (("f1", 215), ("f2", 216)):
+        found[f"emf_{suffix}"] = tone(table, path, emf, bin_ * GRID, WINDOW)
+    found["emf"] = abs(found["emf_f1"])
     return found
 
 
-READERS = {"core_tones": core_tones, "if_buffer": if_buffer, "back_noise": back_noise, "front_end": front_end}
+READERS = {"one_tone": one_tone, "if_buffer": if_buffer, "back_noise": back_noise, "front_end": front_end}

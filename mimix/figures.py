@@ -56,6 +56,12 @@ def tones(table, path, pin_dbm, load, start=None, length=None):
     }
 
 
+def gain(table, path, pin_dbm, load):
+    """Conversion gain and IF power of the tone at 43 x 80 MHz, from either tone run."""
+    power = if_powers(table, path, (43,), load)
+    return {"gain_db": power[43] - pin_dbm, "if_out_dbm": power[43]}
+
+
 def if_bin(rf):
     """IF bin of an RF tone on the 80 MHz grid, below it the low-side LO at 172 x 80 MHz."""
     bin_ = round(rf / GRID)
@@ -233,7 +239,7 @@ def print_figures(found):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mimix.figures")
-    parser.add_argument("bench", choices=("tones", "sweep", "leakage", "noise", "band", "stability", "kick"))
+    parser.add_argument("bench", choices=("tones", "gain", "sweep", "leakage", "noise", "band", "stability", "kick"))
     parser.add_argument("--table", action="append",
                         help="waveform table (default: the bench's own in $SIGNOFF_DIR); stability takes one for each state")
     parser.add_argument("--pin-dbm", type=float, default=-40.0, help="available power of each RF tone")
@@ -267,6 +273,8 @@ def main(argv=None):
             table = read_table(path)
             if args.bench == "tones":
                 found = tones(table, path, args.pin_dbm, args.load)
+            elif args.bench == "gain":
+                found = gain(table, path, args.pin_dbm, args.load)
             elif args.bench == "sweep":
                 found = single_tone(table, path, args.pin_dbm, args.load, args.rf_mhz * 1e6)
             elif args.bench == "leakage":

@@ -17,12 +17,10 @@ SOURCE = 100.0
 REFERENCE_KELVIN = 290.0
 
 SETTLE = 5e-9
-SINGLE_WINDOW = 2.5e-9
-TWO_WINDOW = 12.5e-9
+WINDOW = 12.5e-9
 
-# available power of each tone, as the deck names its tables (single_40.dat is -40 dBm)
-SINGLE_DBM = (-40, -30, -24, -20, -17, -14)
-TWO_DBM = (-35, -29, -23)
+# available power of the tone, as the deck names its tables (single_20.dat is -20 dBm)
+SINGLE_DBM = (-20, -17, -14)
 
 
 def at(frequencies, values, frequency, path):
@@ -104,44 +102,19 @@ def lna(folder):
     }
 
 
-def tones_table(folder, name):
-    path = Path(folder) / name
-    table = read_table(path)
-    return path, column(table, "time", path), column(table, "emf", path), column(table, "isec", path)
-
-
-def increasing(values, what, folder):
-    if not np.all(values > 0) or not np.all(np.diff(values) > 0):
-        raise MeasurementError(f"{folder}: the {what} EMFs do not rise with the level (a table is misnamed or empty)")
-    return values
-
-
 def lna_tones(folder):
+    """The LNA's single-tone EMF and secondary current at each level, lowest level first."""
     single_emf, single_isec = [], []
     for level in SINGLE_DBM:
-        path, time, emf, isec = tones_table(folder, f"single_{-level}.dat")
-        single_emf.append(abs(tone(time, emf, RF, SINGLE_WINDOW, path)))
-        single_isec.append(abs(tone(time, isec, RF, SINGLE_WINDOW, path)))
-
-    phasors = {name: [] for name in ("two_emf_f1", "two_emf_f2", "two_isec_f1", "two_isec_f2", "two_isec_im3", "two_isec_im3_upper")}
-    for level in TWO_DBM:
-        path, time, emf, isec = tones_table(folder, f"two_{-level}.dat")
-        for name, signal, frequency in (("two_emf_f1", emf, RF), ("two_emf_f2", emf, SECOND_TONE),
-                                        ("two_isec_f1", isec, RF), ("two_isec_f2", isec, SECOND_TONE),
-                                        ("two_isec_im3", isec, 2 * RF - SECOND_TONE),
-                                        ("two_isec_im3_upper", isec, 2 * SECOND_TONE - RF)):
-            phasors[name].append(tone(time, signal, frequency, TWO_WINDOW, path))
-    phasors = {name: np.array(values) for name, values in phasors.items()}
-
-    return {
-        "single_emf": increasing(np.array(single_emf), "single-tone", folder),
-        "single_isec": np.array(single_isec),
-        "two_emf": increasing(np.abs(phasors["two_emf_f1"]), "two-tone", folder),
-        "two_fund": np.abs(phasors["two_isec_f1"]),
-        "two_im3": np.abs(phasors["two_isec_im3"]),
-        "two_im3_upper": np.abs(phasors["two_isec_im3_upper"]),
-        **phasors,
-    }
+        path = Path(folder) / f"single_{-level}.dat"
+        table = read_table(path)
+        time = column(table, "time", path)
+        single_emf.append(abs(tone(time, column(table, "emf", path), RF, WINDOW, path)))
+        single_isec.append(abs(tone(time, column(table, "isec", path), RF, WINDOW, path)))
+    single_emf = np.array(single_emf)
+    if not np.all(single_emf > 0) or not np.all(np.diff(single_emf) > 0):
+        raise MeasurementError(f"{folder}: the single-tone EMFs do not rise with the level (a table is misnamed or empty)")
+    return {"single_emf": single_emf, "single_isec": np.array(single_isec)}
 
 
 READERS = {"lna": lna, "lna_tones": lna_tones}

@@ -25,14 +25,16 @@ FIT_TOLERANCE_DB = 0.5
 # what the model reads from each block bench
 NEEDS = {
     "lna": ("gm", "gm_image", "noise_factor", "excess_noise", "excess_noise_image", "reverse_dd", "reverse_cc"),
-    "lna_tones": ("single_emf", "single_isec", "two_emf", "two_im3", "two_emf_f1", "two_emf_f2", "two_isec_f1", "two_isec_im3"),
-    "core_tones": ("emf", "isec", "vtank", "zc", "lo_swing", "residue_ea", "residue_eb"),
-    "if_buffer": ("vtank", "vout", "gain", "two_tank_f1", "two_tank_f2", "two_tank_im3", "two_out_f1", "two_out_im3"),
+    "lna_tones": ("single_emf", "single_isec"),
+    "one_tone": ("isec", "vtank", "zc", "lo_swing", "residue_ea", "residue_eb"),
+    "if_buffer": ("vtank", "vout", "gain"),
     "back_noise": ("core_noise_cross", "core_noise_peak", "if_noise_cross", "if_noise_peak"),
-    "front_end": ("gain_db", "iip3_dbm", "isec_f1", "isec_f2", "isec_im3", "vtank_f1", "vtank_im3"),
+    "front_end": ("gain_db", "iip3_dbm", "emf_f1", "emf_f2", "isec_f1", "isec_f2", "isec_im3", "vtank_f1", "vtank_f2",
+                  "vtank_im3", "vout_f1", "vout_im3"),
 }
 BENCHES = tuple(NEEDS)
-LONGEST_FIRST = ("lna_tones", "core_tones", "if_buffer", "front_end", "lna", "back_noise")
+LONGEST_FIRST = ("one_tone", "lna_tones", "front_end", "if_buffer", "lna", "back_noise")
+SMALL_SIGNAL_DBM = -40.0
 
 
 class ModelError(Exception):
@@ -103,28 +105,6 @@ def kappa(in_f1, in_f2, out_f1, out_im3):
         raise ModelError("a two-tone fundamental is zero")
     gain = out_f1 / in_f1
     return out_im3 / (gain * in_f1 ** 2 * np.conj(in_f2))
-
-
-def small_signal_kappa(level, kappas):
-    """kappa at vanishing level, from kappa = kappa0 + lambda |level|^2 fitted over the levels.
-
-    The lambda term takes the fifth-order share that grows with level; one level gives itself.
-    """
-    level, kappas = np.abs(np.asarray(level, dtype=complex)), np.atleast_1d(np.asarray(kappas, dtype=complex))
-    if len(kappas) == 0 or level.shape != kappas.shape:
-        raise ModelError("the two-tone levels and coefficients do not pair up")
-    if len(kappas) == 1:
-        return complex(kappas[0])
-    basis = np.column_stack([np.ones_like(level), level ** 2])
-    solution, *_ = np.linalg.lstsq(basis, kappas, rcond=None)
-    return complex(solution[0])
-
-
-def im3_slope(level, im3):
-    """Slope of the IM3 product against the level, in dB/dB (3 for a clean cubic)."""
-    if len(level) < 2:
-        return float("nan")
-    return float(np.polyfit(np.log(np.abs(level)), np.log(np.abs(im3)), 1)[0])
 
 
 def im3_shares(stages):
@@ -264,23 +244,29 @@ def fit(results, kelvin=300.15):
     ]
     noise_factor = friis(source_noise, stages)
 
-    # IM3: the LNA and the buffer from their own two-tone runs; the core's own product is what is left at
-    # the tank once the LNA's product, converted as the tones are, is taken away
-    lna_kappa = small_signal_kappa(tones["two_emf_f1"], kappa(tones["two_emf_f1"], tones["two_emf_f2"],
-                                                              tones["two_isec_f1"], tones["two_isec_im3"]))
+    # IM3 from the two-tone run, stage by stage: the LNA's product at the secondary, then what each later
+    # stage adds once the product ahead of it, carried as the tones are, is taken away
+    lna_kappa = complex(kappa(front["emf_f1"], front["emf_f2"], front["isec_f1"], front["isec_im3"]))
     conversion = front["vtank_f1"] / front["isec_f1"]
     core_own = front["vtank_im3"] - conversion * front["isec_im3"]
     core_kappa = complex(kappa(front["isec_f1"], front["isec_f2"], front["vtank_f1"], core_own))
-    if_own = buffer["two_out_im3"] - buffer["gain"] * buffer["two_tank_im3"]
-    if_kappa = small_signal_kappa(buffer["two_tank_f1"], kappa(buffer["two_tank_f1"], buffer["two_tank_f2"],
-                                                               buffer["two_out_f1"], if_own))
-    shares = dict(zip(("lna", "core", "if"), im3_shares([(lna_kappa, gm), (core_kappa, zc), (if_kappa, a_if)])))
+    follower = front["vout_f1"] / front["vtank_f1"]
+    if_own = front["vout_im3"] - follower * front["vtank_im3"]
+    if_kappa = complex(kappa(front["vtank_f1"], front["vtank_f2"], front["vout_f1"], if_own))
+    # The shares are referred to the input through the same run's own stage gains, so that they add up
+    # to its product; the AC transconductance would leave them 0.3 to 0.6 dB apart, and their
+    # cancellation turns that into more than 1 dB of IIP3.
+    front_gm = front["isec_f1"] / front["emf_f1"]
+    shares = dict(zip(("lna", "core", "if"),
+                      im3_shares([(lna_kappa, front_gm), (core_kappa, conversion), (if_kappa, follower)])))
     iip3 = iip3_amplitude(list(shares.values()))
     in_phase = iip3_amplitude([abs(share) for share in shares.values()])
 
-    # compression
+    # compression, the LNA's curve starting from its AC gain
+    small = emf_of(SMALL_SIGNAL_DBM)
     curves = [
-        fit_compression(tones["single_emf"], tones["single_isec"]),
+        fit_compression(np.concatenate([[small], tones["single_emf"]]),
+                        np.concatenate([[abs(gm) * small], tones["single_isec"]])),
         fit_compression(core["isec"], core["vtank"]),
         fit_compression(buffer["vtank"], buffer["vout"]),
     ]
@@ -308,7 +294,6 @@ def fit(results, kelvin=300.15):
         "lo_noise_weight": weight,
     }
     figures["iip3_in_phase_dbm"] = available_dbm(in_phase)
-    figures["lna_im3_slope"] = im3_slope(tones["two_emf"], tones["two_im3"])
     for name, share in shares.items():
         figures[f"{name}_iip3_dbm"] = available_dbm(iip3_amplitude([share]))
     ahead = 1.0

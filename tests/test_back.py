@@ -10,10 +10,8 @@ from mimix.waveform import MeasurementError
 from test_figures import write_table
 
 CASES = Path(__file__).parent / "cases"
-CORE_STEP = 1 / (3.44e9 * 290)
-IF_STEP = 1 / (3.44e9 * 75)
-TONES_STEP = 4e-12
-CORE_LEVELS = (-40, -34, -28, -24, -20, -16)
+CORE_STEP = 2e-12
+IF_STEP = 4e-12
 
 
 def grid(step, stop):
@@ -31,7 +29,7 @@ def split(time, phasor, frequency, mean=0.0):
 
 
 def core_table(path, emf, isec, vtank, vout, offsets=(0.0, 0.0)):
-    time = grid(CORE_STEP, 8.4904e-9)
+    time = grid(CORE_STEP, 17.5e-9)
     rfp, rfn = split(time, emf, back.RF)
     iftp, iftn = split(time, vtank, back.IF, 1.45)
     ifp, ifn = split(time, vout, back.IF, 0.67)
@@ -51,45 +49,36 @@ def core_table(path, emf, isec, vtank, vout, offsets=(0.0, 0.0)):
 
 
 def core_folder(folder, offsets=(0.0, 0.0)):
-    for number, level in enumerate(CORE_LEVELS):
+    for number, level in enumerate(back.LEVELS):
         emf = math.sqrt(800 * 1e-3 * 10 ** (level / 10))
         isec = 2e-4 * (number + 1) * np.exp(-0.5j)
-        core_table(folder / f"core_tones_{level}.dat", emf, isec, isec * 210 * np.exp(1.2j),
+        core_table(folder / f"one_tone_{level}.dat", emf, isec, isec * 210 * np.exp(1.2j),
                    isec * 180 * np.exp(0.9j), offsets)
     return folder
 
 
 def if_folder(folder):
-    time = grid(IF_STEP, 8.4962e-9)
-    for number, level in enumerate((20, 400, 800, 1200, 1600, 2000)):
+    time = grid(IF_STEP, 17.5e-9)
+    for number, level in enumerate(back.IF_LEVELS):
         tank = 1e-2 * (number + 1) * np.exp(0.3j)
         iftp, iftn = split(time, tank, back.IF, 1.45)
         ifp, ifn = split(time, tank * 0.85 * np.exp(-0.2j) * (1 - 0.02 * number), back.IF, 0.67)
         write_table(folder / f"if_tone_{level}.dat", {
             "time": time, "v(ifp)": ifp, "v(ifn)": ifn, "v(xdut.xback.iftp)": iftp, "v(xdut.xback.iftn)": iftn})
-
-    time = grid(TONES_STEP, 17.504e-9)
-    for number, level in enumerate((100, 300, 600)):
-        scale = number + 1
-        tank = (sine(time, 0.05 * scale, 3.44e9) + sine(time, 0.05j * scale, 3.52e9)
-                + sine(time, 1e-4 * scale ** 3, 3.36e9))
-        out = (sine(time, 0.04 * scale, 3.44e9) + sine(time, 0.04 * scale, 3.52e9)
-               + sine(time, 2e-4 * scale ** 3, 3.36e9) + sine(time, 3e-4j * scale ** 3, 3.60e9))
-        write_table(folder / f"if_two_{level}.dat", {
-            "time": time, "v(ifp)": 0.67 + out / 2, "v(ifn)": 0.67 - out / 2,
-            "v(xdut.xback.iftp)": 1.45 + tank / 2, "v(xdut.xback.iftn)": 1.45 - tank / 2})
     return folder
 
 
-# core_tones
+# one_tone
 
-def test_core_tones_known_answers(tmp_path):
-    found = back.core_tones(core_folder(tmp_path))
-    assert found["emf"] == pytest.approx([math.sqrt(800 * 1e-3 * 10 ** (level / 10)) for level in CORE_LEVELS], rel=1e-6)
-    assert found["isec"] == pytest.approx(2e-4 * np.arange(1, 7), rel=1e-6)
-    assert found["vtank"] == pytest.approx(2e-4 * np.arange(1, 7) * 210, rel=1e-6)
-    assert found["vout"] == pytest.approx(2e-4 * np.arange(1, 7) * 180, rel=1e-6)
+def test_one_tone_known_answers(tmp_path):
+    found = back.one_tone(core_folder(tmp_path))
+    count = len(back.LEVELS)
+    assert found["emf"] == pytest.approx([math.sqrt(800 * 1e-3 * 10 ** (level / 10)) for level in back.LEVELS], rel=1e-6)
+    assert found["isec"] == pytest.approx(2e-4 * np.arange(1, count + 1), rel=1e-6)
+    assert found["vtank"] == pytest.approx(2e-4 * np.arange(1, count + 1) * 210, rel=1e-6)
+    assert found["vout"] == pytest.approx(2e-4 * np.arange(1, count + 1) * 180, rel=1e-6)
     assert found["zc"] == pytest.approx(210 * np.exp(1.2j), rel=1e-6)
+    assert found["gain"] == pytest.approx(180 / 210 * np.exp(-0.3j), rel=1e-6)
     assert found["lo_swing"] == pytest.approx(0.4, rel=1e-6)
     assert found["lo_swing_pair"] == pytest.approx(0.6, rel=1e-6)
     assert found["residue_ea"] == pytest.approx(2e-3 * np.exp(0.4j), rel=1e-6)
@@ -98,8 +87,8 @@ def test_core_tones_known_answers(tmp_path):
 
 @pytest.mark.parametrize("offsets", [(-0.1e-3, 0.2e-3), (0.2e-3, -0.1e-3)])
 def test_core_quad_min_takes_the_lower_pair(tmp_path, offsets):
-    found = back.core_tones(core_folder(tmp_path, offsets))
-    assert found["quad_min"] == pytest.approx(1.4e-3 - 2e-4 * np.arange(1, 7), abs=3e-6)
+    found = back.one_tone(core_folder(tmp_path, offsets))
+    assert found["quad_min"] == pytest.approx(1.4e-3 - 2e-4 * np.arange(1, len(back.LEVELS) + 1), abs=3e-6)
 
 
 def test_core_pair_currents_swapped_flip_zc(tmp_path):
@@ -108,64 +97,59 @@ def test_core_pair_currents_swapped_flip_zc(tmp_path):
         lines = path.read_text().splitlines()
         lines[0] = lines[0].replace("pair_a", "pair_x").replace("pair_b", "pair_a").replace("pair_x", "pair_b")
         path.write_text("\n".join(lines) + "\n")
-    assert back.core_tones(tmp_path)["zc"] == pytest.approx(-210 * np.exp(1.2j), rel=1e-6)
+    assert back.one_tone(tmp_path)["zc"] == pytest.approx(-210 * np.exp(1.2j), rel=1e-6)
 
 
-def test_core_too_few_levels_fail(tmp_path):
+def test_one_tone_too_few_levels_fail(tmp_path):
     core_folder(tmp_path)
-    (tmp_path / "core_tones_-16.dat").unlink()
-    with pytest.raises(MeasurementError, match="at least 6"):
-        back.core_tones(tmp_path)
+    (tmp_path / "one_tone_-16.dat").unlink()
+    with pytest.raises(MeasurementError, match=f"at least {len(back.LEVELS)}"):
+        back.one_tone(tmp_path)
 
 
-def test_core_garbled_level_fails(tmp_path):
+def test_one_tone_garbled_level_fails(tmp_path):
     core_folder(tmp_path)
-    shutil.copy(CASES / "garbled_tones.dat", tmp_path / "core_tones_-28.dat")
-    with pytest.raises(MeasurementError, match="core_tones_-28.dat"):
-        back.core_tones(tmp_path)
+    shutil.copy(CASES / "garbled_tones.dat", tmp_path / "one_tone_-24.dat")
+    with pytest.raises(MeasurementError, match="one_tone_-24.dat"):
+        back.one_tone(tmp_path)
 
 
-def test_core_missing_vector_fails(tmp_path):
+def test_one_tone_missing_vector_fails(tmp_path):
     core_folder(tmp_path)
-    path = tmp_path / "core_tones_-40.dat"
+    path = tmp_path / "one_tone_-40.dat"
     path.write_text(path.read_text().replace("v(xdut.ea)", "v(xdut.ec)", 1))
     with pytest.raises(MeasurementError, match="v\\(xdut.ea\\)"):
-        back.core_tones(tmp_path)
+        back.one_tone(tmp_path)
 
 
-def test_core_bad_level_name_fails(tmp_path):
+def test_one_tone_bad_level_name_fails(tmp_path):
     core_folder(tmp_path)
-    shutil.copy(tmp_path / "core_tones_-40.dat", tmp_path / "core_tones_low.dat")
-    with pytest.raises(MeasurementError, match="core_tones_low.dat"):
-        back.core_tones(tmp_path)
+    shutil.copy(tmp_path / "one_tone_-40.dat", tmp_path / "one_tone_low.dat")
+    with pytest.raises(MeasurementError, match="one_tone_low.dat"):
+        back.one_tone(tmp_path)
 
 
 # if_buffer
 
 def test_if_buffer_known_answers(tmp_path):
     found = back.if_buffer(if_folder(tmp_path))
-    assert found["vtank"] == pytest.approx(1e-2 * np.arange(1, 7), rel=1e-6)
-    assert found["vout"] == pytest.approx(1e-2 * np.arange(1, 7) * 0.85 * (1 - 0.02 * np.arange(6)), rel=1e-6)
+    count = len(back.IF_LEVELS)
+    assert found["vtank"] == pytest.approx(1e-2 * np.arange(1, count + 1), rel=1e-6)
+    assert found["vout"] == pytest.approx(1e-2 * np.arange(1, count + 1) * 0.85 * (1 - 0.02 * np.arange(count)), rel=1e-6)
     assert found["gain"] == pytest.approx(0.85 * np.exp(-0.2j), rel=1e-6)
-    scale = np.arange(1, 4)
-    assert found["two_vtank"] == pytest.approx(0.05 * scale, rel=1e-6)
-    assert found["two_fund"] == pytest.approx(0.04 * scale, rel=1e-6)
-    assert found["two_im3"] == pytest.approx(2e-4 * scale ** 3, rel=1e-6)
-    assert found["two_im3_upper"] == pytest.approx(3e-4 * scale ** 3, rel=1e-6)
-    assert found["two_tank_im3"] == pytest.approx(1e-4 * scale ** 3, rel=1e-6)
 
 
-def test_if_buffer_missing_two_tone_fails(tmp_path):
+def test_if_buffer_missing_level_fails(tmp_path):
     if_folder(tmp_path)
-    (tmp_path / "if_two_300.dat").unlink()
-    with pytest.raises(MeasurementError, match="if_two"):
+    (tmp_path / "if_tone_4000.dat").unlink()
+    with pytest.raises(MeasurementError, match="if_tone"):
         back.if_buffer(tmp_path)
 
 
 def test_if_buffer_empty_table_fails(tmp_path):
     if_folder(tmp_path)
-    shutil.copy(CASES / "empty_tones.dat", tmp_path / "if_tone_800.dat")
-    with pytest.raises(MeasurementError, match="if_tone_800.dat"):
+    shutil.copy(CASES / "empty_tones.dat", tmp_path / "if_tone_2500.dat")
+    with pytest.raises(MeasurementError, match="if_tone_2500.dat"):
         back.if_buffer(tmp_path)
 
 
@@ -264,6 +248,8 @@ def test_front_end_known_answers(tmp_path):
     assert found["if_out_dbm"] == pytest.approx(-20.0, abs=1e-6)
     assert found["iip3_dbm"] == pytest.approx(-40 + 30, abs=1e-6)
     assert found["emf"] == pytest.approx(math.sqrt(800e-7), rel=1e-6)
+    assert found["emf_f1"] == pytest.approx(math.sqrt(800e-7), rel=1e-6)
+    assert found["emf_f2"] == pytest.approx(math.sqrt(800e-7), rel=1e-6)
     assert found["isec_f1"] == pytest.approx(2.4e-4j, rel=1e-6)
     assert found["isec_im3"] == pytest.approx(3e-7, rel=1e-6)
     assert abs(found["isec_im3_upper"]) < 1e-12
@@ -285,5 +271,5 @@ def test_front_end_garbled_fails(tmp_path):
 
 
 def test_readers_are_registered():
-    assert set(back.READERS) == {"core_tones", "if_buffer", "back_noise", "front_end"}
+    assert set(back.READERS) == {"one_tone", "if_buffer", "back_noise", "front_end"}
 

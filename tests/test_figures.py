@@ -105,9 +105,19 @@ def test_worse_im3_side_sets_iip3(tmp_path, capsys, lower, upper):
     assert float(found[better]) == pytest.approx(-70, abs=0.01)
 
 
+def test_gain_figures_have_known_answers_and_no_iip3(tmp_path, capsys):
+    path = two_tone(tmp_path, -82.5, -82.5)
+    assert figures.main(["gain", "--table", str(path), "--pin-dbm", "-40"]) == 0
+    found = printed(capsys)
+    assert float(found["gain_db"]) == pytest.approx(17.5, abs=0.01)
+    assert float(found["if_out_dbm"]) == pytest.approx(-22.5, abs=0.01)
+    assert set(found) == {"gain_db", "if_out_dbm"}
+
+
+@pytest.mark.parametrize("bench", ["tones", "gain"])
 @pytest.mark.parametrize("case", ["missing_tones.dat", "empty_tones.dat", "garbled_tones.dat"])
-def test_bad_tables_fail_with_no_figure(case, capsys):
-    assert figures.main(["tones", "--table", str(CASES / case)]) == 1
+def test_bad_tables_fail_with_no_figure(bench, case, capsys):
+    assert figures.main([bench, "--table", str(CASES / case)]) == 1
     out = capsys.readouterr()
     assert out.out == ""
     assert "error" in out.err

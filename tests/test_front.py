@@ -105,10 +105,6 @@ def gain(emf):
     return 0.03 * emf * (1 - 8 * emf**2)
 
 
-def im3(emf, side):
-    return (0.6 if side == "lower" else 0.9) * emf**3
-
-
 def cosine(time, amplitude, frequency, phase):
     return amplitude * np.cos(2 * np.pi * frequency * time + phase)
 
@@ -118,19 +114,11 @@ def emf_of(dbm):
 
 
 def tones_folder(folder):
-    time = np.arange(0, 7.5e-9 + STEP / 2, STEP)
+    time = np.arange(0, 17.5e-9 + STEP / 2, STEP)
     for dbm in front.SINGLE_DBM:
         emf = emf_of(dbm)
         isec = 1.5e-3 + cosine(time, gain(emf), 17.2e9, 0.4) + cosine(time, 0.1 * gain(emf), 34.4e9, 0)
         write_table(folder / f"single_{-dbm}.dat", ("time", time), {"emf": cosine(time, emf, 17.2e9, 0), "isec": isec})
-
-    time = np.arange(0, 17.5e-9 + STEP / 2, STEP)
-    for dbm in front.TWO_DBM:
-        emf = emf_of(dbm)
-        drive = cosine(time, emf, 17.2e9, 0) + cosine(time, emf, 17.28e9, 0)
-        isec = (cosine(time, gain(emf), 17.2e9, 0.4) + cosine(time, 0.8 * gain(emf), 17.28e9, 0.5)
-                + cosine(time, im3(emf, "lower"), 17.12e9, 1.0) + cosine(time, im3(emf, "upper"), 17.36e9, 2.0))
-        write_table(folder / f"two_{-dbm}.dat", ("time", time), {"emf": drive, "isec": isec})
     return folder
 
 
@@ -146,37 +134,28 @@ def test_lna_tones_single_tone_levels_lowest_first(tones):
     assert found["single_isec"] == pytest.approx(gain(emf), rel=1e-6)
 
 
-def test_lna_tones_two_tone_products_on_their_own_sides(tones):
-    found = front.lna_tones(tones)
-    emf = np.array([emf_of(dbm) for dbm in front.TWO_DBM])
-    assert found["two_emf"] == pytest.approx(emf, rel=1e-6)
-    assert found["two_fund"] == pytest.approx(gain(emf), rel=1e-6)
-    assert found["two_im3"] == pytest.approx(im3(emf, "lower"), rel=1e-6)
-    assert found["two_im3_upper"] == pytest.approx(im3(emf, "upper"), rel=1e-6)
-
-
 def test_lna_tones_refuses_a_missing_level(tones, tmp_path):
     for path in tones.iterdir():
         (tmp_path / path.name).write_text(path.read_text())
-    (tmp_path / "single_24.dat").unlink()
-    with pytest.raises(MeasurementError, match="single_24.dat"):
+    (tmp_path / "single_17.dat").unlink()
+    with pytest.raises(MeasurementError, match="single_17.dat"):
         front.lna_tones(tmp_path)
 
 
 def test_lna_tones_refuses_garbled_and_short_tables(tones, tmp_path):
     for path in tones.iterdir():
         (tmp_path / path.name).write_text(path.read_text())
-    (tmp_path / "two_29.dat").write_text("time emf isec\n0 1 nan\n1e-12 1 2\n")
-    with pytest.raises(MeasurementError, match="two_29.dat"):
+    (tmp_path / "single_14.dat").write_text("time emf isec\n0 1 nan\n1e-12 1 2\n")
+    with pytest.raises(MeasurementError, match="single_14.dat"):
         front.lna_tones(tmp_path)
-    (tmp_path / "two_29.dat").write_text("time emf isec\n0 1 2\n1e-12 1 2\n2e-12 1 2\n")
-    with pytest.raises(MeasurementError, match="two_29.dat: the run does not cover"):
+    (tmp_path / "single_14.dat").write_text("time emf isec\n0 1 2\n1e-12 1 2\n2e-12 1 2\n")
+    with pytest.raises(MeasurementError, match="single_14.dat: the run does not cover"):
         front.lna_tones(tmp_path)
 
 
 def test_lna_tones_refuses_levels_out_of_order(tones, tmp_path):
     for path in tones.iterdir():
         (tmp_path / path.name).write_text(path.read_text())
-    (tmp_path / "single_20.dat").write_text((tones / "single_30.dat").read_text())
+    (tmp_path / "single_17.dat").write_text((tones / "single_20.dat").read_text())
     with pytest.raises(MeasurementError, match="do not rise"):
         front.lna_tones(tmp_path)

@@ -58,24 +58,14 @@ def two_tone_phasors(a1, a3, amplitude):
 def test_kappa_of_a_cubic():
     # y = a1 x + a3 x^3: IIP3 = sqrt(4/3 a1/|a3|) and kappa0 = 3 a3 / (4 a1), here negative (compressive)
     a1, a3 = 4.0, -0.3
-    levels = (1e-2, 3e-2, 1e-1)
-    found = [two_tone_phasors(a1, a3, level) for level in levels]
-    kappas = [model.kappa(*phasors) for phasors in found]
-    small = model.small_signal_kappa([phasors[0] for phasors in found], kappas)
+    small = model.kappa(*two_tone_phasors(a1, a3, 1e-2))
     assert small == pytest.approx(3 * a3 / (4 * a1), rel=1e-3)
     assert model.iip3_amplitude([small]) == pytest.approx(math.sqrt(4 / 3 * a1 / abs(a3)), rel=1e-3)
 
 
-def test_kappa_refuses_unpaired_levels():
-    with pytest.raises(model.ModelError):
-        model.small_signal_kappa([1e-3, 2e-3], [0.1])
+def test_kappa_refuses_a_zero_fundamental():
     with pytest.raises(model.ModelError):
         model.kappa(0.0, 1.0, 1.0, 1e-6)
-
-
-def test_im3_slope():
-    level = np.array([1e-3, 3e-3, 1e-2])
-    assert model.im3_slope(level, 0.2 * level ** 3) == pytest.approx(3)
 
 
 def test_compression_fit_finds_a_known_one_db_point():

@@ -17,9 +17,7 @@ Rload ifp ifn 100
 * The quad's collectors are current sources, so a current across the tank is the buffer's own
 * drive. Amplitudes are in uA, into IFTP.
 .param itone = 20
-.param itwo = 0
-Iif1 xdut.xback.iftn xdut.xback.iftp sin(0 {itone*1u} 3.44g)
-Iif2 xdut.xback.iftn xdut.xback.iftp sin(0 {itwo*1u} 3.52g)
+Iif xdut.xback.iftn xdut.xback.iftp sin(0 {itone*1u} 3.44g)
 
 .save v(ifp) v(ifn) v(xdut.xback.iftp) v(xdut.xback.iftn)
 
@@ -27,25 +25,14 @@ Iif2 xdut.xback.iftn xdut.xback.iftp sin(0 {itwo*1u} 3.52g)
 set wr_singlescale
 set wr_vecnames
 
-* one tone in uA, log-spaced so that a weak buffer still has levels ahead of its knee, a window of
-* 12 IF cycles on a grid of 1/75 cycle
-foreach level 20 60 200 600 1200 2500 4000 5500 7000
+* one tone in uA, the lowest for the small-signal gain and four up to the knee, each with a window
+* of 12.5 ns after 5 ns on a 4 ps grid. The reader in mimix/back.py opens each level's table by name.
+foreach level 20 2500 4000 5500 7000
   alterparam itone = $level
   reset
-  tran 3.87596899225p 8.4962n 0 4p
+  tran 4p 17.5n 0 4p
   linearize v(ifp) v(ifn) v(xdut.xback.iftp) v(xdut.xback.iftn)
   wrdata if_tone_{$level}.dat v(ifp) v(ifn) v(xdut.xback.iftp) v(xdut.xback.iftn)
-  destroy all
-end
-
-* two tones at 3.44 and 3.52 GHz, the 12.5 ns window on a 4 ps grid
-foreach level 100 300 1000
-  alterparam itone = $level
-  alterparam itwo = $level
-  reset
-  tran 4p 17.504n 0 4p
-  linearize v(ifp) v(ifn) v(xdut.xback.iftp) v(xdut.xback.iftn)
-  wrdata if_two_{$level}.dat v(ifp) v(ifn) v(xdut.xback.iftp) v(xdut.xback.iftn)
   destroy all
 end
 .endc

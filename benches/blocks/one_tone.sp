@@ -1,4 +1,4 @@
-* MIMIX mixer core, one RF tone at 17.2 GHz stepped in level, LO running
+* MIMIX whole front end, one RF tone at 17.2 GHz stepped in level, LO running
 .include ../../blocks/mimix.spice
 .include ../common/supply.sp
 .include ../common/lo.sp
@@ -23,18 +23,18 @@ Rload ifp ifn 100
 .control
 set wr_singlescale
 set wr_vecnames
-foreach level -40 -34 -28 -24 -20 -16
+
+* The level list must follow LEVELS in mimix/back.py, which opens each table by its name.
+* The step is 2 ps: against 1 ps at tt, at -20 dBm, the stage gains read here moved by 0.04 dB at
+* most for 0.6 times the CPU. The IM3 products, which need 1 ps, come from the two-tone run.
+foreach level -40 -24 -20 -16
   alterparam prf = $level
   reset
-
-  * The window is 12 IF cycles (60 RF and 48 LO cycles). The linearized step is 1/290 of an IF
-  * cycle, so the 5 ns start (4988 steps) and the window (3480 steps) both fall on the grid.
-  tran 1.00240577386p 8.4904n 0 1p
-
+  tran 2p 17.5n 0 2p
   let pair_a = l.xdut.xfront.xt.ls1#branch
   let pair_b = -l.xdut.xfront.xt.ls2#branch
   linearize v(rfp_e) v(rfn_e) v(ifp) v(ifn) v(xdut.xback.iftp) v(xdut.xback.iftn) pair_a pair_b v(xdut.xback.xcore.loqp) v(xdut.xback.xcore.loqn) v(xdut.xback.lip) v(xdut.xback.lin) v(xdut.ea) v(xdut.eb)
-  wrdata core_tones_{$level}.dat v(rfp_e) v(rfn_e) v(ifp) v(ifn) v(xdut.xback.iftp) v(xdut.xback.iftn) pair_a pair_b v(xdut.xback.xcore.loqp) v(xdut.xback.xcore.loqn) v(xdut.xback.lip) v(xdut.xback.lin) v(xdut.ea) v(xdut.eb)
+  wrdata one_tone_{$level}.dat v(rfp_e) v(rfn_e) v(ifp) v(ifn) v(xdut.xback.iftp) v(xdut.xback.iftn) pair_a pair_b v(xdut.xback.xcore.loqp) v(xdut.xback.xcore.loqn) v(xdut.xback.lip) v(xdut.xback.lin) v(xdut.ea) v(xdut.eb)
   destroy all
 end
 .endc
