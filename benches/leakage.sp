@@ -11,7 +11,9 @@ Rsn rfn_src 0 50
 Xdut rfp rfn lop lon ifp ifn vcc 0 mimix
 Rload ifp ifn 100
 
-.tran 1p 17.5n 0 1p
+* 2 ps step: against 1 ps at tt the worst of three mismatch samples (-70.8 dBm) moved by 0.001 dB and
+* the deepest (-98.4 dBm) by 0.34 dB, for about 0.65 times the CPU
+.tran 2p 17.5n 0 2p
 .save v(rfp_src) v(rfn_src)
 
 .control

@@ -1,0 +1,174 @@
+"""Run time of each bench in the signoff folders of two CI runs, and the figures that deck changes moved."""
+
+import argparse
+import csv
+import json
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+# figures compared between an old and a new deck, with how far they may move
+TOLERANCES = {
+    "conversion_gain": 0.05,
+    "iip3": 0.2,
+    "p1db": 0.2,
+    "cascade_nf": 0.2,
+    "lo_leakage": 0.5,
+}
+CHECKS = ("drc", "lvs", "pex", "spec", "faults")
+
+
+class CostError(Exception):
+    """A run folder or a values file that can't be read."""
+
+
+CPU_FILE = "ngspice.cpu"
+
+
+def span(folder, start):
+    """CPU seconds of the run in folder, from the wrapper's record where make ci-cost left one, else the
+    seconds from the file that starts the run to the last file it wrote."""
+    folder = Path(folder)
+    record = folder / CPU_FILE
+    if record.is_file():
+        try:
+            return sum(float(word) for word in record.read_text().split()[-2:])
+        except ValueError:
+            raise CostError(f"{record}: not the user and system seconds of one run") from None
+    if not (folder / start).is_file():
+        raise CostError(f"{folder}: no {start}, so the run's start is unknown")
+    files = [path for path in folder.iterdir() if path.is_file()]
+    return max(path.stat().st_mtime for path in files) - (folder / start).stat().st_mtime
+
+
+def run_seconds(folder):
+    """(runs, seconds) of one run folder: a deck run, or a command whose block benches each have a folder."""
+    folder = Path(folder)
+    if (folder / "run.sp").is_file():
+        return 1, span(folder, "run.sp")
+    blocks = [path for path in folder.iterdir() if (path / "deck.sp").is_file()]
+    if blocks:
+        return len(blocks), sum(span(path, "deck.sp") for path in blocks)
+    raise CostError(f"{folder}: neither a deck run nor block benches")
+
+
+def bench_times(spec, label=""):
+    """{bench: [runs, seconds]} over every corner and sample of a spec folder."""
+    times = defaultdict(lambda: [0, 0.0])
+    if not Path(spec).is_dir():
+        return times
+    for bench in sorted(path for path in Path(spec).iterdir() if path.is_dir()):
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            runs, seconds = run_seconds(run)
+            times[label + bench.name][0] += runs
+            times[label + bench.name][1] += seconds
+    return times
+
+
+def config_times(folder):
+    """{(configuration, bench): [runs, seconds]} and {(configuration, check): seconds} of a CI run's build/signoff."""
+    folder = Path(folder)
+    reports = sorted(folder.glob("*/report.json"))
+    if not reports:
+        raise CostError(f"{folder}: no configuration's report.json")
+    benches, checks = {}, {}
+    for report in reports:
+        config = report.parent
+        try:
+            found = json.loads(report.read_text())["checks"]
+        except (json.JSONDecodeError, KeyError) as error:
+            raise CostError(f"{report}: {error}") from None
+        for check in CHECKS:
+            if check in found:
+                checks[(config.name, check)] = float(found[check]["seconds"])
+        for bench, value in bench_times(config / "spec").items():
+            benches[(config.name, bench)] = value
+        for fault in sorted((config / "faults").glob("*/run/spec")):
+            for bench, value in bench_times(fault, f"{fault.parent.parent.name}: ").items():
+                benches[(config.name, "fault " + bench)] = value
+    return benches, checks
+
+
+def minutes(seconds):
+    return f"{seconds / 60:.1f}"
+
+
+def cost_table(before, after):
+    """Markdown rows of the run time of each configuration's benches and checks, before and after."""
+    (benches_before, checks_before), (benches_after, checks_after) = before, after
+    lines = ["| Configuration | Bench | Runs before | Minutes before | Runs after | Minutes after |",
+             "|---|---|---|---|---|---|"]
+    for key in sorted(set(benches_before) | set(benches_after)):
+        old, new = benches_before.get(key, [0, 0.0]), benches_after.get(key, [0, 0.0])
+        lines.append(f"| {key[0]} | {key[1]} | {old[0]} | {minutes(old[1])} | {new[0]} | {minutes(new[1])} |")
+    total = lambda table: sum(value[1] for value in table.values())
+    lines.append(f"| all | every bench | {sum(v[0] for v in benches_before.values())} | {minutes(total(benches_before))} "
+                 f"| {sum(v[0] for v in benches_after.values())} | {minutes(total(benches_after))} |")
+    lines += ["", "| Configuration | Check | Minutes before | Minutes after |", "|---|---|---|---|"]
+    for key in sorted(set(checks_before) | set(checks_after)):
+        old = minutes(checks_before[key]) if key in checks_before else "not run"
+        new = minutes(checks_after[key]) if key in checks_after else "not run"
+        lines.append(f"| {key[0]} | {key[1]} | {old} | {new} |")
+    return lines
+
+
+def read_values(path):
+    """{(row, corner): value} of a signoff values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise CostError(f"{path}: no such file")
+    values = {}
+    with path.open() as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise CostError(f"{path}: not a values.csv (row, where, value)")
+        for line in reader:
+            try:
+                values[(line["row"], line["where"])] = float(line["value"])
+            except (TypeError, ValueError):
+                raise CostError(f"{path}: row {line.get('row')} at {line.get('where')} has no number") from None
+    return values
+
+
+def compare_table(changes, corners=("tt", "ss_cold")):
+    """Markdown rows of each figure that a deck change touched, old against new, with its tolerance."""
+    lines = ["| Change | Figure | Corner | Old deck | New deck | Moved | Allowed | Kept |", "|---|---|---|---|---|---|---|---|"]
+    for label, old_path, new_path in changes:
+        old, new = read_values(old_path), read_values(new_path)
+        shared = [key for key in sorted(new) if key in old and key[0] in TOLERANCES and key[1] in corners]
+        if not shared:
+            raise CostError(f"{label}: the two runs share no compared figure at {', '.join(corners)}")
+        for row, corner in shared:
+            moved = new[(row, corner)] - old[(row, corner)]
+            allowed = TOLERANCES[row]
+            lines.append(f"| {label} | {row} | {corner} | {old[(row, corner)]:.3f} | {new[(row, corner)]:.3f} "
+                         f"| {moved:+.3f} | {allowed} | {'yes' if abs(moved) <= allowed else 'no'} |")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mimix.ci_cost", description=__doc__)
+    parser.add_argument("--before", help="build/signoff of the earlier CI run")
+    parser.add_argument("--after", help="build/signoff of the later CI run")
+    parser.add_argument("--compare", nargs=3, action="append", default=[], metavar=("LABEL", "OLD", "NEW"),
+                        help="values.csv of a run with the old deck and one with the new deck")
+    args = parser.parse_args(argv)
+    try:
+        lines = []
+        if args.before or args.after:
+            if not (args.before and args.after):
+                raise CostError("the run times need both --before and --after")
+            lines += cost_table(config_times(args.before), config_times(args.after)) + [""]
+        if args.compare:
+            lines += compare_table(args.compare)
+        if not lines:
+            raise CostError("nothing to do: give --before and --after, or --compare")
+    except CostError as error:
+        print(f"mimix.ci_cost: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines).rstrip())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

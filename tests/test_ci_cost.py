@@ -1,0 +1,99 @@
+import json
+import os
+
+import pytest
+
+from mimix import ci_cost
+
+
+def deck_run(folder, seconds, cpu=None):
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("* deck\n")
+    (folder / "run.log").write_text("done\n")
+    os.utime(folder / "run.sp", (1000.0, 1000.0))
+    os.utime(folder / "run.log", (1000.0 + seconds, 1000.0 + seconds))
+    if cpu is not None:
+        (folder / ci_cost.CPU_FILE).write_text(f"{cpu[0]} {cpu[1]}\n")
+        os.utime(folder / ci_cost.CPU_FILE, (1000.0, 1000.0))
+    return folder
+
+
+def block_run(folder, seconds):
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text("* block\n")
+    (folder / "ngspice.log").write_text("done\n")
+    os.utime(folder / "deck.sp", (50.0, 50.0))
+    os.utime(folder / "ngspice.log", (50.0 + seconds, 50.0 + seconds))
+
+
+def signoff_folder(root, tones_seconds, model_seconds):
+    config = root / "mimix"
+    config.mkdir(parents=True)
+    (config / "report.json").write_text(json.dumps({"checks": {"spec": {"seconds": 600.0}, "lock": {"seconds": 0.0}}}))
+    deck_run(config / "spec" / "tones" / "tt", tones_seconds)
+    deck_run(config / "spec" / "tones" / "ss_hot", tones_seconds)
+    for name, seconds in zip(("lna", "one_tone"), model_seconds):
+        block_run(config / "spec" / "model" / "tt" / name, seconds)
+    deck_run(config / "faults" / "no_startup" / "run" / "spec" / "startup" / "tt", 30.0)
+    return root
+
+
+def test_run_times_per_bench_and_fault(tmp_path):
+    benches, checks = ci_cost.config_times(signoff_folder(tmp_path, 60.0, (5.0, 120.0)))
+    assert benches[("mimix", "tones")] == [2, pytest.approx(120.0)]
+    assert benches[("mimix", "model")] == [2, pytest.approx(125.0)]
+    assert benches[("mimix", "fault no_startup: startup")] == [1, pytest.approx(30.0)]
+    assert checks == {("mimix", "spec"): 600.0}
+
+
+def test_the_wrapper_record_wins_over_the_file_times(tmp_path):
+    folder = deck_run(tmp_path / "run", 300.0, cpu=(41.5, 0.5))
+    assert ci_cost.run_seconds(folder) == (1, pytest.approx(42.0))
+    (folder / ci_cost.CPU_FILE).write_text("Command exited with non-zero status 1\n12.0 1.0\n")
+    assert ci_cost.run_seconds(folder) == (1, pytest.approx(13.0))
+    (folder / ci_cost.CPU_FILE).write_text("garbled\n")
+    with pytest.raises(ci_cost.CostError, match="ngspice.cpu"):
+        ci_cost.run_seconds(folder)
+
+
+def test_cost_table_in_both_orders(tmp_path):
+    slow = ci_cost.config_times(signoff_folder(tmp_path / "slow", 120.0, (6.0, 240.0)))
+    fast = ci_cost.config_times(signoff_folder(tmp_path / "fast", 60.0, (6.0, 60.0)))
+    forward = "\n".join(ci_cost.cost_table(slow, fast))
+    assert "| mimix | tones | 2 | 4.0 | 2 | 2.0 |" in forward
+    assert "| mimix | model | 2 | 4.1 | 2 | 1.1 |" in forward
+    backward = "\n".join(ci_cost.cost_table(fast, slow))
+    assert "| mimix | tones | 2 | 2.0 | 2 | 4.0 |" in backward
+
+
+def test_a_folder_without_reports_or_starts_fails(tmp_path):
+    with pytest.raises(ci_cost.CostError, match="report.json"):
+        ci_cost.config_times(tmp_path)
+    (tmp_path / "odd").mkdir()
+    with pytest.raises(ci_cost.CostError, match="neither"):
+        ci_cost.run_seconds(tmp_path / "odd")
+
+
+def values_file(path, rows):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},dB,schematic\n" for row, where, value in rows))
+    return path
+
+
+@pytest.mark.parametrize("old, new", [(19.90, 19.96), (19.96, 19.90)])
+def test_a_figure_beyond_its_tolerance_is_not_kept_either_way(tmp_path, old, new):
+    before = values_file(tmp_path / "old.csv", [("conversion_gain", "tt", old), ("p1db", "ss_cold", -21.0)])
+    after = values_file(tmp_path / "new.csv", [("conversion_gain", "tt", new), ("p1db", "ss_cold", -21.1)])
+    lines = ci_cost.compare_table([("step", before, after)])
+    assert lines[2].endswith("| 0.05 | no |")
+    assert lines[3].endswith("| 0.2 | yes |")
+
+
+def test_garbled_or_unrelated_values_fail(tmp_path):
+    good = values_file(tmp_path / "good.csv", [("p1db", "tt", -20.0)])
+    (tmp_path / "bad.csv").write_text("row,where,value\np1db,tt,abc\n")
+    with pytest.raises(ci_cost.CostError, match="no number"):
+        ci_cost.compare_table([("x", good, tmp_path / "bad.csv")])
+    other = values_file(tmp_path / "other.csv", [("power", "tt", 21.8)])
+    with pytest.raises(ci_cost.CostError, match="share no compared figure"):
+        ci_cost.compare_table([("x", good, other)])
+    assert ci_cost.main(["--compare", "x", str(good), str(tmp_path / "missing.csv")]) == 1
