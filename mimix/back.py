@@ -22,7 +22,7 @@ LOAD = 100.0
 
 # levels of the one_tone (dBm) and if_buffer (uA) decks, which name their tables by them
 LEVELS = (-40, -24, -20, -16)
-IF_LEVELS = (20, 2500, 4000, 5500, 7000)
+IF_LEVELS = (20, 200, 600, 2500, 4000, 7000)
 
 TANK = ("v(xdut.xback.iftp)", "v(xdut.xback.iftn)")
 OUTPUT = ("v(ifp)", "v(ifn)")

@@ -25,9 +25,11 @@ Iif xdut.xback.iftn xdut.xback.iftp sin(0 {itone*1u} 3.44g)
 set wr_singlescale
 set wr_vecnames
 
-* one tone in uA, the lowest for the small-signal gain and four up to the knee, each with a window
-* of 12.5 ns after 5 ns on a 4 ps grid. The reader in mimix/back.py opens each level's table by name.
-foreach level 20 2500 4000 5500 7000
+* one tone in uA, each with a window of 12.5 ns after 5 ns on a 4 ps grid. The levels from 200 uA
+* to 600 uA hold the knee of a buffer whose sinks run short, which would otherwise fall between
+* 20 uA and 2.5 mA and leave its fit too few levels. The reader in mimix/back.py opens each level's
+* table by name.
+foreach level 20 200 600 2500 4000 7000
   alterparam itone = $level
   reset
   tran 4p 17.5n 0 4p
