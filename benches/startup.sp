@@ -15,7 +15,9 @@ Xpadv vcc 0 mimix_pad
 Xdut rfp rfn lop lon ifp ifn vcc 0 mimix
 Rload ifp ifn 100
 
-.tran 1n 30u 0 1n uic
+* 5 ns step: against 1 ns the supply current read the same to seven digits at tt and ss_cold, for
+* a fifth of the CPU
+.tran 5n 30u 0 5n uic
 .save i(vvcc)
 
 .control
