@@ -13,9 +13,11 @@ Xr2 VB B2 GND rppd w=1u l=3.2u b=0 ; 0.9 kohm, still under 1 kohm at res_wcs
 
 * cross-coupled neutralization
 * Cn is 0.81 of the typical Cbc (18.0 fF at 1.9 mA, Vce 1.12 V, taken at 17.2 GHz) rather than 0.9.
-* At cap_wcs against hbt_bcs and -20 C, Cbc falls to 16.1 fF while Cn rises to 15.9 fF.
-Xc3 CN B1 cap_cmim w=3.06u l=3.06u ; 14.5 fF, under Cbc at every crossing
-Xc4 CP B2 cap_cmim w=3.06u l=3.06u ; 14.5 fF, under Cbc at every crossing
+* The drawn wiring adds 0.39 fF from each collector to the opposite base and 0.30 fF to its own
+* base, so Xc3/Xc4 are drawn 0.1 fF smaller and Cbc less Cn stays as it was before layout.
+* At cap_wcs against hbt_bcs and -20 C, Cbc with its wiring falls to 16.4 fF while Cn rises to 16.2 fF.
+Xc3 CN B1 cap_cmim w=3.05u l=3.05u ; 14.44 fF drawn, 0.39 fF of wiring, 14.83 fF in all
+Xc4 CP B2 cap_cmim w=3.05u l=3.05u ; 14.44 fF drawn, 0.39 fF of wiring, 14.83 fF in all
 
 * primary tuning
 Xc5 CP CN cap_cmim w=8.4u l=8.4u ; 106 fF, centres Gm x aT on 17.2 GHz with lp 0.7 nH and the trap's inductive share
