@@ -6,8 +6,13 @@ Xq1 CP B1 EP GND npn13G2 Nx=10 ; 2 mA at 0.2 mA per emitter
 Xq2 CN B2 EN GND npn13G2 Nx=10 ; 2 mA at 0.2 mA per emitter
 
 * DC blocks and base feed
-Xc1 INP B1 cap_cmim w=25.8u l=25.8u ; 1.0 pF, -9 ohm at 17.2 GHz, absorbed in Lb
-Xc2 INN B2 cap_cmim w=25.8u l=25.8u ; 1.0 pF, -9 ohm at 17.2 GHz, absorbed in Lb
+* cap_cmim leaves out the Metal5 bottom plate's capacitance to the substrate. With 1 pF blocks the
+* extraction put 12.7 fF on each base, 8 fF of it the plate, and S11 at tt went from -19.3 to -10.4 dB.
+* At 0.33 pF the plate is a third the size (7.6 fF on each base), and Lb stays at 0.8 nH. The bottom
+* plate stays on the base. Turned round, it loads INP just as much, because the block is a small series
+* reactance beside it, and S11 came out about 0.2 dB worse.
+Xc1 INP B1 cap_cmim w=14.9u l=14.9u ; 0.33 pF, -28 ohm at 17.2 GHz, absorbed in Lb
+Xc2 INN B2 cap_cmim w=14.9u l=14.9u ; 0.33 pF, -28 ohm at 17.2 GHz, absorbed in Lb
 Xr1 VB B1 GND rppd w=1u l=3.2u b=0 ; 0.9 kohm, still under 1 kohm at res_wcs
 Xr2 VB B2 GND rppd w=1u l=3.2u b=0 ; 0.9 kohm, still under 1 kohm at res_wcs
 

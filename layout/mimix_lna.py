@@ -11,7 +11,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # Device sizes, as in blocks/mimix_lna.spice
 PAIR_NX = 10                    # Xq1, Xq2
-BLOCK_CAP = "25.8u"             # Xc1, Xc2 (square)
+BLOCK_CAP = "14.9u"             # Xc1, Xc2 (square)
 FEED_RES = ("1u", "3.2u")       # Xr1, Xr2 (w, l)
 NEUTRAL_CAP = "3.05u"           # Xc3, Xc4 (square), with the wiring counted
 TUNING_CAP = "8.4u"             # Xc5 (square)
@@ -209,7 +209,10 @@ for x in range(-24, 25, 8):
 label(M2, 0, GND_BOTTOM + 0.5, "GND")
 
 
-# DC blocks under the strap, mirrored: INP and INN on the top plates, out to the sides
+# DC blocks under the strap, mirrored: INP and INN on the top plates, out to the sides.
+# The bottom plates stay on the bases, since turning them round moves their substrate
+# capacitance to INP, where it costs the match as much, and needs a TopVia1 drop by
+# each feed that couples B1 to B2.
 block_cap = pcell("cmim", w=BLOCK_CAP, l=BLOCK_CAP)
 BLOCK_Y = BLOCK_TOP - PLATE_EDGE - block
 for side, rf_input in ((-1, "INP"), (1, "INN")):
