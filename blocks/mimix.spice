@@ -17,10 +17,11 @@ Xt CP CN PCT EA EB CT GND mimix_transformer lp=0.7n ls=0.6n k=0.75 kh=0.4 kx=0.1
 XLtr TP TN PCT GND mimix_coil_ct lside=2.5n k=0.5 q=10 f0=10.32g cp=5f
 
 * wire loads
-* EA, EB and CT count only the run from the secondary to the core's edge, about 50 um of
-* Metal5; the extracted core carries its own wiring.
-Xwcp CP GND cparasitic c=8f
-Xwcn CN GND cparasitic c=8f
+* Each counts only the run outside the drawn cells, which carry their own wiring: CP and CN
+* about 30 um from the LNA's edge to the primary, EA, EB and CT about 50 um of Metal5 from the
+* secondary to the core's edge.
+Xwcp CP GND cparasitic c=3f
+Xwcn CN GND cparasitic c=3f
 Xwea EA GND cparasitic c=4f
 Xweb EB GND cparasitic c=4f
 Xwct CT GND cparasitic c=2f
@@ -34,14 +35,15 @@ Xlo LOP LON LIP LIN VLOCM VCC GND mimix_lo_buffer
 Xif IFTP IFTN IFP IFN IREFIF VCC GND mimix_if_buffer
 
 * wire loads
-* The core's ports count only the wiring outside it: the LO buffer's DC blocks sit at its edge,
-* and the IF nodes run about 80 um to the coil and the followers.
+* Only the wiring between the drawn cells: LIP and LIN from the LO buffer's edge to the core's,
+* the IF nodes about 80 um to the coil and the followers, and IFP and IFN about 100 um of Metal5
+* from the followers' edge to the IF pins.
 Xwlip LIP GND cparasitic c=4f
 Xwlin LIN GND cparasitic c=4f
 Xwiftp IFTP GND cparasitic c=6f
 Xwiftn IFTN GND cparasitic c=6f
-Xwifp IFP GND cparasitic c=20f
-Xwifn IFN GND cparasitic c=20f
+Xwifp IFP GND cparasitic c=8f
+Xwifn IFN GND cparasitic c=8f
 .ends mimix_back
 
 .subckt mimix RFP RFN LOP LON IFP IFN VCC GND

@@ -150,6 +150,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mimix.ci_cost", description=__doc__)
     parser.add_argument("--before", help="build/signoff of the earlier CI run")
     parser.add_argument("--after", help="build/signoff of the later CI run")
+    parser.add_argument("--before-run", default="", help="what the earlier run was")
+    parser.add_argument("--after-run", default="", help="what the later run was")
     parser.add_argument("--compare", nargs=3, action="append", default=[], metavar=("LABEL", "OLD", "NEW"),
                         help="values.csv of a run with the old deck and one with the new deck")
     args = parser.parse_args(argv)
@@ -158,6 +160,8 @@ def main(argv=None):
         if args.before or args.after:
             if not (args.before and args.after):
                 raise CostError("the run times need both --before and --after")
+            lines += ["| Run | Folder | What it was |", "|---|---|---|",
+                      f"| before | {args.before} | {args.before_run} |", f"| after | {args.after} | {args.after_run} |", ""]
             lines += cost_table(config_times(args.before), config_times(args.after)) + [""]
         if args.compare:
             lines += compare_table(args.compare)
