@@ -22,7 +22,7 @@ run
 let last = length(time) - 1
 let vcc_v = v(vcc)[last]
 print vcc_v
-let lna_base_v = v(xdut.xfront.xlna.b1)[last]
+let lna_base_v = v(xdut.xfront.bp)[last]
 print lna_base_v
 let lna_collector_v = v(xdut.xfront.cp)[last]
 print lna_collector_v

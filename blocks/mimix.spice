@@ -8,9 +8,9 @@
 
 * LNA with its coils and the transformer, up to the quad emitters
 .subckt mimix_front RFP RFN EA EB CT VB VCC GND
-XLbp RFP INP GND mimix_coil l=0.8n q=12 f0=17.2g cp=8f
-XLbn RFN INN GND mimix_coil l=0.8n q=12 f0=17.2g cp=8f
-Xlna INP INN EP EN CP CN TP TN PCT VB VCC GND mimix_lna
+Xlna RFP RFN LP LN BP BN EP EN CP CN TP TN PCT VB VCC GND mimix_lna
+XLbp LP BP GND mimix_coil l=0.8n q=12 f0=17.2g cp=8f
+XLbn LN BN GND mimix_coil l=0.8n q=12 f0=17.2g cp=8f
 XLep EP GND GND mimix_coil l=150p q=12 f0=17.2g cp=3f
 XLen EN GND GND mimix_coil l=150p q=12 f0=17.2g cp=3f
 Xt CP CN PCT EA EB CT GND mimix_transformer lp=0.7n ls=0.6n k=0.75 kh=0.4 kx=0.15 q=12 f0=17.2g cx=15f cg=10f

@@ -11,7 +11,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # Device sizes, as in blocks/mimix_lna.spice
 PAIR_NX = 10                    # Xq1, Xq2
-BLOCK_CAP = "14.9u"             # Xc1, Xc2 (square)
+BLOCK_CAP = "25.8u"             # Xc1, Xc2 (square)
 FEED_RES = ("1u", "3.2u")       # Xr1, Xr2 (w, l)
 NEUTRAL_CAP = "3.05u"           # Xc3, Xc4 (square), with the wiring counted
 TUNING_CAP = "8.4u"             # Xc5 (square)
@@ -153,7 +153,7 @@ box(M5, tuning_plate - 0.5, RISER_Y - 1.0, RISER_X, RISER_Y + 1.0)
 # to Xc4. They are mirror images up to TURN_Y, where CN steps up through TopVia1 from
 # Xc5's bottom plate while CP runs on into its top plate. Xc5 sits high enough that this
 # step and Xc5's own plates are out of the extraction's reach from either base: with Xc5
-# 4 um lower, CN to B1 read 0.03 fF more than CP to B2.
+# 4 um lower, CN to BP read 0.03 fF more than CP to BN.
 TURN_Y = TUNING_Y + TOP_INSET - 1.8 - 1.05  # via pad 1.8 um clear of Xc5's top plate
 neutral_top = NEUTRAL_Y + neutral - TOP_INSET - 0.5
 box(TM1, NEUTRAL_X - DROP_HALF, neutral_top, NEUTRAL_X + DROP_HALF, TUNING_Y + TOP_INSET + 0.5)
@@ -184,19 +184,24 @@ for side, collector, trap_port in ((-1, "CP", "TP"), (1, "CN", "TN")):
 
 
 # Base feeds under the neutralization capacitors, each bottom plate coming down on
-# Metal5 over its own resistor to the DC block. VB joins the resistors' feet at the axis.
+# Metal5 to its own resistor, with a short stub out to the base port. VB joins the
+# resistors' feet at the axis.
 feed_w, feed_l = microns(FEED_RES[0]), microns(FEED_RES[1])
 FEED_Y = -8.5
+FEED_VIA_Y = FEED_Y + feed_l + 0.28
+BASE_PORT_Y = NEUTRAL_Y - PLATE_EDGE - 1.0
 GND_TOP = FEED_Y - 2.0
 GND_BOTTOM = GND_TOP - 3.0
 block = microns(BLOCK_CAP)
 BLOCK_X = 2.2
 BLOCK_TOP = GND_BOTTOM - 1.5
 feed = pcell("rppd", w=FEED_RES[0], l=FEED_RES[1], b=0)
-for side in (-1, 1):
+for side, base_port in ((-1, "BP"), (1, "BN")):
     place(feed, side * (FEED_X - feed_w / 2), FEED_Y, flip_x=side < 0)
-    via(M1, M5, side * FEED_X, FEED_Y + feed_l + 0.28, 2, 1)
-    box(M5, side * (FEED_X - 1.0), NEUTRAL_Y - PLATE_EDGE + 0.3, side * (FEED_X + 1.0), BLOCK_TOP - 0.5)
+    via(M1, M5, side * FEED_X, FEED_VIA_Y, 2, 1)
+    box(M5, side * (FEED_X - 1.0), NEUTRAL_Y - PLATE_EDGE + 0.3, side * (FEED_X + 1.0), FEED_VIA_Y - 0.5)
+    box(M5, side * (FEED_X + 1.0), BASE_PORT_Y - 0.5, side * (FEED_X + 3.0), BASE_PORT_Y + 0.5)
+    label(M5, side * (FEED_X + 2.5), BASE_PORT_Y, base_port)
 box(M1, -FEED_X - feed_w / 2 + 0.02, FEED_Y - 0.43, FEED_X + feed_w / 2 - 0.02, FEED_Y - 0.13)
 label(M1, 0, FEED_Y - 0.28, "VB")
 
@@ -209,17 +214,20 @@ for x in range(-24, 25, 8):
 label(M2, 0, GND_BOTTOM + 0.5, "GND")
 
 
-# DC blocks under the strap, mirrored: INP and INN on the top plates, out to the sides.
-# The bottom plates stay on the bases, since turning them round moves their substrate
-# capacitance to INP, where it costs the match as much, and needs a TopVia1 drop by
-# each feed that couples B1 to B2.
+# DC blocks under the strap, mirrored, on the pad side of the base coils. The Metal5
+# bottom plates are INP and INN, so their substrate capacitance adds to the pads and
+# stays off the bases. INP/INN leave on Metal5 from the lower part of each plate and
+# LP/LN on TopMetal1 from the upper part of each top plate, both out to the sides.
 block_cap = pcell("cmim", w=BLOCK_CAP, l=BLOCK_CAP)
 BLOCK_Y = BLOCK_TOP - PLATE_EDGE - block
-for side, rf_input in ((-1, "INP"), (1, "INN")):
+for side, rf_input, coil_port in ((-1, "INP", "LP"), (1, "INN", "LN")):
     place(block_cap, side * BLOCK_X, BLOCK_Y, flip_x=side < 0)
-    centre_y = BLOCK_Y + block / 2
-    box(TM1, side * (BLOCK_X + block - 1.0), centre_y - 1.0, side * CELL_X, centre_y + 1.0)
-    label(TM1, side * (CELL_X - 0.8), centre_y, rf_input)
+    input_y = BLOCK_Y + block / 4
+    coil_y = BLOCK_Y + 3 * block / 4
+    box(M5, side * (BLOCK_X + block), input_y - 1.0, side * CELL_X, input_y + 1.0)
+    label(M5, side * (CELL_X - 0.8), input_y, rf_input)
+    box(TM1, side * (BLOCK_X + block - 1.0), coil_y - 1.0, side * CELL_X, coil_y + 1.0)
+    label(TM1, side * (CELL_X - 0.8), coil_y, coil_port)
 
 
 # Centre-tap decoupling Xc6 under the DC blocks, its bottom plate joined to the GND strap
