@@ -17,12 +17,14 @@ Xr1 VB BP GND rppd w=1u l=3.2u b=0 ; 0.9 kohm, still under 1 kohm at res_wcs
 Xr2 VB BN GND rppd w=1u l=3.2u b=0 ; 0.9 kohm, still under 1 kohm at res_wcs
 
 * cross-coupled neutralization
-* Cn is 0.81 of the typical Cbc (18.0 fF at 1.9 mA, Vce 1.12 V, taken at 17.2 GHz) rather than 0.9.
-* The drawn wiring adds 0.39 fF from each collector to the opposite base and 0.30 fF to its own
-* base, so Xc3/Xc4 are drawn 0.1 fF smaller and Cbc less Cn stays as it was before layout.
-* At cap_wcs against hbt_bcs and -20 C, Cbc with its wiring falls to 16.4 fF while Cn rises to 16.2 fF.
-Xc3 CN BP cap_cmim w=3.05u l=3.05u ; 14.44 fF drawn, 0.39 fF of wiring, 14.83 fF in all
-Xc4 CP BN cap_cmim w=3.05u l=3.05u ; 14.44 fF drawn, 0.39 fF of wiring, 14.83 fF in all
+* Cn is 0.82 of the typical Cbc (18.0 fF at 1.9 mA, Vce 1.12 V, taken at 17.2 GHz) with the wiring
+* counted. The drawn wiring adds 0.37 fF from each collector to the opposite base and 0.30 fF to its
+* own base. Xc3/Xc4 were 3.05 um with the blocks on the bases, and moving the blocks took about 1e-4
+* off the least mu (near 5 GHz) at every corner, so they are drawn at 3.07 um to win it back.
+* At cap_wcs against hbt_bcs and -20 C, Cbc with its wiring falls to 16.4 fF while Cn rises to about
+* 16.5 fF. mu there peaks near this size and falls below 1 with about 1.7 fF more.
+Xc3 CN BP cap_cmim w=3.07u l=3.07u ; 14.63 fF drawn, 0.37 fF of wiring, 15.00 fF in all
+Xc4 CP BN cap_cmim w=3.07u l=3.07u ; 14.63 fF drawn, 0.37 fF of wiring, 15.00 fF in all
 
 * primary tuning
 Xc5 CP CN cap_cmim w=8.4u l=8.4u ; 106 fF, centres Gm x aT on 17.2 GHz with lp 0.7 nH and the trap's inductive share

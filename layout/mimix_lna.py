@@ -13,7 +13,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 PAIR_NX = 10                    # Xq1, Xq2
 BLOCK_CAP = "25.8u"             # Xc1, Xc2 (square)
 FEED_RES = ("1u", "3.2u")       # Xr1, Xr2 (w, l)
-NEUTRAL_CAP = "3.05u"           # Xc3, Xc4 (square), with the wiring counted
+NEUTRAL_CAP = "3.07u"           # Xc3, Xc4 (square), with the wiring counted
 TUNING_CAP = "8.4u"             # Xc5 (square)
 DECOUPLING_CAP = "40u"          # Xc6 (square)
 TRAP_CAP = "8u"                 # Xc7, Xc8 (square)
