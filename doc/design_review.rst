@@ -174,3 +174,102 @@ fault of the IF followers. These cases came out of that, each with the run that 
      - moderate
      - None. The row is a stretch goal and stays printed as a miss.
      - ``model``: ``cascade_nf`` (stretch)
+
+Review of the signed-off front end
+----------------------------------
+
+The signed-off front end was started in a fresh clone and its netlists, layout script, benches,
+records and CI run folders were read. These findings went with the work that drew the LNA, the IF
+buffer and the LO buffer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 9 30 29
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``make typ``, the first command a newcomer runs, failed in a fresh clone: the core's layout
+       key needs ``build/gds/mimix_core.gds``, and only ``make test`` built it.
+     - serious
+     - Every target that simulates a drawn cell depends on ``make layout``, which builds the GDS
+       of every drawn cell.
+     - ``.ci/run`` runs ``make typ`` in its fresh clone before ``make test``
+   * - CI took 180 minutes of CPU, about 95 minutes on two cores, before any more cell was drawn.
+       The model bench (26 block transients a corner, and again under its fault) took about half of
+       it and the 32 mismatch transients a third.
+     - serious
+     - The model's block benches run 14 transients a corner, each with the specification's
+       window; the leakage and gain-only rows and the cell rows that read the gain run on a 2 ps
+       step, the start-up bench on a 5 ns step, each checked against the finer step. The drawn
+       cells raise the cost of every transient by about half, so the budget is still missed (see
+       ``doc/ci_cost.md`` and ``signoff/pending``).
+     - the fresh-clone CI's CPU time; ``doc/ci_cost.md`` (``make ci-cost-run``,
+       ``make ci-cost-doc``)
+   * - The LNA's stability stood on the schematic alone. Cn is 14.5 fF against a Cbc near 18 fF and
+       mu reaches 1 at about 0.95 of Cbc at the cold crossing, so 2.5 fF of wiring across Cn would
+       go unstable there while every locked corner passes.
+     - moderate
+     - The LNA is drawn with the cross-coupled wiring mirrored, and Xc3/Xc4 are sized with the
+       extracted wiring counted (14.63 fF drawn, 0.37 fF of wiring). mu with the extracted LNA is at
+       or above the schematic's at every corner and at the crossing.
+     - ``signoff/lna.toml``: ``lna_stability_drawn_lna`` at the five corners and
+       ``ff_cold_capwcs_hbtbcs``
+   * - The cascade noise figure's stretch goal missed at ss_hot (7.12 dB against 7 dB), because the
+       LNA rejected the 10.32 GHz image by only 3.3 dB there.
+     - moderate
+     - A series trap across the primary at the image (two 96 fF cap_cmim in the LNA and a lumped
+       5 nH coil), the second of two recorded attempts (``doc/image_rejection.md``).
+     - ``model``: ``cascade_nf`` at every corner
+
+Review of the plan for the modes
+--------------------------------
+
+The plan for the power-down and high-linearity modes, the drawn cells and the CI budget was
+reviewed by reading and hand calculation against the netlists of the cells. The modes are not
+built yet, so each of these findings stays open until the work that builds them covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 9 30 29
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Power-down left both bias followers conducting. With the PTAT mirror gate at VCC and VB
+       grounded, the beta helper's gate RC keeps 1.06 V on its 20 pF, so the follower drives about
+       1 mA into VB's pull-down, and the Vbe reference's gate CA keeps about 110 uA flowing for a
+       microsecond and 40 to 60 uA at ff_hot for good.
+     - serious
+     - Off also pulls RC and CA to ground.
+     - the modes bench: standby current at every corner, from an operating point with ENBL low and
+       after ENBL falls (not built yet)
+   * - The CT sink and the LO tail mirror one reference diode, so they can't take different
+       currents in high linearity. Scaling the reference by 5/3 puts the LO pair's Vbc at +0.34 V at
+       ss_cold, and by 4/3 leaves P1dB at -18.8 dBm there.
+     - serious
+     - The CT sink gets a reference line of its own (port IREFCT on the core); the LO tail stays at
+       3 mA in both modes.
+     - tones with HLIN high at every corner and the single-tone P1dB row (not built yet)
+   * - The first high-linearity targets (P1dB -17 dBm, IIP3 -6 dBm) were out of reach of the stated
+       currents, and the LNA at 6 mA through its 97 ohm feed leaves Vbc near zero at ss_hot.
+     - serious
+     - P1dB at least -19 dBm and IIP3 at least -8.5 dBm in high linearity; a higher LNA current gets
+       a shorter centre-tap feed in that mode.
+     - the high-linearity rows (not built yet)
+   * - The CI budget did not add up: the levers left about 84 minutes of CPU before anything new,
+       and the new configurations, the modes bench and high-linearity copies of every row add about
+       70.
+     - moderate
+     - A budget kept run by run with extraction counted; high linearity judged in CI only where its
+       currents move a figure.
+     - the fresh-clone CI's CPU time (see the row on CI cost above, still missed)
+   * - The per-cell rows could not see what the layouts change: the LNA's locked corners move
+       cap_cmim and Cbc together, and drawing ``mimix_bias`` would leave the bias loop bench on the
+       schematic leaf.
+     - moderate
+     - ``lna.limits.toml`` adds the over-neutralizing crossing as a corner (built with the drawn
+       LNA); the bias cell's drawn leaf is ``mimix_bias_loop`` (not drawn yet).
+     - ``signoff/lna.toml``; ``bias_loop`` with the extracted leaf once it is drawn

@@ -21,6 +21,26 @@ block bench, so most of these were found there before the front end was put toge
   lna_vce_peak_v. The lowest Vce is now 0.98 V DC at ff, 1.45 V and 85 C, and the gain at ss_hot
   fell by 0.08 dB.
 
+- **Image trap with no DC path.** The first trap put a single coil between the two series
+  capacitors, so the node between them had no DC path and the AC runs stopped on a failed
+  operating point. The trap coil is now centre-tapped to PCT, which also holds both trap nodes at
+  the primary's DC level.
+- **Match spoiled by the DC blocks' plates.** The drawn LNA first had its 1 pF DC blocks between
+  the base coils and the bases, with the Metal5 bottom plates on the bases. The kit's cap_cmim model
+  leaves that plate's capacitance out, and the extraction added 12.7 fF from each base to ground.
+  A shunt capacitance at the base lowers the real part of the input impedance (74 + j46 ohm
+  differential at tt against 83 + j9 ohm on the schematic), and S11 fell from -19.3 to -10.4 dB at
+  tt and to -8.8 dB at ss_cold. Turning the blocks round moved the plate to the coil side, which
+  loaded the match just as much, and cutting the blocks to 0.33 pF only reached -10.7 dB at
+  ss_cold. Raising Le bought S11 at 0.45 to 1 dB of gain at ss_hot. The blocks now sit on the pad
+  side of the base coils, 1 pF again, with their plates on the pads' node, which already carries
+  the pad's 50 fF. Each base keeps 2.5 fF, and S11 is -13.4 dB at worst (ss_cold) with every cell
+  extracted.
+- **Neutralization wiring seen from afar.** The drawn Cn wiring first read 0.03 fF more on CN-B1
+  than on CP-B2, from Xc5's bottom plate 9 um away. The extraction counts coupling over several um,
+  so the asymmetry was found by reading the extracted capacitances, and Xc5 was moved until both
+  sides read the same, 13 um from the bases.
+
 ## Bias
 
 - **Current budget.** The itemized 0.46 mA at tt grew to about 0.6 mA at ff_hot, because the PTAT
@@ -119,6 +139,24 @@ block bench, so most of these were found there before the front end was put toge
   group at a time at ss_hot put most of the loss on the IF nets. The tank capacitors are now sized
   with the extraction counted.
 
+## Drawn LNA, IF buffer and LO buffer
+
+- **Small via stacks under the minimum area.** A via_stack PCell with one or two cuts draws its
+  middle-metal pads under the 0.144 um2 minimum area, and DRC failed M2.d, M3.d and M4.d at 30
+  places in the IF buffer. The scripts add a 0.5 um square on each middle metal of such stacks.
+- **TopVia1 cuts.** The via_stack PCell sets its TopVia1 array with vt1_columns and vt1_rows, not
+  vn_columns and vn_rows, so the first LO buffer straps to TopMetal1 had one cut. The LO buffer's
+  via helper passes both.
+- **Output straps sized from the sink row.** The IF buffer's output and GND straps first spanned
+  the sink row only. With the planted fault's three-finger sinks the straps shrank and left the
+  followers' emitters open, which LVS reported. The straps now span the followers as well.
+- **Floating resistor bodies.** Magic leaves each rppd body as a net of its own, which signoff
+  ties off with a 1e15 ohm resistor in the extracted netlist. It changes nothing in the circuit.
+- **Finger by finger.** The extraction holds one MOSFET per gate finger. The IF sinks at 2 um
+  fingers would have added 100 devices to every transient of the front end, so the sinks and their
+  reference went to 4 um fingers (25 a sink), which moved the schematic gain by 0.015 dB and IIP3
+  by 0.09 dB at tt.
+
 ## Benches
 
 - **ngspice redirection.** A `let` with `>=` in the tones bench was read as an output redirection,
@@ -167,3 +205,23 @@ block bench, so most of these were found there before the front end was put toge
 - **Step of the LNA transients.** The LNA's single- and two-tone runs took 349 s of CPU at tt with a
   1 ps step. With the LO static they carry only the RF tones, and a 2 ps step moves the LNA's gain
   by 0.01 dB and its IIP3 by 0.03 dB, at 212 s.
+- **Windows shorter than the specification's.** The single-tone block benches measured over 2.5 ns
+  (LNA) and 12 IF cycles, 3.5 ns (core and IF buffer), after 5 ns, where the specification asks for
+  a coherent 12.5 ns window in every transient. They now run 17.5 ns like every other transient.
+- **Too few IF levels under the planted fault.** Cutting the IF bench to five levels (20 uA, then
+  2.5 to 7 mA) kept the model's figures within 0.02 dB, but the starved-sink fault's buffer
+  compresses by 2.4 dB already at 600 uA, so its fit would have had two levels and stopped the model
+  with an error, as the faulted run of the previous CI showed. The bench keeps six levels, 200 and
+  600 uA among them, and the faulted fit then has five.
+- **Stage shares referred through the AC transconductance.** With the LNA's and the IF buffer's
+  third-order coefficients taken from the two-tone run of the whole front end, the shares were
+  still referred to the input through the LNA's AC gain, which is 0.3 to 0.6 dB above the
+  transient's. Their cancellation turned that into a model IIP3 1.8 dB from the old one at ss_cold.
+  The shares are now referred through that run's own stage gains.
+- **Mismatch samples by default.** `signoff sim signoff/mimix.toml tones --corner tt` also runs the
+  rows' mismatch samples, 16 runs instead of one. Single runs while designing take `--samples 0`.
+- **Run times from file dates.** The run folders' file times summed to 384 minutes for a run of
+  make test that took 169 minutes of CPU, because the model's block benches run three at a time
+  beside signoff's own jobs and other jobs shared the machine. `make ci-cost-run` wraps ngspice so
+  that each run writes its own CPU time beside it.
+
