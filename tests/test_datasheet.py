@@ -56,3 +56,28 @@ def test_model_logs_must_hold_every_figure(tmp_path):
     (tmp_path / "ss_cold" / "command.log").write_text("gain_db = 20\n")
     with pytest.raises(MeasurementError, match="ss_cold"):
         datasheet.model_logs(tmp_path)
+
+
+def drawn_run(folder, config, cell_name, values, drc="pass"):
+    (folder / config / "spec").mkdir(parents=True)
+    report = {"checks": {"drc": {"status": drc}, "lvs": {"status": "pass"}},
+              "figures": {f"{cell_name}.area_um2": 5330.4, f"{cell_name}.wiring_fF": 137.2}}
+    (folder / config / "report.json").write_text(__import__("json").dumps(report))
+    write_values(folder / config / "spec" / "values.csv", values)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drawn_cells_take_the_worst_corner_in_either_order(tmp_path, order):
+    (tmp_path / "signoff").mkdir()
+    for config, cell_name in datasheet.DRAWN:
+        (tmp_path / "signoff" / f"{config}.limits.toml").write_text(
+            f'[[spec]]\nname = "{config}_row"\nfigure = "tones.gain_db"\nmin = 14\nunit = "dB"\n')
+        rows = [(f"{config}_row", "tt", 19.9, "dB"), (f"{config}_row", "ss_hot", 16.4, "dB"), ("other", "tt", 1.0, "dB")]
+        drawn_run(tmp_path / "runs", config, cell_name, rows[::order])
+    table = datasheet.drawn_cells(tmp_path, tmp_path / "runs").splitlines()
+    assert table[2] == "| mimix_core | pass | pass | 5330 | 137.2 | core_row | at least 14 dB | 2 | 16.4 at ss_hot |"
+
+
+def test_drawn_cells_need_every_run(tmp_path):
+    with pytest.raises(MeasurementError, match="signoff/core.toml"):
+        datasheet.drawn_cells(tmp_path, tmp_path / "runs")
