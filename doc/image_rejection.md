@@ -56,6 +56,11 @@ The s11, lna_noise and stability benches at the five corners showed the LNA nois
 0.07 to 0.11 dB (3.60 dB at ss_hot against 4.5 dB), S11 down by 0.4 to 1.3 dB (-15.47 dB at worst,
 ss_cold) and the least mu up by about 0.01 at every corner.
 
+With the LNA, the core, the IF buffer and the LO buffer drawn and extracted, and the DC blocks
+moved to the pad side of the base coils, the same bench gives a rejection of 9.47 dB at tt, 7.93 dB
+at ss_hot, 8.15 dB at ss_cold, 10.32 dB at ff_cold and 9.46 dB at ff_hot
+(`signoff sim records/blocks.toml lna --samples 0`, 2026-12-21).
+
 A third attempt on the input match's selectivity was not made. A sharper input match attenuates
 the source's share of the image term (0.47 of the 1.21 that the image added to the noise factor at
 ss_hot) but not the collector noise, and the trap alone already met the goal.
