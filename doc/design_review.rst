@@ -202,9 +202,15 @@ buffer and the LO buffer.
      - serious
      - The model's block benches run 14 transients a corner, each with the specification's
        window; the leakage and gain-only rows and the cell rows that read the gain run on a 2 ps
-       step, the start-up bench on a 5 ns step, each checked against the finer step. The drawn
-       cells raise the cost of every transient by about half, so the budget is still missed (see
-       ``doc/ci_cost.md`` and ``signoff/pending``).
+       step, the start-up bench on a 5 ns step, each checked against the finer step; the IF
+       buffer's sinks use 4 um fingers. The drawn cells raise the CPU of every transient from about
+       67 to 105 s, so the fresh-clone CI still took 209 minutes of CPU and 33.4 minutes on 8 cores
+       (``doc/ci_cost.md``, ``signoff/pending``). Taking every stage's compression from one tone of
+       the whole front end with the LO running would halve the model's cost and agrees better with
+       the transistors' single-tone 1 dB point (with only the core drawn, -21.3 dBm at ss_cold against
+       the transistors' -21.3 dBm, where the block benches read -21.9 dBm), but it moves the model's
+       P1dB by 0.6 dB at ss_cold, more
+       than the 0.2 dB a cheaper deck may move it, so it was not kept.
      - the fresh-clone CI's CPU time; ``doc/ci_cost.md`` (``make ci-cost-run``,
        ``make ci-cost-doc``)
    * - The LNA's stability stood on the schematic alone. Cn is 14.5 fF against a Cbc near 18 fF and

@@ -7,13 +7,15 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-# figures compared between an old and a new deck, with how far they may move
+# figures compared between an old and a new deck, with how far they may move; None is only recorded
 TOLERANCES = {
     "conversion_gain": 0.05,
+    "gain_mismatch": 0.05,
     "iip3": 0.2,
     "p1db": 0.2,
     "cascade_nf": 0.2,
     "lo_leakage": 0.5,
+    "startup": None,
 }
 CHECKS = ("drc", "lvs", "pex", "spec", "faults")
 
@@ -130,19 +132,20 @@ def read_values(path):
     return values
 
 
-def compare_table(changes, corners=("tt", "ss_cold")):
-    """Markdown rows of each figure that a deck change touched, old against new, with its tolerance."""
-    lines = ["| Change | Figure | Corner | Old deck | New deck | Moved | Allowed | Kept |", "|---|---|---|---|---|---|---|---|"]
+def compare_table(changes):
+    """Markdown rows of each figure that both runs hold, old deck against new, with its tolerance."""
+    lines = ["| Runs | Figure | Corner | Old deck | New deck | Moved | Allowed | Within |", "|---|---|---|---|---|---|---|---|"]
     for label, old_path, new_path in changes:
         old, new = read_values(old_path), read_values(new_path)
-        shared = [key for key in sorted(new) if key in old and key[0] in TOLERANCES and key[1] in corners]
+        shared = [key for key in sorted(new) if key in old and key[0] in TOLERANCES]
         if not shared:
-            raise CostError(f"{label}: the two runs share no compared figure at {', '.join(corners)}")
+            raise CostError(f"{label}: the two runs share no compared figure")
         for row, corner in shared:
             moved = new[(row, corner)] - old[(row, corner)]
             allowed = TOLERANCES[row]
+            verdict = "" if allowed is None else ("yes" if abs(moved) <= allowed else "no")
             lines.append(f"| {label} | {row} | {corner} | {old[(row, corner)]:.3f} | {new[(row, corner)]:.3f} "
-                         f"| {moved:+.3f} | {allowed} | {'yes' if abs(moved) <= allowed else 'no'} |")
+                         f"| {moved:+.3f} | {'none set' if allowed is None else allowed} | {verdict} |")
     return lines
 
 

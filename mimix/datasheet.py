@@ -162,8 +162,8 @@ def drawn_cells(root, signoff):
         where, worst = (min if "min" in row else max)(values, key=lambda pair: pair[1])
         verdict = "" if holds(row, worst) else " missed"
         lines.append(f"| {cell_name} | {checks['drc']['status']} | {checks['lvs']['status']} | {area:.0f} | {wiring:.1f} "
-                     f"| {row['name']} | {limit_text(row)} {row.get('unit', '')} | {len(values)} "
-                     f"| {worst:.4g} at {where}{verdict} |")
+                     f"| {row['name']} | {(limit_text(row) + ' ' + row.get('unit', '')).strip()} | {len(values)} "
+                     f"| {worst:.3f} at {where}{verdict} |")
     return "\n".join(lines)
 
 

@@ -81,11 +81,14 @@ def values_file(path, rows):
 
 @pytest.mark.parametrize("old, new", [(19.90, 19.96), (19.96, 19.90)])
 def test_a_figure_beyond_its_tolerance_is_not_kept_either_way(tmp_path, old, new):
-    before = values_file(tmp_path / "old.csv", [("conversion_gain", "tt", old), ("p1db", "ss_cold", -21.0)])
-    after = values_file(tmp_path / "new.csv", [("conversion_gain", "tt", new), ("p1db", "ss_cold", -21.1)])
+    before = values_file(tmp_path / "old.csv", [("conversion_gain", "tt", old), ("p1db", "ss_cold", -21.0),
+                                                  ("startup", "tt", 14.0)])
+    after = values_file(tmp_path / "new.csv", [("conversion_gain", "tt", new), ("p1db", "ss_cold", -21.1),
+                                                ("startup", "tt", 14.5)])
     lines = ci_cost.compare_table([("step", before, after)])
     assert lines[2].endswith("| 0.05 | no |")
     assert lines[3].endswith("| 0.2 | yes |")
+    assert lines[4].endswith("| none set |  |")
 
 
 def test_garbled_or_unrelated_values_fail(tmp_path):

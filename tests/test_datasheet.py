@@ -75,7 +75,7 @@ def test_drawn_cells_take_the_worst_corner_in_either_order(tmp_path, order):
         rows = [(f"{config}_row", "tt", 19.9, "dB"), (f"{config}_row", "ss_hot", 16.4, "dB"), ("other", "tt", 1.0, "dB")]
         drawn_run(tmp_path / "runs", config, cell_name, rows[::order])
     table = datasheet.drawn_cells(tmp_path, tmp_path / "runs").splitlines()
-    assert table[2] == "| mimix_core | pass | pass | 5330 | 137.2 | core_row | at least 14 dB | 2 | 16.4 at ss_hot |"
+    assert table[2] == "| mimix_core | pass | pass | 5330 | 137.2 | core_row | at least 14 dB | 2 | 16.400 at ss_hot |"
 
 
 def test_drawn_cells_need_every_run(tmp_path):
