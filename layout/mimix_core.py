@@ -1,13 +1,8 @@
 """Draws mimix_core from the SG13G2 PCells into build/gds/mimix_core.gds."""
 
-import os
-import sys
-
-KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+import draw
+from draw import (M1, M2, M3, M4, M5, TM1, POLY, NPN_EDGE, box, label, local_box, npn_span, pcell,
+                  place, via, via_columns)
 
 # Device sizes, as in blocks/mimix_core.spice
 QUAD_NX = 4                 # Xq3..Xq6
@@ -23,67 +18,11 @@ REF_FINGERS = 1             # Xm3
 FINGER_W = 2.0              # every NMOS finger
 GATE_L = 0.5
 
-OUTPUT = "build/gds/mimix_core.gds"
 
-M1, M2, M3, M4, M5, TM1, POLY = 8, 10, 30, 50, 67, 126, 5
-
-# npn13G2 PCell: emitter pitch, outline beyond the outer emitters, outline top
-NPN_PITCH = 1.85
-NPN_EDGE = 3.35
+# npn13G2 PCell: outline top
 NPN_TOP = 3.78
-LAYER_NAMES = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5",
-               TM1: "TopMetal1", POLY: "GatPoly"}
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("mimix_core")
-
-
-# Drawing helpers
-def pcell(name, **params):
-    return layout.create_cell(name, "SG13_dev", params)
-
-
-def place(cell, x, y, flip_x=False, flip_y=False):
-    """Places a cell and returns a map from its own coordinates to the top cell's."""
-    x, y = snap(x), snap(y)
-    code = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
-            (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}[(flip_x, flip_y)]
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y)) * db.DTrans(code)))
-    sx, sy = (-1 if flip_x else 1), (-1 if flip_y else 1)
-    return lambda rx, ry: (x + sx * rx, y + sy * ry)
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(layer, x1, y1, x2, y2):
-    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
-    top.shapes(layout.layer(layer, 0)).insert(
-        db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def local_box(at, layer, x1, y1, x2, y2):
-    box(layer, *at(x1, y1), *at(x2, y2))
-
-
-def via(bottom, upper, x, y, columns=1, rows=1):
-    cell = pcell("via_stack", b_layer=LAYER_NAMES[bottom], t_layer=LAYER_NAMES[upper],
-                 vn_columns=columns, vn_rows=rows)
-    place(cell, x, y)
-
-
-def label(layer, x, y, text):
-    top.shapes(layout.layer(layer, 25)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-
-
-def via_columns(width):
-    return max(1, int((width - 0.3) / 0.41) + 1)
-
-
-def npn_span(nx):
-    return NPN_PITCH * (nx - 1)
+draw.start("mimix_core")
 
 
 # Switching quad, a cross-quad about the origin. The IF phases split left and right,
@@ -288,7 +227,7 @@ for net, centre in strip_x:
         box(M1, centre - 0.15, ROW_Y - 0.93, centre + 0.15, ROW_Y - 0.57)
     elif net == "CT":
         box(M1, centre - 0.15, ROW_Y + FINGER_W, centre + 0.15, CT_Y + 0.8)
-        via(M1, M3, centre, CT_Y + 0.5, 1, 2)
+        via(M1, M3, centre, CT_Y + 0.5, 1, 2, pads=False)
         box(M2, centre - 0.15, CT_Y + 0.2, centre + 0.15, CT_Y + 0.8)
         via(POLY, M2, centre, ROW_Y - 0.75)
         box(M1, centre - 0.15, ROW_Y - 0.93, centre + 0.15, ROW_Y - 0.57)
@@ -317,5 +256,4 @@ box(TM1, -1.0, REF_Y + ref_side - 1.0, 1.0, ROW_Y - 0.75)
 via(M2, TM1, 0, ROW_Y - 0.75, 2, 2)
 
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
+draw.write()

@@ -1,13 +1,8 @@
 """Draws mimix_if_buffer from the SG13G2 PCells into build/gds/mimix_if_buffer.gds."""
 
-import os
-import sys
-
-KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+import draw
+from draw import (M1, M2, M3, M4, M5, TM1, POLY, NPN_EDGE, box, label, local_box, microns,
+                  npn_span, pcell, place, via)
 
 # Device sizes, as in blocks/mimix_if_buffer.spice
 FOLLOWER_NX = 10            # Xq9, Xq10
@@ -19,75 +14,12 @@ CROSS_CAP = "25.8u"         # Xc2, Xc3 (square)
 REF_CAP = "25.8u"           # Xc1 (square)
 FEED_RES = ("0.5u", "9.6u")  # Xr1, Xr2 (w, l)
 
-OUTPUT = "build/gds/mimix_if_buffer.gds"
 
-M1, M2, M3, M4, M5, TM1, POLY = 8, 10, 30, 50, 67, 126, 5
-METALS = [M1, M2, M3, M4, M5, TM1]
-
-# npn13G2 PCell: emitter pitch, outline beyond the outer emitters, outline top and bottom
-NPN_PITCH = 1.85
-NPN_EDGE = 3.35
+# npn13G2 PCell: outline top and bottom
 NPN_TOP = 3.78
 NPN_BOTTOM = 3.33
-LAYER_NAMES = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5",
-               TM1: "TopMetal1", POLY: "GatPoly"}
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("mimix_if_buffer")
-
-
-# Drawing helpers
-def pcell(name, **params):
-    return layout.create_cell(name, "SG13_dev", params)
-
-
-def place(cell, x, y, flip_x=False, flip_y=False):
-    """Places a cell and returns a map from its own coordinates to the top cell's."""
-    x, y = snap(x), snap(y)
-    code = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
-            (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}[(flip_x, flip_y)]
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y)) * db.DTrans(code)))
-    sx, sy = (-1 if flip_x else 1), (-1 if flip_y else 1)
-    return lambda rx, ry: (x + sx * rx, y + sy * ry)
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(layer, x1, y1, x2, y2):
-    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
-    top.shapes(layout.layer(layer, 0)).insert(
-        db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def local_box(at, layer, x1, y1, x2, y2):
-    box(layer, *at(x1, y1), *at(x2, y2))
-
-
-def via(bottom, upper, x, y, columns=1, rows=1):
-    cell = pcell("via_stack", b_layer=LAYER_NAMES[bottom], t_layer=LAYER_NAMES[upper],
-                 vn_columns=columns, vn_rows=rows)
-    place(cell, x, y)
-
-    # The PCell's middle pads of a one- or two-cut stack fall under the minimum metal
-    # area (0.144 um2), so they get a square of their own.
-    if bottom in METALS and columns * rows <= 2:
-        for layer in METALS[METALS.index(bottom) + 1:METALS.index(upper)]:
-            box(layer, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-
-
-def label(layer, x, y, text):
-    top.shapes(layout.layer(layer, 25)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-
-
-def npn_span(nx):
-    return NPN_PITCH * (nx - 1)
-
-
-def microns(value):
-    return float(value[:-1])
+draw.start("mimix_if_buffer")
 
 
 # Each follower sits over its own sink, first emitter nearest the axis
@@ -260,5 +192,4 @@ for side in (-1, 1):
     via(M2, M5, side * 1.5, REF_TOP + 0.4, 1, 2)
 
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
+draw.write()

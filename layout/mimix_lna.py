@@ -1,13 +1,8 @@
 """Draws mimix_lna from the SG13G2 PCells into build/gds/mimix_lna.gds."""
 
-import os
-import sys
-
-KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+import draw
+from draw import (M1, M2, M3, M5, TM1, NPN_PITCH, box, label, local_box, microns, pcell, place,
+                  via, via_columns)
 
 # Device sizes, as in blocks/mimix_lna.spice
 PAIR_NX = 10                    # Xq1, Xq2
@@ -19,78 +14,12 @@ DECOUPLING_CAP = "40u"          # Xc6 (square)
 TRAP_CAP = "8u"                 # Xc7, Xc8 (square)
 TAP_RES = ("12u", "4.2u")       # Xr3
 
-OUTPUT = "build/gds/mimix_lna.gds"
-
-M1, M2, M3, M4, M5, TM1 = 8, 10, 30, 50, 67, 126
-METALS = [M1, M2, M3, M4, M5, TM1]
-LAYER_NAMES = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5",
-               TM1: "TopMetal1"}
-
-# npn13G2 PCell: emitter pitch, outline beyond the outer emitters
-NPN_PITCH = 1.85
-NPN_EDGE = 3.35
 
 # cmim PCell: Metal5 plate beyond the MIM, TopMetal1 plate inside it
 PLATE_EDGE = 0.6
 TOP_INSET = 0.27
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("mimix_lna")
-
-
-# Drawing helpers
-def pcell(name, **params):
-    return layout.create_cell(name, "SG13_dev", params)
-
-
-def place(cell, x, y, flip_x=False, flip_y=False):
-    """Places a cell and returns a map from its own coordinates to the top cell's."""
-    x, y = snap(x), snap(y)
-    code = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
-            (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}[(flip_x, flip_y)]
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y)) * db.DTrans(code)))
-    sx, sy = (-1 if flip_x else 1), (-1 if flip_y else 1)
-    return lambda rx, ry: (x + sx * rx, y + sy * ry)
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(layer, x1, y1, x2, y2):
-    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
-    top.shapes(layout.layer(layer, 0)).insert(
-        db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def local_box(at, layer, x1, y1, x2, y2):
-    box(layer, *at(x1, y1), *at(x2, y2))
-
-
-def via(bottom, upper, x, y, columns=1, rows=1, top_columns=1, top_rows=1):
-    """A via stack; columns and rows set the cuts up to Via4, top_columns and top_rows TopVia1's."""
-    cell = pcell("via_stack", b_layer=LAYER_NAMES[bottom], t_layer=LAYER_NAMES[upper],
-                 vn_columns=columns, vn_rows=rows, vt1_columns=top_columns, vt1_rows=top_rows)
-    place(cell, x, y)
-
-    # The PCell's middle pads of a one- or two-cut stack fall under the minimum metal
-    # area (0.144 um2), so they get a square of their own.
-    if columns * rows <= 2:
-        for layer in METALS[METALS.index(bottom) + 1:METALS.index(upper)]:
-            box(layer, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-
-
-def label(layer, x, y, text):
-    top.shapes(layout.layer(layer, 25)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-
-
-def via_columns(width):
-    return max(1, int((width - 0.3) / 0.41) + 1)
-
-
-def microns(value):
-    return float(value[:-1])
+draw.start("mimix_lna")
 
 
 # Pair: Q1 left and Q2 right, mirrored about the axis, first emitter nearest the axis.
@@ -254,5 +183,4 @@ box(M3, -tap_w / 2, TAP_Y - 0.1, tap_w / 2, TAP_Y - 2.6)
 label(M3, 0, TAP_Y - 1.6, "VCC")
 
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
+draw.write()

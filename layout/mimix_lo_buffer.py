@@ -1,24 +1,13 @@
 """Draws mimix_lo_buffer from the SG13G2 PCells into build/gds/mimix_lo_buffer.gds."""
 
-import os
-import sys
-
-KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+import draw
+from draw import M1, M3, M5, TM1, box, label, microns, pcell, place, via, via_columns
 
 # Device sizes, as in blocks/mimix_lo_buffer.spice
 BLOCK_CAP = "36.5u"                  # Xc1, Xc2 (square)
 DECOUPLING_CAP = "36.5u"             # Xc3 (square)
 TERMINATION_RES = ("8u", "1.27u")    # Xr1, Xr2 (w, l)
 
-OUTPUT = "build/gds/mimix_lo_buffer.gds"
-
-M1, M2, M3, M4, M5, TM1 = 8, 10, 30, 50, 67, 126
-LAYER_NAMES = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5",
-               TM1: "TopMetal1"}
 
 # The LO lines carry 4.5 mA at the LO peak. The SG13G2 process specification (2.15, maximum
 # current densities) allows 2 mA/um on Metal2 to Metal5 and 0.4 mA a via up to Via4, so the
@@ -27,60 +16,15 @@ LAYER_NAMES = {M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Meta
 LO_STRAP = 4.0
 VLOCM_BAR = 3.0
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("mimix_lo_buffer")
-
-
-# Drawing helpers
-def pcell(name, **params):
-    return layout.create_cell(name, "SG13_dev", params)
-
-
-def place(cell, x, y, flip_x=False, flip_y=False):
-    """Places a cell and returns a map from its own coordinates to the top cell's."""
-    x, y = snap(x), snap(y)
-    code = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
-            (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}[(flip_x, flip_y)]
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y)) * db.DTrans(code)))
-    sx, sy = (-1 if flip_x else 1), (-1 if flip_y else 1)
-    return lambda rx, ry: (x + sx * rx, y + sy * ry)
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(layer, x1, y1, x2, y2):
-    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
-    top.shapes(layout.layer(layer, 0)).insert(
-        db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def via(bottom, upper, x, y, columns=1, rows=1, top_columns=1, top_rows=1):
-    cell = pcell("via_stack", b_layer=LAYER_NAMES[bottom], t_layer=LAYER_NAMES[upper],
-                 vn_columns=columns, vn_rows=rows, vt1_columns=top_columns, vt1_rows=top_rows)
-    place(cell, x, y)
-
-
-def label(layer, x, y, text):
-    top.shapes(layout.layer(layer, 25)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-
-
-def via_columns(width):
-    return max(1, int((width - 0.3) / 0.41) + 1)
-
-
-def side_of(value):
-    return float(value[:-1])
+draw.start("mimix_lo_buffer")
 
 
 # Capacitor row: the VLOCM decoupling Xc3 in the middle, the DC blocks mirrored on each
 # side, Xc1 (LIP) on the right and Xc2 (LIN) on the left as in mimix_core. The MIM top
 # plate (TopMetal1) is the first pin, so LOP/LON and VLOCM take the top plates and LIP,
 # LIN and VCC the Metal5 bottom plates. The bottom plate reaches 0.6 um past the MIM.
-block = side_of(BLOCK_CAP)
-decoupling = side_of(DECOUPLING_CAP)
+block = microns(BLOCK_CAP)
+decoupling = microns(DECOUPLING_CAP)
 PLATE_EDGE = 0.6
 CAP_GAP = 3.0
 BLOCK_X = decoupling / 2 + 2 * PLATE_EDGE + CAP_GAP
@@ -100,7 +44,7 @@ label(M5, 0, CELL_BOTTOM + 0.5, "VCC")
 
 # Terminations above Xc3, mirrored about the axis. The VLOCM ends face down onto a Metal3
 # bar, which is the common point, and the LIP/LIN ends face up.
-res_w, res_l = side_of(TERMINATION_RES[0]), side_of(TERMINATION_RES[1])
+res_w, res_l = microns(TERMINATION_RES[0]), microns(TERMINATION_RES[1])
 RES_X = 3.0
 RES_Y = decoupling + PLATE_EDGE + 5.4
 BAR_TOP = RES_Y - 0.28
@@ -143,5 +87,4 @@ for x in (-GND_HALF + 1.0, -3.0, GND_HALF - 7.0):
 label(M1, -GND_HALF + 0.5, (GND_BOTTOM + GND_TOP) / 2, "GND")
 
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
+draw.write()
