@@ -78,6 +78,16 @@ def via(bottom, upper, x, y, columns=1, rows=1, top_columns=1, top_rows=1, pads=
             box(layer, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
+def ground_strap(half_width, bottom, top_edge, reach):
+    """GND on Metal1 and Metal2 across the cell, with 6 um substrate ties every 8 um out to reach."""
+    box(M1, -half_width, bottom, half_width, top_edge)
+    box(M2, -half_width, bottom, half_width, top_edge)
+    for x in range(-reach, reach + 1, 8):
+        via(M1, M2, x, bottom + 0.5, 10, 1)
+        place(pcell("ptap1", w="6u", l="1u"), x - 3.0, bottom + 1.2)
+    label(M2, 0, bottom + 0.5, "GND")
+
+
 def label(layer, x, y, text):
     top.shapes(layout.layer(layer, 25)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 

@@ -1,8 +1,8 @@
 """Draws mimix_core from the SG13G2 PCells into build/gds/mimix_core.gds."""
 
 import draw
-from draw import (M1, M2, M3, M4, M5, TM1, POLY, NPN_EDGE, box, label, local_box, npn_span, pcell,
-                  place, via, via_columns)
+from draw import (M1, M2, M3, M4, M5, TM1, POLY, NPN_EDGE, box, ground_strap, label, local_box,
+                  npn_span, pcell, place, via, via_columns)
 
 # Device sizes, as in blocks/mimix_core.spice
 QUAD_NX = 4                 # Xq3..Xq6
@@ -238,12 +238,7 @@ for net, centre in strip_x:
 
 # GND strap on Metal1 and Metal2 with the substrate contacts under it
 STRAP_X = DUMMY_X + 0.5
-box(M1, -STRAP_X, GND_BOTTOM, STRAP_X, GND_TOP)
-box(M2, -STRAP_X, GND_BOTTOM, STRAP_X, GND_TOP)
-for x in range(-24, 25, 8):
-    via(M1, M2, x, GND_BOTTOM + 0.5, 10, 1)
-    place(pcell("ptap1", w="6u", l="1u"), x - 3.0, GND_BOTTOM + 1.2)
-label(M2, 0, GND_BOTTOM + 0.5, "GND")
+ground_strap(STRAP_X, GND_BOTTOM, GND_TOP, 24)
 
 
 # Reference capacitor under the row: bottom plate to GND, top plate to IREF

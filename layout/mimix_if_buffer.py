@@ -1,8 +1,8 @@
 """Draws mimix_if_buffer from the SG13G2 PCells into build/gds/mimix_if_buffer.gds."""
 
 import draw
-from draw import (M1, M2, M3, M4, M5, TM1, POLY, NPN_EDGE, box, label, local_box, microns,
-                  npn_span, pcell, place, via)
+from draw import (M1, M2, M3, M4, M5, TM1, POLY, NPN_EDGE, box, ground_strap, label, local_box,
+                  microns, npn_span, pcell, place, via)
 
 # Device sizes, as in blocks/mimix_if_buffer.spice
 FOLLOWER_NX = 10            # Xq9, Xq10
@@ -100,12 +100,7 @@ for side, net in ((-1, "IFP"), (1, "IFN")):
 
 # GND strap on Metal1 and Metal2 with the substrate contacts under it
 GND_X = max(row_right, FOLLOWER_REACH) + 0.5
-box(M1, -GND_X, GND_BOTTOM, GND_X, GND_TOP)
-box(M2, -GND_X, GND_BOTTOM, GND_X, GND_TOP)
-for x in range(-20, 21, 8):
-    via(M1, M2, x, GND_BOTTOM + 0.5, 10, 1)
-    place(pcell("ptap1", w="6u", l="1u"), x - 3.0, GND_BOTTOM + 1.2)
-label(M2, 0, GND_BOTTOM + 0.5, "GND")
+ground_strap(GND_X, GND_BOTTOM, GND_TOP, 20)
 
 
 # Followers mirrored about the axis. Each emitter band drops to its output strap on

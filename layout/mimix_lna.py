@@ -1,8 +1,8 @@
 """Draws mimix_lna from the SG13G2 PCells into build/gds/mimix_lna.gds."""
 
 import draw
-from draw import (M1, M2, M3, M5, TM1, NPN_PITCH, box, label, local_box, microns, pcell, place,
-                  via, via_columns)
+from draw import (M1, M2, M3, M5, TM1, NPN_PITCH, box, ground_strap, label, local_box, microns,
+                  pcell, place, via, via_columns)
 
 # Device sizes, as in blocks/mimix_lna.spice
 PAIR_NX = 10                    # Xq1, Xq2
@@ -135,12 +135,7 @@ box(M1, -FEED_X - feed_w / 2 + 0.02, FEED_Y - 0.43, FEED_X + feed_w / 2 - 0.02, 
 label(M1, 0, FEED_Y - 0.28, "VB")
 
 # GND strap on Metal1 and Metal2 with the substrate contacts under it
-box(M1, -CELL_X, GND_BOTTOM, CELL_X, GND_TOP)
-box(M2, -CELL_X, GND_BOTTOM, CELL_X, GND_TOP)
-for x in range(-24, 25, 8):
-    via(M1, M2, x, GND_BOTTOM + 0.5, 10, 1)
-    place(pcell("ptap1", w="6u", l="1u"), x - 3.0, GND_BOTTOM + 1.2)
-label(M2, 0, GND_BOTTOM + 0.5, "GND")
+ground_strap(CELL_X, GND_BOTTOM, GND_TOP, 24)
 
 
 # DC blocks under the strap, mirrored, on the pad side of the base coils. The Metal5

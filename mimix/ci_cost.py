@@ -1,11 +1,13 @@
 """Run time of each bench in the signoff folders of two CI runs, and the figures that deck changes moved."""
 
 import argparse
-import csv
 import json
 import sys
 from collections import defaultdict
 from pathlib import Path
+
+from . import records
+from .waveform import MeasurementError
 
 # figures compared between an old and a new deck, with how far they may move; None is only recorded
 TOLERANCES = {
@@ -116,20 +118,10 @@ def cost_table(before, after):
 
 def read_values(path):
     """{(row, corner): value} of a signoff values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise CostError(f"{path}: no such file")
-    values = {}
-    with path.open() as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise CostError(f"{path}: not a values.csv (row, where, value)")
-        for line in reader:
-            try:
-                values[(line["row"], line["where"])] = float(line["value"])
-            except (TypeError, ValueError):
-                raise CostError(f"{path}: row {line.get('row')} at {line.get('where')} has no number") from None
-    return values
+    try:
+        return {(row, where): value for row, where, value, _ in records.read_values(path)}
+    except MeasurementError as error:
+        raise CostError(str(error)) from None
 
 
 def compare_table(changes):

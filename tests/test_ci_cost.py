@@ -93,7 +93,7 @@ def test_a_figure_beyond_its_tolerance_is_not_kept_either_way(tmp_path, old, new
 
 def test_garbled_or_unrelated_values_fail(tmp_path):
     good = values_file(tmp_path / "good.csv", [("p1db", "tt", -20.0)])
-    (tmp_path / "bad.csv").write_text("row,where,value\np1db,tt,abc\n")
+    (tmp_path / "bad.csv").write_text("row,where,value,unit\np1db,tt,abc,dBm\n")
     with pytest.raises(ci_cost.CostError, match="no number"):
         ci_cost.compare_table([("x", good, tmp_path / "bad.csv")])
     other = values_file(tmp_path / "other.csv", [("power", "tt", 21.8)])
