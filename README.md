@@ -78,8 +78,9 @@ front end and of the plan for the modes in `doc/design_review.rst`.
 ## Drawn cells
 
 Each drawn cell is one KLayout script in `layout/` that places the kit's PCells and draws every
-wire by coordinates, with its device sizes at the top, named after the instances in
-`blocks/`. `make layout` writes every GDS into `build/gds/`, and `make layout-png` draws the
+wire by coordinates, with its device sizes at the top, named after the instances in `blocks/`.
+The helpers they share (placement on the 5 nm grid, boxes, via stacks, labels, the GND strap) are
+in `layout/draw.py`. `make layout` writes every GDS into `build/gds/`, and `make layout-png` draws the
 pictures in `doc/` from them with `layout/plot.py`. Each cell has a configuration of its own (kind
 analog) with a locked limits file and one row, which runs the front end with that cell extracted
 and the others as schematics, and `signoff/mimix.toml` runs every row with all four extracted.
@@ -177,7 +178,7 @@ and gain rows a quarter. That misses the budget of 90 minutes of CPU and 15 minu
 | `passives/` | lumped coil, centre-tapped coil, transformer, bond wire and pad |
 | `benches/` | ngspice decks, one for each figure, the DC ladder, and in `benches/blocks/` the block benches of the cascade model |
 | `mimix/` | coherent single-bin DFT, bench figures, the block benches' runner and readers, the cascade model, DC ladder, record tables, the settling check, the datasheet plots and tables, the Touchstone views and the CI cost table |
-| `layout/` | one KLayout script for each drawn cell, and the picture script |
+| `layout/` | one KLayout script for each drawn cell, their shared drawing helpers, and the picture script |
 | `signoff/` | the configurations, the locked limits copies and the pending list |
 | `records/` | configurations for the runs kept outside CI (crossings, compression and two tones, mismatch, settling, datasheet curves) |
 | `tests/` | pytest, test cases, and the planted faults |
