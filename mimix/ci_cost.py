@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -9,7 +10,8 @@ from pathlib import Path
 from . import records
 from .waveform import MeasurementError
 
-# figures compared between an old and a new deck, with how far they may move; None is only recorded
+# figures compared between an old and a new deck, as rows of values.csv or as the benches print
+# them, with how far they may move; None is only recorded
 TOLERANCES = {
     "conversion_gain": 0.05,
     "gain_mismatch": 0.05,
@@ -18,7 +20,15 @@ TOLERANCES = {
     "cascade_nf": 0.2,
     "lo_leakage": 0.5,
     "startup": None,
+    "gain_db": 0.05,
+    "iip3_dbm": 0.2,
+    "p1db_dbm": 0.2,
+    "cascade_nf_db": 0.2,
+    "lo_leak_dbm": 0.5,
+    "supply_ma": None,
 }
+PRINTED = re.compile(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*")
+LOGS = ("post.log", "run.log", "command.log")
 CHECKS = ("drc", "lvs", "pex", "spec", "faults")
 
 
@@ -100,7 +110,7 @@ def minutes(seconds):
 def cost_table(before, after):
     """Markdown rows of the run time of each configuration's benches and checks, before and after."""
     (benches_before, checks_before), (benches_after, checks_after) = before, after
-    lines = ["| Configuration | Bench | Runs before | Minutes before | Runs after | Minutes after |",
+    lines = ["| Configuration | Bench | ngspice runs before | CPU minutes before | ngspice runs after | CPU minutes after |",
              "|---|---|---|---|---|---|"]
     for key in sorted(set(benches_before) | set(benches_after)):
         old, new = benches_before.get(key, [0, 0.0]), benches_after.get(key, [0, 0.0])
@@ -108,7 +118,7 @@ def cost_table(before, after):
     total = lambda table: sum(value[1] for value in table.values())
     lines.append(f"| all | every bench | {sum(v[0] for v in benches_before.values())} | {minutes(total(benches_before))} "
                  f"| {sum(v[0] for v in benches_after.values())} | {minutes(total(benches_after))} |")
-    lines += ["", "| Configuration | Check | Minutes before | Minutes after |", "|---|---|---|---|"]
+    lines += ["", "| Configuration | Check | Wall minutes before | Wall minutes after |", "|---|---|---|---|"]
     for key in sorted(set(checks_before) | set(checks_after)):
         old = minutes(checks_before[key]) if key in checks_before else "not run"
         new = minutes(checks_after[key]) if key in checks_after else "not run"
@@ -124,11 +134,32 @@ def read_values(path):
         raise CostError(str(error)) from None
 
 
+def read_printed(folder):
+    """{(figure, run): value} of what each run of a bench folder printed as 'name = number'."""
+    folder = Path(folder)
+    values = {}
+    for run in sorted(path for path in folder.iterdir() if path.is_dir()):
+        for log in LOGS:
+            if (run / log).is_file():
+                for line in (run / log).read_text(errors="replace").splitlines():
+                    match = PRINTED.fullmatch(line)
+                    if match and match.group(1) in TOLERANCES:
+                        values[(match.group(1), run.name.replace("_sample_", " sample "))] = float(match.group(2))
+    if not values:
+        raise CostError(f"{folder}: no run printed a compared figure")
+    return values
+
+
+def read_figures(path):
+    """A values.csv, or a bench folder of a signoff run."""
+    return read_printed(path) if Path(path).is_dir() else read_values(path)
+
+
 def compare_table(changes):
     """Markdown rows of each figure that both runs hold, old deck against new, with its tolerance."""
     lines = ["| Runs | Figure | Corner | Old deck | New deck | Moved | Allowed | Within |", "|---|---|---|---|---|---|---|---|"]
     for label, old_path, new_path in changes:
-        old, new = read_values(old_path), read_values(new_path)
+        old, new = read_figures(old_path), read_figures(new_path)
         shared = [key for key in sorted(new) if key in old and key[0] in TOLERANCES]
         if not shared:
             raise CostError(f"{label}: the two runs share no compared figure")
@@ -147,8 +178,9 @@ def main(argv=None):
     parser.add_argument("--after", help="build/signoff of the later CI run")
     parser.add_argument("--before-run", default="", help="what the earlier run was")
     parser.add_argument("--after-run", default="", help="what the later run was")
+    parser.add_argument("--note", action="append", default=[], help="a paragraph printed after the tables")
     parser.add_argument("--compare", nargs=3, action="append", default=[], metavar=("LABEL", "OLD", "NEW"),
-                        help="values.csv of a run with the old deck and one with the new deck")
+                        help="values.csv or bench folder of a run with the old deck, and of one with the new deck")
     args = parser.parse_args(argv)
     try:
         lines = []
@@ -159,7 +191,9 @@ def main(argv=None):
                       f"| before | {args.before} | {args.before_run} |", f"| after | {args.after} | {args.after_run} |", ""]
             lines += cost_table(config_times(args.before), config_times(args.after)) + [""]
         if args.compare:
-            lines += compare_table(args.compare)
+            lines += compare_table(args.compare) + [""]
+        for note in args.note:
+            lines += [note, ""]
         if not lines:
             raise CostError("nothing to do: give --before and --after, or --compare")
     except CostError as error:

@@ -100,3 +100,22 @@ def test_garbled_or_unrelated_values_fail(tmp_path):
     with pytest.raises(ci_cost.CostError, match="share no compared figure"):
         ci_cost.compare_table([("x", good, other)])
     assert ci_cost.main(["--compare", "x", str(good), str(tmp_path / "missing.csv")]) == 1
+
+
+def test_printed_figures_of_two_bench_folders_pair_up_by_run(tmp_path):
+    for name, gain in (("old", 16.35), ("new", 16.33)):
+        for run, offset in (("ss_hot_sample_1", 0.0), ("ss_hot_sample_2", -0.5)):
+            folder = tmp_path / name / run
+            folder.mkdir(parents=True)
+            (folder / "post.log").write_text(f"gain_db = {gain + offset}\nif_out_dbm = -24\n")
+            (folder / "run.log").write_text("supply_a            =  -1.4e-02 from=  5.0e-09\nTotal analysis time (seconds) = 3\n")
+    lines = ci_cost.compare_table([("gain", tmp_path / "old", tmp_path / "new")])
+    assert lines[2] == "| gain | gain_db | ss_hot sample 1 | 16.350 | 16.330 | -0.020 | 0.05 | yes |"
+    assert len(lines) == 4
+
+
+def test_a_bench_folder_with_nothing_compared_fails(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "run.log").write_text("power_mw = 21.8\n")
+    with pytest.raises(ci_cost.CostError, match="no run printed"):
+        ci_cost.read_figures(tmp_path)

@@ -191,22 +191,23 @@ files in `build/views/`.
 
 ## Mismatch and range crossings
 
-At tt, 16 fixed-seed mismatch samples of the tones bench (`make mc`, `doc/mismatch.md`, 2026-12-20)
-give a gain of 19.32 to 20.39 dB with a sigma of 0.29 dB, an IIP3 sigma of 0.54 dB and a supply
-power of 20.6 to 23.3 mW. At ss_hot, where the nominal gain is least, the mean less three sigma of
+At tt, 16 fixed-seed mismatch samples of the tones bench (`make mc`, `doc/mismatch.md`, 2026-12-21)
+give a gain of 19.20 to 20.12 dB with a sigma of 0.29 dB, an IIP3 sigma of 0.35 dB and a supply
+power of 20.7 to 22.4 mW. At ss_hot, where the nominal gain is least, the mean less three sigma of
 16 samples is the gain_mismatch row in the table above. The LO leakage row takes the worst of its
 16 samples.
 
-The shortest benches were also run at five crossings of the ranges that the locked corners do not
-cover (`make crossings`, `doc/crossings.md`, 2026-12-20): fast and hot at 1.45 V, slow and cold at
-1.6 V, the capacitor and HBT corners against each other at tt, and ss_hot with best-case
-capacitors. Every row holds at every crossing. The least gain is 16.06 dB (ss_hot with best-case
-capacitors), the least IIP3 -9.91 dBm, the worst S11 -14.85 dB, the highest NF 3.61 dB and the
-highest LNA Vce 1.30 V (slow and cold at 1.6 V).
+The shortest benches and the model were also run at five crossings of the ranges that the locked
+corners do not cover (`make crossings`, `doc/crossings.md`, 2026-12-21): fast and hot at 1.45 V,
+slow and cold at 1.6 V, the capacitor and HBT corners against each other at tt, and ss_hot with
+best-case capacitors. Every row holds at every crossing. The least gain is 15.85 dB (ss_hot with
+best-case capacitors), the least IIP3 -10.08 dBm, the worst S11 -13.08 dB, the highest NF 3.67 dB,
+the highest LNA Vce 1.30 V (slow and cold at 1.6 V), the least model P1dB -22.6 dBm, and the
+cascade noise figure 6.72 dB at most.
 
 ## Current budget
 
-Branch currents at tt from the DC ladder (`make dc-doc`, `doc/dc_ladder.md`, 2026-12-20) against
+Branch currents at tt from the DC ladder (`make dc-doc`, `doc/dc_ladder.md`, 2026-12-21) against
 the specification's budget.
 
 | Block | Budget (mA) | tt (mA) |
@@ -214,9 +215,9 @@ the specification's budget.
 | LNA, Q1 and Q2 | 4.0 | 4.01 |
 | Quad, centre-tap sink | 3.0 | 3.04 |
 | LO pair tail | 3.0 | 2.92 |
-| IF followers | 4.0 | 4.01 |
+| IF followers | 4.0 | 4.03 |
 | Bias cell | 0.5 | 0.38 |
-| Supply, total | 14.5 | 14.36 |
+| Supply, total | 14.5 | 14.38 |
 
 ## Layout
 
