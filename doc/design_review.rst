@@ -226,7 +226,9 @@ buffer and the LO buffer.
        LNA rejected the 10.32 GHz image by only 3.3 dB there.
      - moderate
      - A series trap across the primary at the image (two 96 fF cap_cmim in the LNA and a lumped
-       5 nH coil), the second of two recorded attempts (``doc/image_rejection.md``).
+       5 nH coil), the second of two recorded attempts (``doc/image_rejection.md``). With every cell
+       drawn the LNA rejects the image by 7.9 to 10.3 dB and the cascade figure reads 4.6 to 6.6 dB
+       (6.6 dB at ss_hot).
      - ``model``: ``cascade_nf`` at every corner
 
 Review of the plan for the modes

@@ -134,7 +134,7 @@ def plot_gain(path, png, command):
     top = axes.secondary_xaxis("top", functions=(lambda rf: rf - LO_GHZ, lambda intermediate: intermediate + LO_GHZ))
     top.set_xlabel("IF (GHz)")
     caption = (f"Conversion gain against RF frequency at tt, one tone at -40 dBm with the LO at {LO_GHZ} GHz, "
-               "transistors with the extracted core. The shaded band is 17.0 to 17.35 GHz.")
+               "transistors with the drawn cells extracted. The shaded band is 17.0 to 17.35 GHz.")
     return save(fig, png, caption, command)
 
 
@@ -163,7 +163,7 @@ def plot_two_tone(path, png, models, command):
     axes.legend(loc="lower right", fontsize=8)
     axes.set_title("Two tones at 17.20 and 17.28 GHz, IF at 3.44 GHz")
     caption = (f"IF output and worse IM3 product against input power per tone at {' and '.join(corners)}, "
-               "transistors with the extracted core as markers")
+               "transistors with the drawn cells extracted as markers")
     caption += ", the model as lines." if models else ". The model curve is absent."
     return save(fig, png, caption, command)
 
@@ -186,7 +186,7 @@ def plot_band(path, png, command):
     axes.legend(handles=[match, noise], loc="upper right", fontsize=8)
     axes.set_title("Input match and LNA noise, tt")
     caption = ("Differential S11 with the bond wires, and the LNA noise figure at the transformer secondary "
-               "(290 K source, from .noise), at tt with the extracted core. The shaded band is 17.0 to 17.35 GHz.")
+               "(290 K source, from .noise), at tt with the drawn cells extracted. The shaded band is 17.0 to 17.35 GHz.")
     return save(fig, png, caption, command)
 
 

@@ -67,8 +67,8 @@ LO static at two states. That is 14 transients a corner, each over the specifica
 Runs too long for CI are make targets that write their tables into `doc/`: the range crossings
 with the model there too (`doc/crossings.md`), single-tone compression and two-tone IM3 against
 input power with the model beside them (`doc/compression.md`), mismatch at typical
-(`doc/mismatch.md`) and the settling of the tones window (`doc/settle.md`, 2026-12-20, not rerun
-since). `make datasheet` draws the datasheet's curves at tt into `doc/datasheet_*.png`, each with
+(`doc/mismatch.md`) and the settling of the tones window (`doc/settle.md`), each rerun on
+2026-12-21 with the four cells drawn. `make datasheet` draws the datasheet's curves at tt into `doc/datasheet_*.png`, each with
 its data table (`.csv`) and a one-line caption (`.txt`), and fills the tables of
 `doc/datasheet.md`. The DC ladder at tt and ss_cold is in `doc/dc_ladder.md`, the design failures in
 `doc/failures.md`, the attempts at more image rejection in `doc/image_rejection.md`, the CI cost in
