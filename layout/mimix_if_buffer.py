@@ -15,8 +15,7 @@ REF_CAP = "25.8u"           # Xc1 (square)
 FEED_RES = ("0.5u", "9.6u")  # Xr1, Xr2 (w, l)
 
 
-# npn13G2 PCell: outline top and bottom
-NPN_TOP = 3.78
+# npn13G2 PCell: outline bottom
 NPN_BOTTOM = 3.33
 
 draw.start("mimix_if_buffer")

@@ -29,6 +29,7 @@ TOLERANCES = {
 }
 PRINTED = re.compile(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*")
 LOGS = ("post.log", "run.log", "command.log")
+CPU_FILE = "ngspice.cpu"
 CHECKS = ("drc", "lvs", "pex", "spec", "faults")
 
 
@@ -36,11 +37,8 @@ class CostError(Exception):
     """A run folder or a values file that can't be read."""
 
 
-CPU_FILE = "ngspice.cpu"
-
-
 def span(folder, start):
-    """CPU seconds of the run in folder, from the wrapper's record where make ci-cost left one, else the
+    """CPU seconds of the run in folder, from the wrapper's record where make ci-cost-run left one, else the
     seconds from the file that starts the run to the last file it wrote."""
     folder = Path(folder)
     record = folder / CPU_FILE

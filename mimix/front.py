@@ -10,7 +10,6 @@ from . import spectrum
 from .waveform import MeasurementError, column, read_table
 
 RF = 17.2e9
-SECOND_TONE = 17.28e9
 IMAGE = 10.32e9
 LO = 13.76e9
 SOURCE = 100.0
