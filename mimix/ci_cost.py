@@ -4,6 +4,7 @@ import argparse
 import json
 import re
 import sys
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
@@ -170,30 +171,193 @@ def compare_table(changes):
     return lines
 
 
+def read_cost_doc(path):
+    """{(configuration, bench): [runs, seconds]} and {(configuration, check): seconds} of the later run of an
+    earlier doc/ci_cost.md: the 'after' columns of its two tables."""
+    path = Path(path)
+    if not path.is_file():
+        raise CostError(f"{path}: no such file")
+    benches, checks = {}, {}
+    for line in path.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 6 and cells[0] not in ("Configuration", "all") and not cells[0].startswith("---"):
+            try:
+                benches[(cells[0], cells[1])] = [int(cells[4]), 60 * float(cells[5])]
+            except ValueError:
+                raise CostError(f"{path}: not a bench row: {line}") from None
+        elif len(cells) == 4 and cells[1] in CHECKS and cells[3] != "not run":
+            try:
+                checks[(cells[0], cells[1])] = 60 * float(cells[3])
+            except ValueError:
+                raise CostError(f"{path}: not a check row: {line}") from None
+    if not benches:
+        raise CostError(f"{path}: no bench table")
+    return benches, checks
+
+
+RUN_KEYS = ("name", "commit", "command", "cores", "wall_minutes", "cpu_minutes", "result")
+TONES_KEYS = ("netlists", "stage", "commit", "command", "cpu_seconds", "gain_db", "iip3_dbm")
+
+
+def read_runs(path):
+    """The whole CI runs and the single tones runs that a runs file names, each by commit and command."""
+    path = Path(path)
+    try:
+        found = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CostError(f"{path}: {error}") from None
+    runs, tones = found.get("run", []), found.get("tones", [])
+    if not runs:
+        raise CostError(f"{path}: no [[run]]")
+    for entry, keys in [(entry, RUN_KEYS) for entry in runs] + [(entry, TONES_KEYS) for entry in tones]:
+        missing = [key for key in keys if key not in entry]
+        if missing:
+            raise CostError(f"{path}: an entry has no {', '.join(missing)}")
+    return runs, tones
+
+
+def runs_table(runs):
+    lines = ["| Run | Commit | Command | Cores | Wall minutes | CPU minutes | Result |", "|---|---|---|---|---|---|---|"]
+    for run in runs:
+        lines.append(f"| {run['name']} | {run['commit']} | {run['command']} | {run['cores']} | {run['wall_minutes']:.1f} "
+                     f"| {run['cpu_minutes']:.1f} | {run['result']} |")
+    return lines
+
+
+def tones_table(tones):
+    lines = ["| Netlists | Stage | Commit | Command | CPU seconds | Gain (dB) | IIP3 (dBm) |", "|---|---|---|---|---|---|---|"]
+    for run in tones:
+        lines.append(f"| {run['netlists']} | {run['stage']} | {run['commit']} | {run['command']} | {run['cpu_seconds']:.1f} "
+                     f"| {run['gain_db']:.2f} | {run['iip3_dbm']:.2f} |")
+    return lines
+
+
+SINKS = (("ct_sink_ma", "CT sink"), ("lo_tail_ma", "LO tail"), ("ef_sink_p_ma", "IF sink, IFP"), ("ef_sink_n_ma", "IF sink, IFN"))
+SINK_SPREAD = 0.03
+
+
+def dc_currents(folder):
+    """{(corner, current): mA} from the run.log of each corner of a dc bench folder."""
+    folder = Path(folder)
+    logs = sorted(folder.glob("*/run.log"))
+    if not logs:
+        raise CostError(f"{folder}: no corner's run.log")
+    found = {}
+    for log in logs:
+        printed = {match.group(1): float(match.group(2)) for match in map(PRINTED.fullmatch, log.read_text(errors="replace").splitlines())
+                   if match}
+        for name, _ in SINKS:
+            if name not in printed:
+                raise CostError(f"{log}: no {name}")
+            found[(log.parent.name, name)] = printed[name]
+    return found
+
+
+def currents_table(before, after):
+    """Each sink's current before and after at each corner, held to 3 %."""
+    old, new = dc_currents(before), dc_currents(after)
+    shared = [key for key in old if key in new]
+    if not shared:
+        raise CostError(f"{before} and {after} share no corner")
+    lines = ["| Corner | Sink | Before (mA) | After (mA) | Moved | Within 3 % |", "|---|---|---|---|---|---|"]
+    labels = dict(SINKS)
+    for corner in sorted({corner for corner, _ in shared}, key=lambda name: (name != "tt", name)):
+        for name, _ in SINKS:
+            if (corner, name) not in new or (corner, name) not in old:
+                raise CostError(f"{after}: no {name} at {corner}")
+            moved = new[(corner, name)] / old[(corner, name)] - 1
+            lines.append(f"| {corner} | {labels[name]} | {old[(corner, name)]:.3f} | {new[(corner, name)]:.3f} "
+                         f"| {100 * moved:+.1f} % | {'yes' if abs(moved) <= SINK_SPREAD else 'no'} |")
+    return lines
+
+
+PERFORMANCE = re.compile(r"<!-- begin performance -->(.*?)<!-- end performance -->", re.DOTALL)
+
+
+def datasheet_rows(path):
+    """{(row, corner): text} of the performance table of a datasheet, and the corners in its order."""
+    path = Path(path)
+    if not path.is_file():
+        raise CostError(f"{path}: no such file")
+    section = PERFORMANCE.search(path.read_text())
+    if not section:
+        raise CostError(f"{path}: no performance table")
+    lines = [line for line in section.group(1).splitlines() if line.startswith("|")]
+    if len(lines) < 3:
+        raise CostError(f"{path}: the performance table is empty")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    corners = header[3:-1]
+    rows = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise CostError(f"{path}: a row with {len(cells)} cells under {len(header)} headings: {line}")
+        for corner, text in zip(corners, cells[3:-1]):
+            if text:
+                rows[(cells[0], corner)] = text
+    return rows, corners
+
+
+def number(text):
+    try:
+        return float(text.split()[0])
+    except (ValueError, IndexError):
+        raise CostError(f"not a figure: {text!r}") from None
+
+
+def rows_table(before, after):
+    """Every row of two datasheets at every corner, before and after."""
+    (old, corners), (new, _) = datasheet_rows(before), datasheet_rows(after)
+    names = list(dict.fromkeys(row for row, _ in list(old) + list(new)))
+    lines = ["| Row | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for row in names:
+        cells = []
+        for corner in corners:
+            if (row, corner) in old and (row, corner) in new:
+                moved = number(new[(row, corner)]) - number(old[(row, corner)])
+                cells.append(f"{number(old[(row, corner)]):.2f} to {number(new[(row, corner)]):.2f} ({moved:+.2f})")
+            elif (row, corner) in old or (row, corner) in new:
+                cells.append(f"{old.get((row, corner), 'none')} to {new.get((row, corner), 'none')}")
+            else:
+                cells.append("")
+        lines.append(f"| {row} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mimix.ci_cost", description=__doc__)
-    parser.add_argument("--before", help="build/signoff of the earlier CI run")
-    parser.add_argument("--after", help="build/signoff of the later CI run")
-    parser.add_argument("--before-run", default="", help="what the earlier run was")
-    parser.add_argument("--after-run", default="", help="what the later run was")
+    parser.add_argument("--runs", help="records file naming each whole run and each single tones run by commit and command")
+    parser.add_argument("--before", help="build/signoff of the earlier CI run, ngspice wrapped")
+    parser.add_argument("--before-doc", help="an earlier doc/ci_cost.md, whose later run is the earlier one here")
+    parser.add_argument("--after", help="build/signoff of the later CI run, ngspice wrapped")
+    parser.add_argument("--currents", nargs=2, metavar=("BEFORE", "AFTER"), help="spec/dc folders of two dc runs")
+    parser.add_argument("--rows", nargs=2, metavar=("BEFORE", "AFTER"), help="two datasheets")
     parser.add_argument("--note", action="append", default=[], help="a paragraph printed after the tables")
     parser.add_argument("--compare", nargs=3, action="append", default=[], metavar=("LABEL", "OLD", "NEW"),
                         help="values.csv or bench folder of a run with the old deck, and of one with the new deck")
     args = parser.parse_args(argv)
     try:
         lines = []
-        if args.before or args.after:
-            if not (args.before and args.after):
-                raise CostError("the run times need both --before and --after")
-            lines += ["| Run | Folder | What it was |", "|---|---|---|",
-                      f"| before | {args.before} | {args.before_run} |", f"| after | {args.after} | {args.after_run} |", ""]
-            lines += cost_table(config_times(args.before), config_times(args.after)) + [""]
+        if args.runs:
+            runs, tones = read_runs(args.runs)
+            lines += ["## Whole runs", ""] + runs_table(runs) + [""]
+            if tones:
+                lines += ["## One tones run at tt", ""] + tones_table(tones) + [""]
+        if args.before or args.before_doc or args.after:
+            if not (args.after and (args.before or args.before_doc)):
+                raise CostError("the run times need --after and one of --before and --before-doc")
+            before = read_cost_doc(args.before_doc) if args.before_doc else config_times(args.before)
+            lines += ["## Each bench", ""] + cost_table(before, config_times(args.after)) + [""]
+        if args.currents:
+            lines += ["## Sink currents", ""] + currents_table(*args.currents) + [""]
+        if args.rows:
+            lines += ["## Rows before and after", ""] + rows_table(*args.rows) + [""]
         if args.compare:
-            lines += compare_table(args.compare) + [""]
+            lines += ["## Deck changes", ""] + compare_table(args.compare) + [""]
         for note in args.note:
             lines += [note, ""]
         if not lines:
-            raise CostError("nothing to do: give --before and --after, or --compare")
+            raise CostError("nothing to do: give --runs, --after, --currents, --rows or --compare")
     except CostError as error:
         print(f"mimix.ci_cost: error: {error}", file=sys.stderr)
         return 1

@@ -119,3 +119,97 @@ def test_a_bench_folder_with_nothing_compared_fails(tmp_path):
     (tmp_path / "tt" / "run.log").write_text("power_mw = 21.8\n")
     with pytest.raises(ci_cost.CostError, match="no run printed"):
         ci_cost.read_figures(tmp_path)
+
+
+def cost_doc(path, tones_minutes):
+    path.write_text("\n".join([
+        "| Configuration | Bench | ngspice runs before | CPU minutes before | ngspice runs after | CPU minutes after |",
+        "|---|---|---|---|---|---|",
+        f"| mimix | tones | 5 | 9.9 | 5 | {tones_minutes} |",
+        "| mimix | model | 30 | 60.3 | 30 | 72.7 |",
+        "| all | every bench | 35 | 70.2 | 35 | 80.0 |",
+        "",
+        "| Configuration | Check | Wall minutes before | Wall minutes after |",
+        "|---|---|---|---|",
+        "| core | drc | not run | 0.3 |",
+        "| lna | lvs | 0.1 | not run |",
+    ]) + "\n")
+    return path
+
+
+def test_an_earlier_doc_gives_its_later_run(tmp_path):
+    benches, checks = ci_cost.read_cost_doc(cost_doc(tmp_path / "old.md", 9.6))
+    assert benches == {("mimix", "tones"): [5, pytest.approx(576.0)], ("mimix", "model"): [30, pytest.approx(4362.0)]}
+    assert checks == {("core", "drc"): pytest.approx(18.0)}
+
+
+def test_a_garbled_or_missing_doc_fails(tmp_path):
+    with pytest.raises(ci_cost.CostError, match="not a bench row"):
+        ci_cost.read_cost_doc(cost_doc(tmp_path / "old.md", "abc"))
+    (tmp_path / "empty.md").write_text("# CI cost\n")
+    with pytest.raises(ci_cost.CostError, match="no bench table"):
+        ci_cost.read_cost_doc(tmp_path / "empty.md")
+    with pytest.raises(ci_cost.CostError, match="no such file"):
+        ci_cost.read_cost_doc(tmp_path / "missing.md")
+
+
+def test_a_run_without_its_commit_fails(tmp_path):
+    (tmp_path / "runs.toml").write_text('[[run]]\nname = "after"\ncommand = ".ci/run"\ncores = 8\n'
+                                        'wall_minutes = 14.0\ncpu_minutes = 90.0\nresult = "pass"\n')
+    with pytest.raises(ci_cost.CostError, match="no commit"):
+        ci_cost.read_runs(tmp_path / "runs.toml")
+    (tmp_path / "runs.toml").write_text('[[run]]\nname = "after"\ncommit = "abc1234"\ncommand = ".ci/run"\ncores = 8\n'
+                                        'wall_minutes = 14.04\ncpu_minutes = 90.0\nresult = "pass"\n')
+    runs, tones = ci_cost.read_runs(tmp_path / "runs.toml")
+    assert ci_cost.runs_table(runs)[2] == "| after | abc1234 | .ci/run | 8 | 14.0 | 90.0 | pass |"
+    assert tones == []
+
+
+def dc_folder(root, corner, ct_sink):
+    folder = root / corner
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(f"ct_sink_ma = {ct_sink}\nlo_tail_ma = 2.9\nef_sink_p_ma = 2.0\nef_sink_n_ma = 2.0\n")
+    return root
+
+
+@pytest.mark.parametrize("old, new, moved, verdict", [(3.0, 3.1, "+3.3 %", "no"), (3.1, 3.0, "-3.2 %", "no"),
+                                                      (3.0, 3.05, "+1.7 %", "yes")])
+def test_sink_currents_are_held_to_three_percent_either_way(tmp_path, old, new, moved, verdict):
+    before = dc_folder(tmp_path / "before", "tt", old)
+    after = dc_folder(tmp_path / "after", "tt", new)
+    lines = ci_cost.currents_table(before, after)
+    assert lines[2].endswith(f"| {moved} | {verdict} |")
+    assert lines[3].endswith("| +0.0 % | yes |")
+
+
+def test_a_dc_log_without_a_sink_fails(tmp_path):
+    before = dc_folder(tmp_path / "before", "tt", 3.0)
+    (tmp_path / "after" / "tt").mkdir(parents=True)
+    (tmp_path / "after" / "tt" / "run.log").write_text("ct_sink_ma = 3.0\n")
+    with pytest.raises(ci_cost.CostError, match="no lo_tail_ma"):
+        ci_cost.currents_table(before, tmp_path / "after")
+
+
+def datasheet(path, gain, leakage="-71.55 (worst of 16)"):
+    path.write_text("# MIMIX datasheet\n\n<!-- begin performance -->\nGenerated.\n\n"
+                    "| Row | Limit | Unit | tt | ss_hot | Source |\n|---|---|---|---|---|---|\n"
+                    f"| conversion_gain | at least 14 | dB | {gain} | 16.05 | transistors |\n"
+                    f"| lo_leakage | at most -55 | dBm | {leakage} |  | transistors |\n"
+                    "<!-- end performance -->\n")
+    return path
+
+
+def test_rows_before_and_after_in_both_orders(tmp_path):
+    old, new = datasheet(tmp_path / "old.md", 19.60), datasheet(tmp_path / "new.md", 19.75, "-70.00 (worst of 16)")
+    forward = ci_cost.rows_table(old, new)
+    assert forward[2] == "| conversion_gain | 19.60 to 19.75 (+0.15) | 16.05 to 16.05 (+0.00) |"
+    assert forward[3] == "| lo_leakage | -71.55 to -70.00 (+1.55) |  |"
+    assert ci_cost.rows_table(new, old)[2] == "| conversion_gain | 19.75 to 19.60 (-0.15) | 16.05 to 16.05 (+0.00) |"
+
+
+def test_a_datasheet_without_its_table_or_with_a_garbled_figure_fails(tmp_path):
+    (tmp_path / "bare.md").write_text("# MIMIX datasheet\n")
+    with pytest.raises(ci_cost.CostError, match="no performance table"):
+        ci_cost.datasheet_rows(tmp_path / "bare.md")
+    with pytest.raises(ci_cost.CostError, match="not a figure"):
+        ci_cost.rows_table(datasheet(tmp_path / "old.md", 19.60), datasheet(tmp_path / "new.md", "n/a"))
