@@ -23,9 +23,15 @@ Xr3 VCC LOQN GND rppd w=6u l=1.35u b=0 ; 70 ohm, 0.21 V at the quad bases keeps 
 Xr4 VCC LOQP GND rppd w=6u l=1.35u b=0 ; 70 ohm, 0.21 V at the quad bases keeps Q7/Q8 Vbc under 0.3 V at the LO peak
 
 * sinks and reference
-Xm1 CT IREF GND GND sg13_lv_nmos w=50u l=0.5u ng=25 as=9.8p ad=9.8p ps=61.8u pd=61.8u ; 3 mA, 1:25 of the reference, narrow to keep CT under 50 fF
-Xm2 TAIL IREF GND GND sg13_lv_nmos w=50u l=0.5u ng=25 as=9.8p ad=9.8p ps=61.8u pd=61.8u ; 3 mA LO tail, 1:25 of the reference
-Xm3 IREF IREF GND GND sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 125 uA reference diode, one 2 um finger like the sinks
+* Four wide fingers a sink, because the extraction holds one device per finger and every
+* transient of the front end simulates them. The reference is three 6.25 um fingers in
+* series, close to the sinks' finger width. One 2 um finger against 11.8 um fingers would
+* leave the ratio to the model's narrow-width effects, which change between corners.
+Xm1 CT IREF GND GND sg13_lv_nmos w=47.2u l=0.5u ng=4 as=12.51p ad=8.968p ps=72.92u pd=48.72u ; 3 mA, width trimmed to the former 25-finger sink's current at the five corners, narrow to keep CT under 50 fF
+Xm2 TAIL IREF GND GND sg13_lv_nmos w=47.2u l=0.5u ng=4 as=12.51p ad=8.968p ps=72.92u pd=48.72u ; 3 mA LO tail, same as the CT sink
+Xm3a IREF IREF REF1 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=2.125p ps=6.63u pd=13.18u ; 125 uA reference diode, top of the stack
+Xm3b REF1 IREF REF2 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=1.188p ps=6.63u pd=6.63u ; middle of the reference stack
+Xm3c REF2 IREF GND GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=2.125p ad=1.188p ps=13.18u pd=6.63u ; bottom of the reference stack
 Xc3 IREF GND cap_cmim w=25.8u l=25.8u ; 1 pF holds the sink gates against the LO coupled through Cgd
 
 .ends mimix_core

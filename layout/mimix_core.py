@@ -12,10 +12,11 @@ TANK_CAP = "9u"             # Xc1, Xc2 (square)
 REF_CAP = "25.8u"           # Xc3 (square)
 TANK_RES = ("2u", "1.67u")  # Xr1, Xr2 (w, l)
 LOAD_RES = ("6u", "1.35u")  # Xr3, Xr4
-SINK_FINGERS = 25           # Xm1 (CT sink)
-TAIL_FINGERS = 25           # Xm2 (LO tail)
-REF_FINGERS = 1             # Xm3
-FINGER_W = 2.0              # every NMOS finger
+SINK_FINGERS = 4            # Xm1 (CT sink)
+TAIL_FINGERS = 4            # Xm2 (LO tail)
+SINK_FINGER_W = 11.8        # Xm1, Xm2 and the end dummies
+REF_FINGERS = 3             # Xm3a..Xm3c, in series
+REF_FINGER_W = 6.25
 GATE_L = 0.5
 
 
@@ -115,7 +116,7 @@ LOAD_X = 9.0
 VCC_LOAD_Y = LOAD_Y + load_l + 0.2
 CT_Y = LO_Y - 5.5
 TAIL_STRAP_X = LO_X + lo_span + NPN_EDGE + 1.5
-ROW_Y = CT_Y - 0.6 - FINGER_W
+ROW_Y = CT_Y - 0.6 - SINK_FINGER_W
 TAIL_Y = ROW_Y - 1.5
 for side, base in ((-1, "LIN"), (1, "LIP")):
     at = place(lo, side * LO_X, LO_Y, flip_x=side < 0)
@@ -160,47 +161,38 @@ for side in (-1, 1):
 label(M3, 0, VCC_Y + 1.5, "VCC")
 
 
-# Sinks and reference in one row: the reference in the middle, the two sinks
-# interleaved two fingers at a time on each side, a dummy finger at each end.
+# Sinks and reference in one row: the reference stack in the middle, the sink units
+# mirrored about it with CT on the inside, a dummy finger at each end. A unit is two
+# fingers, one drain strip between two source strips.
 PITCH = GATE_L + 0.38
+assert SINK_FINGERS == TAIL_FINGERS and SINK_FINGERS % 4 == 0
+left_units = ["TAIL", "CT"] * (SINK_FINGERS // 4)
 
-
-def interleave(first, second):
-    merged = []
-    for index in range(max(len(first), len(second))):
-        merged += first[index:index + 1] + second[index:index + 1]
-    return merged
-
-
-sink_units, sink_single = divmod(SINK_FINGERS, 2)
-tail_units, tail_single = divmod(TAIL_FINGERS, 2)
-left_units = interleave(["CT"] * (sink_units - sink_units // 2), ["TAIL"] * (tail_units // 2))
-right_units = interleave(["TAIL"] * (tail_units - tail_units // 2), ["CT"] * (sink_units // 2))[::-1]
-
-# Strip nets of each island, left to right; the gate between two strips is IREF
-# unless both strips are GND (an end dummy).
+# Strip nets of each island, left to right, with the island's finger width. A gate is
+# IREF unless both of its strips are GND (an end dummy). The reference's inner strips
+# join its series fingers and nothing else.
 islands = [
-    ["GND", "GND"] + sum(([unit, "GND"] for unit in left_units), []) + ["CT"] * sink_single,
-    ["GND"] + ["IREF", "GND"] * (REF_FINGERS // 2) + ["IREF"] * (REF_FINGERS % 2),
-    ["TAIL"] * tail_single + ["GND"] + sum(([unit, "GND"] for unit in right_units), []) + ["GND"],
+    (["GND", "GND"] + sum(([unit, "GND"] for unit in left_units), []), SINK_FINGER_W),
+    (["GND"] + ["STACK"] * (REF_FINGERS - 1) + ["IREF"], REF_FINGER_W),
+    (["GND"] + sum(([unit, "GND"] for unit in left_units[::-1]), []) + ["GND"], SINK_FINGER_W),
 ]
 ISLAND_GAP = 0.6
-widths = [(len(strips) - 1) * PITCH + 0.3 for strips in islands]
+widths = [(len(strips) - 1) * PITCH + 0.3 for strips, _ in islands]
 x = -widths[0] - ISLAND_GAP - widths[1] / 2
 strip_x = []
-for strips, width in zip(islands, widths):
+for (strips, finger_w), width in zip(islands, widths):
     fingers = len(strips) - 1
-    place(pcell("nmos", w="%gu" % (fingers * FINGER_W), l="%gu" % GATE_L, ng=fingers), x, ROW_Y)
+    place(pcell("nmos", w="%gu" % (fingers * finger_w), l="%gu" % GATE_L, ng=fingers), x, ROW_Y)
     centres = [x + 0.15 + k * PITCH for k in range(len(strips))]
     for k in range(fingers):
         gate = x + 0.34 + k * PITCH + GATE_L / 2
         if strips[k] == strips[k + 1] == "GND":
             box(POLY, gate - GATE_L / 2, ROW_Y - 0.18, gate + GATE_L / 2, ROW_Y - 0.9)
             via(POLY, M1, gate, ROW_Y - 0.75)
-            box(M1, centres[k if k == 0 else k + 1], ROW_Y - 0.855, gate, ROW_Y - 0.645)
+            box(M1, centres[k], ROW_Y - 0.855, centres[k + 1], ROW_Y - 0.645)
         else:
             box(POLY, gate - GATE_L / 2, ROW_Y - 0.18, gate + GATE_L / 2, ROW_Y - 0.6)
-    strip_x += list(zip(strips, centres))
+    strip_x += [(net, centre, finger_w) for net, centre in zip(strips, centres)]
     x += width + ISLAND_GAP
 row_left, row_right = strip_x[0][1] - 0.15, strip_x[-1][1] + 0.15
 
@@ -209,7 +201,7 @@ first_gate = strip_x[1][1] + 0.19
 last_gate = strip_x[-2][1] - 0.19
 box(POLY, first_gate, ROW_Y - 0.55, last_gate, ROW_Y - 0.95)
 box(M2, first_gate, ROW_Y - 0.55, last_gate, ROW_Y - 0.95)
-label(M2, -10.0, ROW_Y - 0.75, "IREF")
+label(M2, first_gate + 1.0, ROW_Y - 0.75, "IREF")
 
 # drains up to the CT and TAIL bars, sources down to the GND strap
 GND_TOP = TAIL_Y - 1.5
@@ -218,20 +210,22 @@ box(M3, row_left, CT_Y + 0.1, row_right, CT_Y + 0.9)
 box(M2, row_left, TAIL_Y - 1.0, TAIL_STRAP_X + 0.5, TAIL_Y)
 box(M2, -TAIL_STRAP_X - 0.5, TAIL_Y - 1.0, row_right, TAIL_Y)
 label(M3, 0, CT_Y + 0.5, "CT")
-for net, centre in strip_x:
+for net, centre, finger_w in strip_x:
     if net == "GND":
-        box(M1, centre - 0.08, ROW_Y, centre + 0.08, GND_TOP)
+        # Widen the source strips to 0.5 um over the gates. The PCell's 0.16 um of Metal1
+        # is 8 ohm along an 11.8 um finger, which would cost the sinks near 2 % of current.
+        box(M1, centre - 0.25, ROW_Y + finger_w, centre + 0.25, GND_TOP)
     elif net == "IREF":
         box(M1, centre - 0.08, ROW_Y, centre + 0.08, ROW_Y - 0.75)
         via(POLY, M2, centre, ROW_Y - 0.75)
         box(M1, centre - 0.15, ROW_Y - 0.93, centre + 0.15, ROW_Y - 0.57)
     elif net == "CT":
-        box(M1, centre - 0.15, ROW_Y + FINGER_W, centre + 0.15, CT_Y + 0.8)
+        box(M1, centre - 0.15, ROW_Y + finger_w, centre + 0.15, CT_Y + 0.8)
         via(M1, M3, centre, CT_Y + 0.5, 1, 2, pads=False)
         box(M2, centre - 0.15, CT_Y + 0.2, centre + 0.15, CT_Y + 0.8)
         via(POLY, M2, centre, ROW_Y - 0.75)
         box(M1, centre - 0.15, ROW_Y - 0.93, centre + 0.15, ROW_Y - 0.57)
-    else:
+    elif net == "TAIL":
         box(M1, centre - 0.08, ROW_Y, centre + 0.08, TAIL_Y - 0.5)
         box(M1, centre - 0.15, TAIL_Y - 0.2, centre + 0.15, TAIL_Y - 0.8)
         via(M1, M2, centre, TAIL_Y - 0.5, 1, 1)

@@ -103,9 +103,14 @@ cross once in the gap between the columns. The LO pair sits under the quad, mirr
 axis, with a one-emitter dummy at each end and its 70 ohm loads above it. The tank capacitors sit
 side by side above the quad, head to tail: each top plate goes straight out to the IF bus on its
 own side, and each bottom plate goes up and across to the other. The sinks and the reference diode
-share one row of 2 um fingers: the reference in the middle, the CT sink and the LO tail interleaved
-two fingers at a time on each side, and a grounded dummy finger at each end. TAIL goes round the
-ends of the row to a bar under it, so it never crosses CT.
+share one row. Each sink has four 11.8 um fingers, two on each side of the reference in mirror
+order with the CT sink on the inside, which puts both centroids on the axis. A grounded dummy
+finger closes each end. The reference is three 6.25 um fingers in series rather than one 2 um
+finger. With 2 um against 11.8 um the mirror ratio would rest on the model's narrow-width effects,
+which change between corners, while the stack keeps the fingers on both sides of the mirror close
+in width. The extraction holds one MOSFET per finger, and the row now adds 13 devices to every
+transient of the front end where it added 53. TAIL goes round the ends of the row to a bar under
+it, so it never crosses CT.
 
 ![mimix_lna layout](doc/mimix_lna_layout.png)
 
