@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup typ test unit signoff pending dc dc-doc crossings mc sweep settle views datasheet layout layout-png ci-cost-run ci-cost-doc clean
+.PHONY: setup typ test unit signoff pending dc dc-doc crossings mc sweep settle views gate-pole datasheet layout layout-png ci-cost-run ci-cost-doc clean
 
 setup:
 	@mkdir -p build
@@ -116,6 +116,18 @@ views: setup layout
 	$(SIGNOFF) sim records/blocks.toml lna --corner $(CORNER) --samples 0 --out $(VIEWS_RUN)/lna
 	$(PYTHON) -m mimix.views --stability $(VIEWS_RUN)/stability/spec/stability/$(CORNER)/stability.dat \
 	  --match $(VIEWS_RUN)/lna/spec/lna/$(CORNER)/lna/lna_ac.dat --out build/views
+
+# The IF sinks' gate resistance, which rfmode=0 and the capacitance-only extraction both leave
+# out: the tones bench at tt on the schematic, once as it is and once with rfmode=1 on Xm1 and Xm2
+# in a copy of the IF buffer that records/gate_pole.toml points at.
+gate-pole: setup
+	@mkdir -p build/gate_pole
+	sed -E '/^Xm[12] /s/ ;/ rfmode=1 ;/' blocks/mimix_if_buffer.spice > build/gate_pole/mimix_if_buffer.spice
+	test $$(grep -c '^Xm[12] .* rfmode=1 ;' build/gate_pole/mimix_if_buffer.spice) -eq 2
+	$(SIGNOFF) sim $(CONFIG) tones --corner tt --schematic --samples 0 --out build/gate_pole/rfmode0 > build/gate_pole/rfmode0.log
+	$(SIGNOFF) sim records/gate_pole.toml tones --corner tt --schematic --samples 0 --out build/gate_pole/rfmode1 > build/gate_pole/rfmode1.log
+	@for mode in 0 1; do printf 'rfmode=%s: ' $$mode; \
+	  grep -oE '(gain_db|iip3_dbm)=[-+0-9.e]+' build/gate_pole/rfmode$$mode.log | tr '\n' ' '; echo; done
 
 # Transistor curves for the datasheet at typical. The two-tone values that make sweep left in
 # build/two_tone are used again when they are there, and the two-tone sweep runs otherwise.

@@ -8,17 +8,18 @@ Xq10 VCC IFTN IFN GND npn13G2 Nx=10 ; 2 mA at 0.2 mA per emitter, low re and rb 
 * sinks, each gate driven from the opposite tank node
 * A falling output then pulls harder on its own sink, so the followers' current swings far less
 * than the load current. That raises the follower gain and IIP3 at no extra DC current.
-* 4 um fingers here and in the reference: the extraction holds one device per finger, and
-* every transient of the front end simulates it, so 25 fingers cost half of what 50 did.
-Xm1 IFP GP GND GND sg13_lv_nmos w=100u l=0.5u ng=25 as=19.6p ad=19.6p ps=113.8u pd=113.8u ; 2 mA, 1:25 of the reference
-Xm2 IFN GN GND GND sg13_lv_nmos w=100u l=0.5u ng=25 as=19.6p ad=19.6p ps=113.8u pd=113.8u ; 2 mA, 1:25 of the reference
-Xc2 IFTN GP cap_cmim w=25.8u l=25.8u ; 1 pF, 46 ohm at 3.44 GHz against 0.4 pF of gate
-Xc3 IFTP GN cap_cmim w=25.8u l=25.8u ; 1 pF, 46 ohm at 3.44 GHz against 0.4 pF of gate
+* Four 22.75 um fingers a sink, gated from one end: Rg is 11.8 ohm of finger poly (rshg, rint) and
+* Cg 0.30 pF at 2 mA, a pole at 45 GHz. The kit's rfmode=1 card adds a fixed 40 ohm (rgo) for
+* every instance whatever its drawing, which alone puts the pole near 10 GHz.
+Xm1 IFP GP GND GND sg13_lv_nmos w=91u l=0.5u ng=4 as=24.115p ad=17.29p ps=138.62u pd=92.52u ; 2 mA from 80 uA, width trimmed against Xm3 at all five corners
+Xm2 IFN GN GND GND sg13_lv_nmos w=91u l=0.5u ng=4 as=24.115p ad=17.29p ps=138.62u pd=92.52u ; 2 mA from 80 uA, width trimmed against Xm3 at all five corners
+Xc2 IFTN GP cap_cmim w=25.8u l=25.8u ; 1 pF, 46 ohm at 3.44 GHz against 0.3 pF of gate
+Xc3 IFTP GN cap_cmim w=25.8u l=25.8u ; 1 pF, 46 ohm at 3.44 GHz against 0.3 pF of gate
 Xr1 IREFIF GP GND rppd w=0.5u l=9.6u b=0 ; 5 kohm, no DC through it, 7 ns with the gate
 Xr2 IREFIF GN GND rppd w=0.5u l=9.6u b=0 ; 5 kohm, no DC through it, 7 ns with the gate
 
 * reference
-Xm3 IREFIF IREFIF GND GND sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 76 uA reference diode, one finger as wide as the sinks'
+Xm3 IREFIF IREFIF GND GND sg13_lv_nmos w=6u l=0.75u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 80 uA reference diode at the W/L of 8 it had, whose width and length effects offset those of the wide sink fingers
 Xc1 IREFIF GND cap_cmim w=25.8u l=25.8u ; 1 pF keeps the gate line quiet at IF
 
 .ends mimix_if_buffer

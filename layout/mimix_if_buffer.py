@@ -6,10 +6,12 @@ from draw import (M1, M2, M3, M4, M5, TM1, POLY, NPN_EDGE, box, ground_strap, la
 
 # Device sizes, as in blocks/mimix_if_buffer.spice
 FOLLOWER_NX = 10            # Xq9, Xq10
-SINK_FINGERS = 25           # Xm1, Xm2
+SINK_FINGERS = 4            # Xm1, Xm2
+SINK_W = 22.75              # Xm1, Xm2 finger, also the dummies
+SINK_L = 0.5
 REF_FINGERS = 1             # Xm3
-FINGER_W = 4.0              # every NMOS finger
-GATE_L = 0.5
+REF_W = 6.0
+REF_L = 0.75
 CROSS_CAP = "25.8u"         # Xc2, Xc3 (square)
 REF_CAP = "25.8u"           # Xc1 (square)
 FEED_RES = ("0.5u", "9.6u")  # Xr1, Xr2 (w, l)
@@ -27,65 +29,75 @@ span = npn_span(FOLLOWER_NX)
 FOLLOWER_REACH = FOLLOWER_X + span + NPN_EDGE
 
 
-# Sinks and reference in one row of 4 um fingers: Xm1 left, Xm3 on the axis, Xm2 right,
-# a grounded dummy finger at each end. Each list holds the nets of an island's strips,
-# left to right; the gate between two GND strips is a dummy.
-PITCH = GATE_L + 0.38
+# Sinks and reference in one row, bottom edges aligned: Xm1 left, Xm3 on the axis, Xm2 right,
+# a grounded dummy finger at each end. Each island lists the nets of its strips, left to right;
+# the gate between two GND strips is a dummy. Every gate is contacted from the bar under the row.
 ISLAND_GAP = 0.6
 ROW_Y = 0.0
-BAR_Y = ROW_Y - 0.75
+DUMMY_Y = ROW_Y - 0.75
+BAR_TOP = ROW_Y - 0.55
+BAR_BOTTOM = ROW_Y - 2.15
+BAR_Y = (BAR_TOP + BAR_BOTTOM) / 2
 
 sink = ["GND" if k % 2 == 0 else "IFP" for k in range(SINK_FINGERS + 1)]
 islands = [
-    ["GND"] + sink,
-    ["GND" if k % 2 == 0 else "IREFIF" for k in range(REF_FINGERS + 1)],
-    [{"IFP": "IFN"}.get(net, net) for net in sink[::-1]] + ["GND"],
+    (["GND"] + sink, SINK_W, SINK_L),
+    (["GND" if k % 2 == 0 else "IREFIF" for k in range(REF_FINGERS + 1)], REF_W, REF_L),
+    ([{"IFP": "IFN"}.get(net, net) for net in sink[::-1]] + ["GND"], SINK_W, SINK_L),
 ]
-widths = [(len(strips) - 1) * PITCH + 0.3 for strips in islands]
+widths = [(len(strips) - 1) * (length + 0.38) + 0.3 for strips, _, length in islands]
 x = -widths[0] - ISLAND_GAP - widths[1] / 2
-strip_x = []
+strips_drawn = []
 bars = []
-for strips, width in zip(islands, widths):
+for (strips, finger_w, length), width in zip(islands, widths):
     fingers = len(strips) - 1
-    place(pcell("nmos", w="%gu" % (fingers * FINGER_W), l="%gu" % GATE_L, ng=fingers), x, ROW_Y)
-    centres = [x + 0.15 + k * PITCH for k in range(len(strips))]
+    pitch = length + 0.38
+    place(pcell("nmos", w="%gu" % (fingers * finger_w), l="%gu" % length, ng=fingers), x, ROW_Y)
+    centres = [x + 0.15 + k * pitch for k in range(len(strips))]
     edges = []
     for k in range(fingers):
-        gate = x + 0.34 + k * PITCH + GATE_L / 2
+        gate = x + 0.34 + k * pitch + length / 2
         if strips[k] == strips[k + 1] == "GND":
-            box(POLY, gate - GATE_L / 2, ROW_Y - 0.18, gate + GATE_L / 2, ROW_Y - 0.9)
-            via(POLY, M1, gate, BAR_Y)
+            box(POLY, gate - length / 2, ROW_Y - 0.18, gate + length / 2, ROW_Y - 0.9)
+            via(POLY, M1, gate, DUMMY_Y)
             box(M1, centres[k], ROW_Y - 0.855, centres[k + 1], ROW_Y - 0.645)
         else:
-            box(POLY, gate - GATE_L / 2, ROW_Y - 0.18, gate + GATE_L / 2, ROW_Y - 0.6)
-            edges += [gate - GATE_L / 2, gate + GATE_L / 2]
+            box(POLY, gate - length / 2, ROW_Y - 0.18, gate + length / 2, ROW_Y - 0.6)
+            edges += [gate - length / 2, gate + length / 2]
     edges += [centre + side * 0.15 for net, centre in zip(strips, centres) if net != "GND"
               for side in (-1, 1)]
     bars.append((min(edges), max(edges)))
-    strip_x += list(zip(strips, centres))
+    strips_drawn += [(net, centre, finger_w) for net, centre in zip(strips, centres)]
     x += width + ISLAND_GAP
-row_right = strip_x[-1][1] + 0.15
+row_right = strips_drawn[-1][1] + 0.15
 
-# gate bars under the row: GP under Xm1, IREFIF under Xm3, GN under Xm2
+# Gate bars under the row: GP under Xm1, IREFIF under Xm3, GN under Xm2. The GND strips cross
+# the bars on Metal1, so the bars take their contacts at the drain strips alone. Four rows there
+# keep the contacts and Via1 near 5 ohm in series with each sink's gate, at 22 and 20 ohm a cut.
 for left, right in bars:
-    box(POLY, left, ROW_Y - 0.55, right, ROW_Y - 0.95)
-    box(M2, left, ROW_Y - 0.55, right, ROW_Y - 0.95)
+    box(POLY, left, BAR_TOP, right, BAR_BOTTOM)
+    box(M2, left, BAR_TOP, right, BAR_BOTTOM)
 
-# drains up to the output straps, sources down to the GND strap
-STRAP_Y = ROW_Y + FINGER_W + 0.8
+# Drains up to the output straps, sources down to the GND strap. A sink's drain strip carries
+# 1 mA and its middle source strip 1 mA, so each drain is stacked to Metal3 along the whole
+# finger and each source strip is 1 um of Metal1.
+STRAP_Y = ROW_Y + max(SINK_W, REF_W) + 0.8
 STRAP_H = 2.0
-GND_TOP = ROW_Y - 1.8
+GND_TOP = BAR_BOTTOM - 0.45
 GND_BOTTOM = GND_TOP - 3.0
-for net, centre in strip_x:
+for net, centre, finger_w in strips_drawn:
     if net == "GND":
-        box(M1, centre - 0.15, ROW_Y + FINGER_W, centre + 0.15, GND_TOP)
+        half = 0.5 if finger_w == SINK_W else 0.15
+        box(M1, centre - half, ROW_Y + finger_w, centre + half, GND_TOP)
         continue
-    via(POLY, M2, centre, BAR_Y)
-    box(M1, centre - 0.15, ROW_Y - 0.93, centre + 0.15, ROW_Y - 0.57)
+    via(POLY, M2, centre, BAR_Y, 1, 4)
+    box(M1, centre - 0.15, BAR_BOTTOM + 0.02, centre + 0.15, BAR_TOP - 0.02)
     if net == "IREFIF":
         box(M1, centre - 0.08, ROW_Y, centre + 0.08, BAR_Y)
     else:
         box(M1, centre - 0.15, ROW_Y, centre + 0.15, STRAP_Y + 1.8)
+        via(M1, M3, centre, ROW_Y + finger_w / 2, 1, int((finger_w - 0.6) / 0.41))
+        box(M3, centre - 0.15, ROW_Y + 0.2, centre + 0.15, STRAP_Y + 1.0)
         via(M1, M3, centre, STRAP_Y + 1.0, 1, 2)
 
 # Output straps on Metal3, 2 um wide for 2 mA a side. The kit's tech LEF (sg13g2_tech.lef)
@@ -146,12 +158,12 @@ for side in (-1, 1):
 via(M4, M5, PLATE_X, CROSS_Y, 2, 2)
 box(M4, PLATE_X, CROSS_Y - 0.3, -GATE_X - 0.3, CROSS_Y + 0.3)
 box(M4, -GATE_X - 0.3, CROSS_Y, -GATE_X + 0.3, BAR_Y)
-via(M2, M4, -GATE_X, BAR_Y)
+via(M2, M4, -GATE_X, BAR_Y, 2, 3)
 
 # GN from Xc3 to Xm2
 box(M5, -PLATE_X, CROSS_Y - 0.3, GATE_X + 0.3, CROSS_Y + 0.3)
 box(M5, GATE_X - 0.3, CROSS_Y, GATE_X + 0.3, BAR_Y)
-via(M2, M5, GATE_X, BAR_Y)
+via(M2, M5, GATE_X, BAR_Y, 2, 3)
 
 label(TM1, -BASE_X, CAP_TOP + 4.0, "IFTP")
 label(TM1, BASE_X, CAP_TOP + 4.0, "IFTN")
