@@ -49,12 +49,14 @@ widths = [(len(strips) - 1) * (length + 0.38) + 0.3 for strips, _, length in isl
 x = -widths[0] - ISLAND_GAP - widths[1] / 2
 strips_drawn = []
 bars = []
+islands_gates = []
 for (strips, finger_w, length), width in zip(islands, widths):
     fingers = len(strips) - 1
     pitch = length + 0.38
     place(pcell("nmos", w="%gu" % (fingers * finger_w), l="%gu" % length, ng=fingers), x, ROW_Y)
     centres = [x + 0.15 + k * pitch for k in range(len(strips))]
     edges = []
+    gates = []
     for k in range(fingers):
         gate = x + 0.34 + k * pitch + length / 2
         if strips[k] == strips[k + 1] == "GND":
@@ -64,24 +66,40 @@ for (strips, finger_w, length), width in zip(islands, widths):
         else:
             box(POLY, gate - length / 2, ROW_Y - 0.18, gate + length / 2, ROW_Y - 0.6)
             edges += [gate - length / 2, gate + length / 2]
+            gates.append(gate)
     edges += [centre + side * 0.15 for net, centre in zip(strips, centres) if net != "GND"
               for side in (-1, 1)]
     bars.append((min(edges), max(edges)))
+    islands_gates.append((gates, finger_w, length))
     strips_drawn += [(net, centre, finger_w) for net, centre in zip(strips, centres)]
     x += width + ISLAND_GAP
 row_right = strips_drawn[-1][1] + 0.15
 
 # Gate bars under the row: GP under Xm1, IREFIF under Xm3, GN under Xm2. The GND strips cross
-# the bars on Metal1, so the bars take their contacts at the drain strips alone. Four rows there
-# keep the contacts and Via1 near 5 ohm in series with each sink's gate, at 22 and 20 ohm a cut.
+# the bars on Metal1, so the bars take their contacts at the drain strips alone.
 for left, right in bars:
     box(POLY, left, BAR_TOP, right, BAR_BOTTOM)
     box(M2, left, BAR_TOP, right, BAR_BOTTOM)
 
+# The sinks' gates carry the IF, so each sink finger is contacted at its top as well, from a bar on
+# Metal1 over the row. That quarters the finger poly's share of Rg. The drains reach the output
+# straps on Metal3 across it.
+TOP_BAR_BOTTOM = ROW_Y + SINK_W + 0.55
+TOP_BAR_TOP = TOP_BAR_BOTTOM + 1.3
+TOP_BAR_Y = (TOP_BAR_BOTTOM + TOP_BAR_TOP) / 2
+for (left, right), (gates, finger_w, length) in zip(bars, islands_gates):
+    if finger_w != SINK_W:
+        continue
+    box(POLY, left, TOP_BAR_BOTTOM, right, TOP_BAR_TOP)
+    box(M1, left, TOP_BAR_BOTTOM, right, TOP_BAR_TOP)
+    for gate in gates:
+        box(POLY, gate - length / 2, ROW_Y + finger_w + 0.1, gate + length / 2, TOP_BAR_BOTTOM + 0.05)
+        via(POLY, M1, gate, TOP_BAR_Y, 1, 3)
+
 # Drains up to the output straps, sources down to the GND strap. A sink's drain strip carries
 # 1 mA and its middle source strip 1 mA, so each drain is stacked to Metal3 along the whole
 # finger and each source strip is 1 um of Metal1.
-STRAP_Y = ROW_Y + max(SINK_W, REF_W) + 0.8
+STRAP_Y = max(TOP_BAR_TOP + 0.4, ROW_Y + REF_W + 0.8)
 STRAP_H = 2.0
 GND_TOP = BAR_BOTTOM - 0.45
 GND_BOTTOM = GND_TOP - 3.0
@@ -95,10 +113,9 @@ for net, centre, finger_w in strips_drawn:
     if net == "IREFIF":
         box(M1, centre - 0.08, ROW_Y, centre + 0.08, BAR_Y)
     else:
-        box(M1, centre - 0.15, ROW_Y, centre + 0.15, STRAP_Y + 1.8)
+        box(M1, centre - 0.15, ROW_Y, centre + 0.15, ROW_Y + finger_w)
         via(M1, M3, centre, ROW_Y + finger_w / 2, 1, int((finger_w - 0.6) / 0.41))
         box(M3, centre - 0.15, ROW_Y + 0.2, centre + 0.15, STRAP_Y + 1.0)
-        via(M1, M3, centre, STRAP_Y + 1.0, 1, 2)
 
 # Output straps on Metal3, 2 um wide for 2 mA a side. The kit's tech LEF (sg13g2_tech.lef)
 # allows 2 mA/um DC on Metal2 to Metal5, 1 mA/um on Metal1 and 0.4 mA a via cut, so the straps
@@ -144,7 +161,7 @@ cross_side = microns(CROSS_CAP)
 CAP_X = 5.1
 CAP_TOP = CROSS_Y - 1.9
 PLATE_X = CAP_X + 0.4
-GATE_X = 2.0
+GATE_X = -(bars[0][0] + bars[0][1]) / 2
 cross_cap = pcell("cmim", w=CROSS_CAP, l=CROSS_CAP)
 for side in (-1, 1):
     place(cross_cap, CAP_X if side > 0 else -CAP_X - cross_side, CAP_TOP - cross_side)
@@ -155,15 +172,20 @@ for side in (-1, 1):
     box(M5, side * (PLATE_X - 0.3), CAP_TOP + 0.6, side * (PLATE_X + 0.3), CROSS_Y)
 
 # GP from Xc2 to Xm1
-via(M4, M5, PLATE_X, CROSS_Y, 2, 2)
+via(M4, M5, PLATE_X, CROSS_Y, 3, 3)
 box(M4, PLATE_X, CROSS_Y - 0.3, -GATE_X - 0.3, CROSS_Y + 0.3)
 box(M4, -GATE_X - 0.3, CROSS_Y, -GATE_X + 0.3, BAR_Y)
-via(M2, M4, -GATE_X, BAR_Y, 2, 3)
+via(M2, M4, -GATE_X, BAR_Y, 3, 3)
 
 # GN from Xc3 to Xm2
 box(M5, -PLATE_X, CROSS_Y - 0.3, GATE_X + 0.3, CROSS_Y + 0.3)
 box(M5, GATE_X - 0.3, CROSS_Y, GATE_X + 0.3, BAR_Y)
-via(M2, M5, GATE_X, BAR_Y, 2, 3)
+via(M2, M5, GATE_X, BAR_Y, 3, 3)
+
+# Both gates up to their top bars on Metal4, each over the middle source strip of its sink
+for side in (-1, 1):
+    box(M4, side * GATE_X - 0.5, BAR_Y, side * GATE_X + 0.5, TOP_BAR_Y)
+    via(M1, M4, side * GATE_X, TOP_BAR_Y, 2, 3)
 
 label(TM1, -BASE_X, CAP_TOP + 4.0, "IFTP")
 label(TM1, BASE_X, CAP_TOP + 4.0, "IFTN")
