@@ -52,7 +52,7 @@ at ngspice's default tolerance. `doc/datasheet.md` has every row at every corner
 
 The last line of every configuration's run is SIGNOFF PASS. Only a run whose last line reads
 SIGNOFF PASS is signed off. The planted faults are caught: the start-up fault by the startup row,
-the IF followers' sinks drawn at 3 of their 25 fingers by the model's P1dB, and one layout slip in
+the IF followers' sinks starved of current by the model's P1dB, and one layout slip in
 each of the core, the LNA and the LO buffer by LVS. MIMIX has no logic, so no logic bench, fault or
 OpenROAD flow applies. `signoff/pending` lists what is still open: the CI budget, which is missed.
 
@@ -121,10 +121,26 @@ is the 2.4 pF centre-tap decoupling.
 ![mimix_if_buffer layout](doc/mimix_if_buffer_layout.png)
 
 The IF buffer's followers sit over their sinks, mirrored, and the sinks and their reference diode
-share one row of 4 um fingers with the reference on the axis and a dummy finger at each end. The
-1 pF gate capacitors cross to the opposite tank node by mirrored runs, and the output straps are
-2 um of Metal3 for 2 mA a side. The extraction holds one MOSFET per finger, so the 4 um fingers keep
-the buffer at 53 devices in every transient of the front end.
+share one row with the reference on the axis and a grounded dummy finger at each end. Each sink is
+four fingers of 22.75 um and the reference is one finger of 6 um by 0.75 um. The extraction holds one
+MOSFET per finger, so the buffer puts 11 devices into every transient of the front end, where its
+earlier row of 4 um fingers put 53. The reference keeps the W/L of 8 and the 80 uA it had, and at
+that size its own width and length effects offset those of the wide sink fingers. The sink currents
+of the DC ladder on the schematic stayed within 0.7 % of those of the 25-finger sinks at all five
+corners (`signoff sim signoff/mimix.toml dc --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic`
+at f09b9ce). Each sink finger is contacted at both ends, from a gate bar under the row and one over
+it, and each drain is stacked to Metal3 along its finger, since it carries 1 mA, to cross the upper
+bar. The 1 pF gate capacitors cross to the opposite tank node by mirrored runs, and the output
+straps are 2 um of Metal3 for 2 mA a side.
+
+The sinks' gates carry the IF, so their gate resistance loads the tank through the 1 pF capacitors.
+The schematics leave it out (the kit's rfmode=0) and so does the capacitance-only extraction, so
+`make gate-pole` runs the tones bench at tt on the schematic once as it is and once with rfmode=1 on
+Xm1 and Xm2. At f09b9ce it gave 19.59 dB and -6.73 dBm without and 17.32 dB and -7.35 dBm with the
+gate resistance. Most of that loss comes from a fixed 40 ohm (rgo) that the kit's rfmode=1 card puts
+in every instance, whatever its drawing, and the 25-finger sinks of 4a5c9ab gave 17.04 dB and
+-7.36 dBm with rfmode=1 in the same way. The drawn gate itself is 3.2 ohm of finger poly and about
+8 ohm of contacts and vias, against 0.30 pF, a pole near 45 GHz.
 
 ![mimix_lo_buffer layout](doc/mimix_lo_buffer_layout.png)
 
@@ -147,6 +163,7 @@ which is the common point, with the decoupling's top plate straight under it. Th
 | `make mc` | 16 fixed-seed mismatch samples of the tones bench at tt into `doc/mismatch.md` |
 | `make settle` | the tones stimulus run to 30 ns at tt and ss_cold, comparing the 5 ns window with one at 17.5 ns, into `doc/settle.md` |
 | `make views CORNER=tt` | writes the LNA's two-port (RF pins to the secondary, 100 ohm differential at both ports) and the input match as Touchstone files in `build/views/` |
+| `make gate-pole` | the tones bench at tt on the schematic with the kit's rfmode=0 and with rfmode=1 on the IF sinks (`records/gate_pole.toml`), printing gain and IIP3 of both |
 | `make layout` | writes the GDS of the core, the LNA, the IF buffer and the LO buffer into `build/gds/` |
 | `make layout-png` | redraws the four layout pictures `doc/mimix_*_layout.png` from those GDS |
 | `make ci-cost-run` | `make test` with each ngspice run's CPU time written beside it, for `doc/ci_cost.md` |
@@ -180,6 +197,6 @@ and gain rows a quarter. That misses the budget of 90 minutes of CPU and 15 minu
 | `mimix/` | coherent single-bin DFT, bench figures, the block benches' runner and readers, the cascade model, DC ladder, record tables, the settling check, the datasheet plots and tables, the Touchstone views and the CI cost table |
 | `layout/` | one KLayout script for each drawn cell, their shared drawing helpers, and the picture script |
 | `signoff/` | the configurations, the locked limits copies and the pending list |
-| `records/` | configurations for the runs kept outside CI (crossings, compression and two tones, mismatch, settling, datasheet curves) |
+| `records/` | configurations for the runs kept outside CI (crossings, compression and two tones, mismatch, settling, datasheet curves, the IF sinks' gate resistance) |
 | `tests/` | pytest, test cases, and the planted faults |
 | `doc/` | the datasheet with its plots and their data, design review, DC ladder, records, image rejection, CI cost, failure notes, layout pictures |
