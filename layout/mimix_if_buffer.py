@@ -31,7 +31,7 @@ FOLLOWER_REACH = FOLLOWER_X + span + NPN_EDGE
 
 # Sinks and reference in one row, bottom edges aligned: Xm1 left, Xm3 on the axis, Xm2 right,
 # a grounded dummy finger at each end. Each island lists the nets of its strips, left to right;
-# the gate between two GND strips is a dummy. Every gate is contacted from the bar under the row.
+# the gate between two GND strips is a dummy. Every gate is contacted from a bar under the row.
 ISLAND_GAP = 0.6
 ROW_Y = 0.0
 DUMMY_Y = ROW_Y - 0.75
