@@ -234,6 +234,7 @@ def tones_table(tones):
 
 SINKS = (("ct_sink_ma", "CT sink"), ("lo_tail_ma", "LO tail"), ("ef_sink_p_ma", "IF sink, IFP"), ("ef_sink_n_ma", "IF sink, IFN"))
 SINK_SPREAD = 0.03
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 
 
 def dc_currents(folder):
@@ -261,7 +262,8 @@ def currents_table(before, after):
         raise CostError(f"{before} and {after} share no corner")
     lines = ["| Corner | Sink | Before (mA) | After (mA) | Moved | Within 3 % |", "|---|---|---|---|---|---|"]
     labels = dict(SINKS)
-    for corner in sorted({corner for corner, _ in shared}, key=lambda name: (name != "tt", name)):
+    order = lambda name: (CORNERS.index(name) if name in CORNERS else len(CORNERS), name)
+    for corner in sorted({corner for corner, _ in shared}, key=order):
         for name, _ in SINKS:
             if (corner, name) not in new or (corner, name) not in old:
                 raise CostError(f"{after}: no {name} at {corner}")

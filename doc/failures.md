@@ -157,6 +157,39 @@ block bench, so most of these were found there before the front end was put toge
   reference went to 4 um fingers (25 a sink), which moved the schematic gain by 0.015 dB and IIP3
   by 0.09 dB at tt.
 
+## Sinks on wide fingers
+
+- **Reference finger against wide sink fingers.** With four 12.5 um fingers a sink against the
+  core's one 2 um reference finger, the CT sink and LO tail currents rose 15 % at ff_hot and 27 % at
+  ss_cold over the 25-finger row (scratch sweeps of the dc deck), a spread of 11 % between corners
+  that no trim of the sink width could take out. The narrow-width effect of the short reference
+  finger moves from corner to corner. The core's reference is now three 6.25 um fingers in series,
+  which leaves a spread of 2.4 %, and the sinks are trimmed to 47.2 um. The IF buffer's 4 um reference
+  against 20 um fingers moved its ratio by 5.5 % either way. Its reference is now 6 um by 0.75 um,
+  whose length effect runs against the width effect (0.4 %), with the sinks trimmed to 91 um. Every
+  sink current now lies within 1.3 % of the old row's at the five corners.
+- **Source strips of long fingers.** The PCell's 0.16 um source strip is about 8 ohm along an
+  11.8 um finger, which would cost the core's sinks about 2 % of their current. The sources are
+  widened to 0.5 um of Metal1 in the core and 1 um in the IF buffer. The extraction is capacitance
+  only, so this is a hand estimate that no simulation checks.
+- **Notch at the dummy gate contact.** The dummy gate's Metal1 contact first left 0.04 um to the
+  widened source strip and failed M1.b. Its bar now spans both neighbouring ground strips.
+- **Gate contacts of the IF sinks.** With two drain strips a sink, the gate bar under the row had
+  room for two contacts a sink, about 21 ohm in series with the 1 pF coupling, where the old row
+  had about 12 ohm. Each IF sink finger is now contacted at both ends from a second bar over the
+  row, with four rows of contacts and nine-cut vias.
+- **Planted fault under the reference.** With the IF sinks cut to an eighth of their width, the
+  6 um reference stood taller than the sinks and the follower landed on it, which DRC refused. The
+  output strap's height now follows the taller of the two.
+- **Gate resistance with rfmode=1 (open).** `make gate-pole` runs the tones bench at tt on the
+  schematic with rfmode=1 on the IF sinks. The kit's card then adds a fixed 40 ohm (rgo) to every
+  instance, whatever its drawing, and the gain falls from 19.59 to 17.32 dB and IIP3 from -6.73 to
+  -7.35 dBm. The old 25-finger sinks lost more, from 19.67 to 17.04 dB. The drawn poly, contacts and vias give
+  about 11 ohm and a pole near 45 GHz, and a plain 12 ohm in series with each gate cost 0.64 dB in
+  a scratch run.
+  The loss is the resistance damping the tank through the 1 pF capacitors. Neither rfmode=1 nor the
+  capacitance-only extraction reaches CI, so this stays in `signoff/pending`.
+
 ## Benches
 
 - **ngspice redirection.** A `let` with `>=` in the tones bench was read as an output redirection,
