@@ -20,12 +20,13 @@ WINDOW = 12.5e-9
 TONES_PIN_DBM = -40.0
 LOAD = 100.0
 
-# levels of the one_tone (dBm) and if_buffer (uA) decks, which name their tables by them
-LEVELS = (-40, -24, -20, -16)
-IF_LEVELS = (20, 200, 600, 2500, 4000, 7000)
+# levels of the one_tone deck (dBm), which names its tables by them
+LEVELS = (-24, -20, -16)
 
 TANK = ("v(xdut.xback.iftp)", "v(xdut.xback.iftn)")
 OUTPUT = ("v(ifp)", "v(ifn)")
+CORE_TANK = ("v(xback.iftp)", "v(xback.iftn)")
+CORE_LO = ("v(xback.xcore.loqp)", "v(xback.xcore.loqn)")
 SOURCE = ("v(rfp_e)", "v(rfn_e)")
 NOISE_GROUPS = (("front", ".xfront."), ("if", ".xif."))
 
@@ -64,9 +65,8 @@ def rising(values, path, name):
 
 
 def one_tone(folder):
-    """Each stage's input and output from one RF tone stepped in level with the LO running, and the
-    small-signal figures of the lowest level: the core's transimpedance, the IF buffer's gain, the LO
-    swing and its residue at the quad emitters."""
+    """Each stage's input and output from one RF tone stepped in level through the whole front end
+    with the LO running, lowest level first."""
     tables = [(path, read_table(path)) for _, path in levels(folder, "one_tone", len(LEVELS))]
     curves = {name: [] for name in ("emf", "isec", "vtank", "vout", "quad_min")}
     for path, table in tables:
@@ -81,35 +81,41 @@ def one_tone(folder):
         curves["quad_min"].append(min(column(table, name, path)[index].min() for name in ("pair_a", "pair_b")))
     found = {name: np.array(values) for name, values in curves.items()}
     rising(found["emf"], folder, "the EMF")
-
-    # lowest level
-    path, table = tables[0]
-    isec = tone(table, path, secondary(table, path), RF, WINDOW)
-    vtank = tone(table, path, differential(table, path, TANK), IF, WINDOW)
-    found["zc"] = vtank / isec
-    found["gain"] = tone(table, path, differential(table, path, OUTPUT), IF, WINDOW) / vtank
-    for name, pair in (("lo_swing", ("v(xdut.xback.xcore.loqp)", "v(xdut.xback.xcore.loqn)")),
-                       ("lo_swing_pair", ("v(xdut.xback.lip)", "v(xdut.xback.lin)"))):
-        found[name] = abs(tone(table, path, differential(table, path, pair), LO, WINDOW))
-    for name, node in (("residue_ea", "v(xdut.ea)"), ("residue_eb", "v(xdut.eb)")):
-        found[name] = tone(table, path, column(table, node, path), LO, WINDOW)
     return found
+
+
+def core(folder):
+    """The core's conversion transimpedance from the secondary current to the tank voltage, and the LO
+    swing at the quad bases, from an RF current into the secondary with the LO running."""
+    path = Path(folder) / "core.dat"
+    table = read_table(path)
+    isec = tone(table, path, secondary(table, path), RF, WINDOW)
+    vtank = tone(table, path, differential(table, path, CORE_TANK), IF, WINDOW)
+    if isec == 0 or vtank == 0:
+        raise MeasurementError(f"{path}: no RF current in the secondary or no IF on the tank")
+    return {
+        "isec": abs(isec),
+        "vtank": abs(vtank),
+        "vout": abs(tone(table, path, differential(table, path, OUTPUT), IF, WINDOW)),
+        "zc": vtank / isec,
+        "lo_swing": abs(tone(table, path, differential(table, path, CORE_LO), LO, WINDOW)),
+    }
 
 
 def if_buffer(folder):
-    """IF buffer gain and compression, driven by a current across the tank with the LO static."""
-    vtank, vout, gain = [], [], None
-    for _, path in levels(folder, "if_tone", len(IF_LEVELS)):
-        table = read_table(path)
-        tank = tone(table, path, differential(table, path, TANK), IF, WINDOW)
-        out = tone(table, path, differential(table, path, OUTPUT), IF, WINDOW)
-        vtank.append(abs(tank))
-        vout.append(abs(out))
-        if gain is None:
-            gain = out / tank
-    found = {"vtank": np.array(vtank), "vout": np.array(vout), "gain": gain}
-    rising(found["vtank"], folder, "the tank voltage")
-    return found
+    """The IF buffer's gain from the tank to the load at the IF, from an AC run."""
+    path = Path(folder) / "if_buffer_ac.dat"
+    table = read_table(path)
+    frequency = column(table, "frequency", path)
+    gain = column(table, "gain", path)
+    if not np.iscomplexobj(gain):
+        raise MeasurementError(f"{path}: gain has one column, so it is not the complex vector")
+    index = int(np.argmin(abs(frequency - IF)))
+    if abs(frequency[index] - IF) > 1e-6 * IF:
+        raise MeasurementError(f"{path}: no point at {IF:g} Hz")
+    if gain[index] == 0:
+        raise MeasurementError(f"{path}: the buffer passes nothing at {IF:g} Hz")
+    return {"gain": complex(gain[index])}
 
 
 def read_values(path):
@@ -180,7 +186,7 @@ def back_noise(folder):
 
 
 def front_end(folder):
-    """The tones run again, with the secondary current and the tank voltage beside the output."""
+    """The tones run again, with the secondary current, the tank voltage and the quad emitters beside the output."""
     path = Path(folder) / "front_end.dat"
     table = read_table(path)
     measured = figures.tones(table, path, TONES_PIN_DBM, LOAD)
@@ -197,7 +203,11 @@ def front_end(folder):
     for suffix, bin_ in (("f1", 215), ("f2", 216)):
         found[f"emf_{suffix}"] = tone(table, path, emf, bin_ * GRID, WINDOW)
     found["emf"] = abs(found["emf_f1"])
+
+    # LO residue at the quad emitters
+    for name, node in (("residue_ea", "v(xdut.ea)"), ("residue_eb", "v(xdut.eb)")):
+        found[name] = tone(table, path, column(table, node, path), LO, WINDOW)
     return found
 
 
-READERS = {"one_tone": one_tone, "if_buffer": if_buffer, "back_noise": back_noise, "front_end": front_end}
+READERS = {"core": core, "if_buffer": if_buffer, "one_tone": one_tone, "back_noise": back_noise, "front_end": front_end}

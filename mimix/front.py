@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy as np
 
 from .figures import BOLTZMANN
-from . import spectrum
 from .waveform import MeasurementError, column, read_table
 
 RF = 17.2e9
@@ -14,12 +13,6 @@ IMAGE = 10.32e9
 LO = 13.76e9
 SOURCE = 100.0
 REFERENCE_KELVIN = 290.0
-
-SETTLE = 5e-9
-WINDOW = 12.5e-9
-
-# available power of the tone, as the deck names its tables (single_20.dat is -20 dBm)
-SINGLE_DBM = (-20, -17, -14)
 
 
 def at(frequencies, values, frequency, path):
@@ -35,10 +28,6 @@ def complex_column(table, name, path):
     if not np.iscomplexobj(values):
         raise MeasurementError(f"{path}: {name} has one column, so it is not the complex vector")
     return values
-
-
-def tone(time, signal, frequency, length, path):
-    return spectrum.tone(path, time, signal, frequency, SETTLE, length)
 
 
 def excess_noise(table, path):
@@ -101,19 +90,4 @@ def lna(folder):
     }
 
 
-def lna_tones(folder):
-    """The LNA's single-tone EMF and secondary current at each level, lowest level first."""
-    single_emf, single_isec = [], []
-    for level in SINGLE_DBM:
-        path = Path(folder) / f"single_{-level}.dat"
-        table = read_table(path)
-        time = column(table, "time", path)
-        single_emf.append(abs(tone(time, column(table, "emf", path), RF, WINDOW, path)))
-        single_isec.append(abs(tone(time, column(table, "isec", path), RF, WINDOW, path)))
-    single_emf = np.array(single_emf)
-    if not np.all(single_emf > 0) or not np.all(np.diff(single_emf) > 0):
-        raise MeasurementError(f"{folder}: the single-tone EMFs do not rise with the level (a table is misnamed or empty)")
-    return {"single_emf": single_emf, "single_isec": np.array(single_isec)}
-
-
-READERS = {"lna": lna, "lna_tones": lna_tones}
+READERS = {"lna": lna}

@@ -4,11 +4,12 @@ import argparse
 import math
 import os
 import sys
+import warnings
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq, curve_fit
+from scipy.optimize import OptimizeWarning, brentq, curve_fit
 
 from . import blocks
 
@@ -25,16 +26,22 @@ FIT_TOLERANCE_DB = 0.5
 # what the model reads from each block bench
 NEEDS = {
     "lna": ("gm", "gm_image", "noise_factor", "excess_noise", "excess_noise_image", "reverse_dd", "reverse_cc"),
-    "lna_tones": ("single_emf", "single_isec"),
-    "one_tone": ("isec", "vtank", "zc", "lo_swing", "residue_ea", "residue_eb"),
-    "if_buffer": ("vtank", "vout", "gain"),
+    "core": ("zc", "lo_swing"),
+    "if_buffer": ("gain",),
     "back_noise": ("core_noise_cross", "core_noise_peak", "if_noise_cross", "if_noise_peak"),
+    "one_tone": ("emf", "isec", "vtank", "vout"),
     "front_end": ("gain_db", "iip3_dbm", "emf_f1", "emf_f2", "isec_f1", "isec_f2", "isec_im3", "vtank_f1", "vtank_f2",
-                  "vtank_im3", "vout_f1", "vout_im3"),
+                  "vtank_im3", "vout_f1", "vout_im3", "residue_ea", "residue_eb"),
 }
 BENCHES = tuple(NEEDS)
-LONGEST_FIRST = ("one_tone", "lna_tones", "front_end", "if_buffer", "lna", "back_noise")
-SMALL_SIGNAL_DBM = -40.0
+LONGEST_FIRST = ("one_tone", "front_end", "core", "lna", "back_noise", "if_buffer")
+
+# The conversion gain is the product of these small-signal gains, each from its own block's bench,
+# and model_agreement holds it against the two-tone run of the whole front end.
+CHAIN = (("lna", "gm"), ("core", "zc"), ("if_buffer", "gain"))
+
+# each stage's input and output in the one-tone and two-tone runs of the whole front end
+STAGES = (("lna", "emf", "isec"), ("core", "isec", "vtank"), ("if", "vtank", "vout"))
 
 
 class ModelError(Exception):
@@ -59,9 +66,9 @@ def load_dbm(amplitude):
 
 # Gain
 
-def cascade_gain_db(gm, zc, a_if):
+def cascade_gain_db(*gains):
     """Transducer gain from the source's available power to the IF load: |gm zc a_if|^2 8 Rs / (2 RL)."""
-    return 20 * math.log10(abs(gm * zc * a_if)) + 10 * math.log10(8 * SOURCE / (2 * LOAD))
+    return 20 * math.log10(abs(np.prod(gains))) + 10 * math.log10(8 * SOURCE / (2 * LOAD))
 
 
 # Noise
@@ -170,10 +177,14 @@ def fit_compression(x, y, depth_db=FIT_DEPTH_DB):
 
     gain = y[0] / x[0]
     try:
-        params, _ = curve_fit(lambda x, *curve: np.log(limiter(x, *curve)), x, np.log(y),
-                              p0=(gain, 1.2 * y.max(), 2.0, 0.05),
-                              bounds=([0.5 * gain, 0.01 * y.max(), 0.3, 0.0], [2 * gain, 100 * y.max(), 20, 0.95]),
-                              maxfev=20000)
+        # With four levels the fit is exact and its covariance undefined, which is no fault here:
+        # the residual below is the check.
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", OptimizeWarning)
+            params, _ = curve_fit(lambda x, *curve: np.log(limiter(x, *curve)), x, np.log(y),
+                                  p0=(gain, 1.2 * y.max(), 2.0, 0.05),
+                                  bounds=([0.5 * gain, 0.01 * y.max(), 0.3, 0.0], [2 * gain, 100 * y.max(), 20, 0.95]),
+                                  maxfev=20000)
     except (RuntimeError, ValueError) as error:
         raise ModelError(f"the compression fit did not converge: {error}") from None
     residual = np.max(np.abs(20 * np.log10(limiter(x, *params) / y)))
@@ -207,8 +218,6 @@ def cascade_one_db_point(curves):
 
 # The model at one corner
 
-
-
 def checked(results):
     """The block results in the order of BENCHES, each holding every value the model reads, all finite."""
     for name, keys in NEEDS.items():
@@ -223,13 +232,24 @@ def checked(results):
     return [results[name] for name in BENCHES]
 
 
+def compression_points(situ, front):
+    """Each stage's input and output amplitudes: the two-tone run's first tone as the small-signal level,
+    then the one-tone levels, all from the whole front end with the LO running."""
+    points = {}
+    for name, into, out in STAGES:
+        x = np.concatenate([[abs(front[f"{into}_f1"])], np.abs(situ[into])])
+        y = np.concatenate([[abs(front[f"{out}_f1"])], np.abs(situ[out])])
+        points[name] = (x, y)
+    return points
+
+
 def fit(results, kelvin=300.15):
     """Every figure of the model from the block results, a dict per bench, at the corner's temperature."""
-    lna, tones, core, buffer, noise, front = checked(results)
+    lna, core, buffer, noise, situ, front = checked(results)
     gm, gm_image, zc, a_if = lna["gm"], lna["gm_image"], core["zc"], buffer["gain"]
 
     # gain
-    gain_db = cascade_gain_db(gm, zc, a_if)
+    gain_db = cascade_gain_db(*(results[bench][key] for bench, key in CHAIN))
 
     # SSB noise: the image band's source and LNA noise reach the IF through the quad too
     source_noise = 4 * BOLTZMANN * T0 * SOURCE
@@ -262,19 +282,13 @@ def fit(results, kelvin=300.15):
     iip3 = iip3_amplitude(list(shares.values()))
     in_phase = iip3_amplitude([abs(share) for share in shares.values()])
 
-    # compression, the LNA's curve starting from its AC gain
-    small = emf_of(SMALL_SIGNAL_DBM)
-    curves = [
-        fit_compression(np.concatenate([[small], tones["single_emf"]]),
-                        np.concatenate([[abs(gm) * small], tones["single_isec"]])),
-        fit_compression(core["isec"], core["vtank"]),
-        fit_compression(buffer["vtank"], buffer["vout"]),
-    ]
+    # compression in situ, so that the chain's curves add up to the front end's own
+    curves = [fit_compression(x, y) for x, y in compression_points(situ, front).values()]
     p1db = cascade_one_db_point(curves)
 
-    # LO leakage: the residue at the quad emitters through the LNA's reverse transfer
-    differential = core["residue_ea"] - core["residue_eb"]
-    common = (core["residue_ea"] + core["residue_eb"]) / 2
+    # LO leakage: the residue at the quad emitters in the two-tone run through the LNA's reverse transfer
+    differential = front["residue_ea"] - front["residue_eb"]
+    common = (front["residue_ea"] + front["residue_eb"]) / 2
     pins_d, pins_c = lna["reverse_dd"] * differential, lna["reverse_cc"] * common
     watts = (abs(pins_c + pins_d / 2) ** 2 + abs(pins_c - pins_d / 2) ** 2) / (2 * PIN_SOURCE)
     if not watts > 0:
@@ -294,10 +308,15 @@ def fit(results, kelvin=300.15):
         "lo_noise_weight": weight,
     }
     figures["iip3_in_phase_dbm"] = available_dbm(in_phase)
+
+    # each block's gain against the same stage in the two-tone run, signed
+    in_situ = (front_gm, conversion, follower)
+    for (name, _, _), block, situ_gain in zip(STAGES, (gm, zc, a_if), in_situ):
+        figures[f"{name}_gain_error_db"] = 20 * math.log10(abs(block / situ_gain))
     for name, share in shares.items():
         figures[f"{name}_iip3_dbm"] = available_dbm(iip3_amplitude([share]))
     ahead = 1.0
-    for name, curve in zip(("lna", "core", "if"), curves):
+    for (name, _, _), curve in zip(STAGES, curves):
         figures[f"{name}_p1db_dbm"] = available_dbm(one_db_point(curve) / ahead)
         ahead *= curve[0]
     curves_out = model_curves(curves, gain_db, figures["iip3_dbm"])

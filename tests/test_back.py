@@ -11,7 +11,6 @@ from test_figures import write_table
 
 CASES = Path(__file__).parent / "cases"
 CORE_STEP = 2e-12
-IF_STEP = 4e-12
 
 
 def grid(step, stop):
@@ -28,128 +27,157 @@ def split(time, phasor, frequency, mean=0.0):
     return mean + half, mean - half
 
 
-def core_table(path, emf, isec, vtank, vout, offsets=(0.0, 0.0)):
+def one_tone_table(path, emf, isec, vtank, vout, offsets=(0.0, 0.0)):
     time = grid(CORE_STEP, 17.5e-9)
     rfp, rfn = split(time, emf, back.RF)
     iftp, iftn = split(time, vtank, back.IF, 1.45)
     ifp, ifn = split(time, vout, back.IF, 0.67)
-    loqp, loqn = split(time, 0.4, back.LO, 1.3)
-    lip, lin = split(time, 0.6j, back.LO, 0.9)
     swing = sine(time, isec, back.RF)
     dip = np.where(time < 1e-9, -1e-3, 0.0)
     return write_table(path, {
         "time": time, "v(rfp_e)": rfp, "v(rfn_e)": rfn, "v(ifp)": ifp, "v(ifn)": ifn,
         "v(xdut.xback.iftp)": iftp, "v(xdut.xback.iftn)": iftn,
         "pair_a": 1.5e-3 + offsets[0] + swing + dip, "pair_b": 1.5e-3 + offsets[1] - swing,
-        "v(xdut.xback.xcore.loqp)": loqp, "v(xdut.xback.xcore.loqn)": loqn,
-        "v(xdut.xback.lip)": lip, "v(xdut.xback.lin)": lin,
-        "v(xdut.ea)": 0.2 + sine(time, 2e-3 * np.exp(0.4j), back.LO),
-        "v(xdut.eb)": 0.2 + sine(time, 3e-3 * np.exp(-2.0j), back.LO),
     })
 
 
-def core_folder(folder, offsets=(0.0, 0.0)):
+def one_tone_folder(folder, offsets=(0.0, 0.0)):
     for number, level in enumerate(back.LEVELS):
         emf = math.sqrt(800 * 1e-3 * 10 ** (level / 10))
         isec = 2e-4 * (number + 1) * np.exp(-0.5j)
-        core_table(folder / f"one_tone_{level}.dat", emf, isec, isec * 210 * np.exp(1.2j),
-                   isec * 180 * np.exp(0.9j), offsets)
+        one_tone_table(folder / f"one_tone_{level}.dat", emf, isec, isec * 210 * np.exp(1.2j),
+                       isec * 180 * np.exp(0.9j), offsets)
     return folder
 
 
-def if_folder(folder):
-    time = grid(IF_STEP, 17.5e-9)
-    for number, level in enumerate(back.IF_LEVELS):
-        tank = 1e-2 * (number + 1) * np.exp(0.3j)
-        iftp, iftn = split(time, tank, back.IF, 1.45)
-        ifp, ifn = split(time, tank * 0.85 * np.exp(-0.2j) * (1 - 0.02 * number), back.IF, 0.67)
-        write_table(folder / f"if_tone_{level}.dat", {
-            "time": time, "v(ifp)": ifp, "v(ifn)": ifn, "v(xdut.xback.iftp)": iftp, "v(xdut.xback.iftn)": iftn})
+def core_folder(folder, isec=2.5e-4 * np.exp(-0.5j), zc=210 * np.exp(1.2j)):
+    time = grid(CORE_STEP, 17.5e-9)
+    iftp, iftn = split(time, isec * zc, back.IF, 1.45)
+    ifp, ifn = split(time, isec * zc * 0.7, back.IF, 0.67)
+    loqp, loqn = split(time, 0.4, back.LO, 1.3)
+    swing = sine(time, isec, back.RF)
+    write_table(folder / "core.dat", {
+        "time": time, "pair_a": 1.5e-3 + swing, "pair_b": 1.5e-3 - swing,
+        "v(xback.iftp)": iftp, "v(xback.iftn)": iftn, "v(ifp)": ifp, "v(ifn)": ifn,
+        "v(xback.xcore.loqp)": loqp, "v(xback.xcore.loqn)": loqn,
+    })
+    return folder
+
+
+def if_folder(folder, gain=0.72 * np.exp(-0.2j), frequency=3.44e9):
+    write_table(folder / "if_buffer_ac.dat", {"frequency": np.array([frequency]), "gain": np.array([gain])})
     return folder
 
 
 # one_tone
 
 def test_one_tone_known_answers(tmp_path):
-    found = back.one_tone(core_folder(tmp_path))
+    found = back.one_tone(one_tone_folder(tmp_path))
     count = len(back.LEVELS)
     assert found["emf"] == pytest.approx([math.sqrt(800 * 1e-3 * 10 ** (level / 10)) for level in back.LEVELS], rel=1e-6)
     assert found["isec"] == pytest.approx(2e-4 * np.arange(1, count + 1), rel=1e-6)
     assert found["vtank"] == pytest.approx(2e-4 * np.arange(1, count + 1) * 210, rel=1e-6)
     assert found["vout"] == pytest.approx(2e-4 * np.arange(1, count + 1) * 180, rel=1e-6)
-    assert found["zc"] == pytest.approx(210 * np.exp(1.2j), rel=1e-6)
-    assert found["gain"] == pytest.approx(180 / 210 * np.exp(-0.3j), rel=1e-6)
-    assert found["lo_swing"] == pytest.approx(0.4, rel=1e-6)
-    assert found["lo_swing_pair"] == pytest.approx(0.6, rel=1e-6)
-    assert found["residue_ea"] == pytest.approx(2e-3 * np.exp(0.4j), rel=1e-6)
-    assert found["residue_eb"] == pytest.approx(3e-3 * np.exp(-2.0j), rel=1e-6)
 
 
 @pytest.mark.parametrize("offsets", [(-0.1e-3, 0.2e-3), (0.2e-3, -0.1e-3)])
-def test_core_quad_min_takes_the_lower_pair(tmp_path, offsets):
-    found = back.one_tone(core_folder(tmp_path, offsets))
+def test_one_tone_quad_min_takes_the_lower_pair(tmp_path, offsets):
+    found = back.one_tone(one_tone_folder(tmp_path, offsets))
     assert found["quad_min"] == pytest.approx(1.4e-3 - 2e-4 * np.arange(1, len(back.LEVELS) + 1), abs=3e-6)
 
 
-def test_core_pair_currents_swapped_flip_zc(tmp_path):
-    core_folder(tmp_path)
-    for path in tmp_path.glob("*.dat"):
-        lines = path.read_text().splitlines()
-        lines[0] = lines[0].replace("pair_a", "pair_x").replace("pair_b", "pair_a").replace("pair_x", "pair_b")
-        path.write_text("\n".join(lines) + "\n")
-    assert back.one_tone(tmp_path)["zc"] == pytest.approx(-210 * np.exp(1.2j), rel=1e-6)
-
-
 def test_one_tone_too_few_levels_fail(tmp_path):
-    core_folder(tmp_path)
+    one_tone_folder(tmp_path)
     (tmp_path / "one_tone_-16.dat").unlink()
     with pytest.raises(MeasurementError, match=f"at least {len(back.LEVELS)}"):
         back.one_tone(tmp_path)
 
 
 def test_one_tone_garbled_level_fails(tmp_path):
-    core_folder(tmp_path)
-    shutil.copy(CASES / "garbled_tones.dat", tmp_path / "one_tone_-24.dat")
-    with pytest.raises(MeasurementError, match="one_tone_-24.dat"):
+    one_tone_folder(tmp_path)
+    shutil.copy(CASES / "garbled_tones.dat", tmp_path / "one_tone_-20.dat")
+    with pytest.raises(MeasurementError, match="one_tone_-20.dat"):
         back.one_tone(tmp_path)
 
 
 def test_one_tone_missing_vector_fails(tmp_path):
-    core_folder(tmp_path)
-    path = tmp_path / "one_tone_-40.dat"
-    path.write_text(path.read_text().replace("v(xdut.ea)", "v(xdut.ec)", 1))
-    with pytest.raises(MeasurementError, match="v\\(xdut.ea\\)"):
+    one_tone_folder(tmp_path)
+    path = tmp_path / "one_tone_-24.dat"
+    path.write_text(path.read_text().replace("v(xdut.xback.iftn)", "v(xdut.xback.iftx)", 1))
+    with pytest.raises(MeasurementError, match="v\\(xdut.xback.iftn\\)"):
         back.one_tone(tmp_path)
 
 
 def test_one_tone_bad_level_name_fails(tmp_path):
-    core_folder(tmp_path)
-    shutil.copy(tmp_path / "one_tone_-40.dat", tmp_path / "one_tone_low.dat")
+    one_tone_folder(tmp_path)
+    shutil.copy(tmp_path / "one_tone_-24.dat", tmp_path / "one_tone_low.dat")
     with pytest.raises(MeasurementError, match="one_tone_low.dat"):
         back.one_tone(tmp_path)
 
 
+def test_one_tone_levels_out_of_order_fail(tmp_path):
+    one_tone_folder(tmp_path)
+    shutil.copy(tmp_path / "one_tone_-24.dat", tmp_path / "one_tone_-16.dat")
+    with pytest.raises(MeasurementError, match="the EMF does not rise"):
+        back.one_tone(tmp_path)
+
+
+# core
+
+def test_core_known_answers(tmp_path):
+    found = back.core(core_folder(tmp_path))
+    assert found["zc"] == pytest.approx(210 * np.exp(1.2j), rel=1e-6)
+    assert found["isec"] == pytest.approx(2.5e-4, rel=1e-6)
+    assert found["vtank"] == pytest.approx(2.5e-4 * 210, rel=1e-6)
+    assert found["vout"] == pytest.approx(2.5e-4 * 210 * 0.7, rel=1e-6)
+    assert found["lo_swing"] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_core_pair_currents_swapped_flip_zc(tmp_path):
+    path = core_folder(tmp_path) / "core.dat"
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("pair_a", "pair_x").replace("pair_b", "pair_a").replace("pair_x", "pair_b")
+    path.write_text("\n".join(lines) + "\n")
+    assert back.core(tmp_path)["zc"] == pytest.approx(-210 * np.exp(1.2j), rel=1e-6)
+
+
+def test_core_without_rf_fails(tmp_path):
+    core_folder(tmp_path, isec=0.0)
+    with pytest.raises(MeasurementError, match="core.dat: no RF current"):
+        back.core(tmp_path)
+
+
+def test_core_missing_and_garbled_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="core.dat"):
+        back.core(tmp_path)
+    shutil.copy(CASES / "garbled_tones.dat", tmp_path / "core.dat")
+    with pytest.raises(MeasurementError, match="core.dat"):
+        back.core(tmp_path)
+
+
 # if_buffer
 
-def test_if_buffer_known_answers(tmp_path):
-    found = back.if_buffer(if_folder(tmp_path))
-    count = len(back.IF_LEVELS)
-    assert found["vtank"] == pytest.approx(1e-2 * np.arange(1, count + 1), rel=1e-6)
-    assert found["vout"] == pytest.approx(1e-2 * np.arange(1, count + 1) * 0.85 * (1 - 0.02 * np.arange(count)), rel=1e-6)
-    assert found["gain"] == pytest.approx(0.85 * np.exp(-0.2j), rel=1e-6)
+def test_if_buffer_known_answer(tmp_path):
+    assert back.if_buffer(if_folder(tmp_path))["gain"] == pytest.approx(0.72 * np.exp(-0.2j), rel=1e-9)
 
 
-def test_if_buffer_missing_level_fails(tmp_path):
-    if_folder(tmp_path)
-    (tmp_path / "if_tone_4000.dat").unlink()
-    with pytest.raises(MeasurementError, match="if_tone"):
+def test_if_buffer_refuses_another_frequency(tmp_path):
+    if_folder(tmp_path, frequency=3.0e9)
+    with pytest.raises(MeasurementError, match="if_buffer_ac.dat: no point at 3.44e"):
         back.if_buffer(tmp_path)
 
 
-def test_if_buffer_empty_table_fails(tmp_path):
-    if_folder(tmp_path)
-    shutil.copy(CASES / "empty_tones.dat", tmp_path / "if_tone_2500.dat")
-    with pytest.raises(MeasurementError, match="if_tone_2500.dat"):
+def test_if_buffer_refuses_a_real_gain_column(tmp_path):
+    write_table(tmp_path / "if_buffer_ac.dat", {"frequency": np.array([3.44e9]), "gain": np.array([0.72])})
+    with pytest.raises(MeasurementError, match="if_buffer_ac.dat: gain"):
+        back.if_buffer(tmp_path)
+
+
+def test_if_buffer_missing_and_empty_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="if_buffer_ac.dat"):
+        back.if_buffer(tmp_path)
+    shutil.copy(CASES / "empty_tones.dat", tmp_path / "if_buffer_ac.dat")
+    with pytest.raises(MeasurementError, match="if_buffer_ac.dat"):
         back.if_buffer(tmp_path)
 
 
@@ -238,7 +266,9 @@ def front_table(path):
     return write_table(path, {
         "time": time, "v(rfp_e)": source / 2, "v(rfn_e)": -source / 2, "v(ifp)": 0.67 + out / 2,
         "v(ifn)": 0.67 - out / 2, "v(xdut.xback.iftp)": 1.45 + tank / 2, "v(xdut.xback.iftn)": 1.45 - tank / 2,
-        "pair_a": 1.5e-3 + isec, "pair_b": 1.5e-3 - isec})
+        "pair_a": 1.5e-3 + isec, "pair_b": 1.5e-3 - isec,
+        "v(xdut.ea)": 0.2 + sine(time, 2e-3 * np.exp(0.4j), back.LO),
+        "v(xdut.eb)": 0.2 + sine(time, 3e-3 * np.exp(-2.0j), back.LO)})
 
 
 def test_front_end_known_answers(tmp_path):
@@ -257,6 +287,15 @@ def test_front_end_known_answers(tmp_path):
     assert found["vtank_im3_upper"] == pytest.approx(3e-5j, rel=1e-6)
     assert found["vout_f1"] == pytest.approx(math.sqrt(0.002) * np.exp(0.5j), rel=1e-6)
     assert found["vout_im3_upper"] == pytest.approx(math.sqrt(0.002) * 1e-3j, rel=1e-6)
+    assert found["residue_ea"] == pytest.approx(2e-3 * np.exp(0.4j), rel=1e-6)
+    assert found["residue_eb"] == pytest.approx(3e-3 * np.exp(-2.0j), rel=1e-6)
+
+
+def test_front_end_missing_emitter_fails(tmp_path):
+    path = front_table(tmp_path / "front_end.dat")
+    path.write_text(path.read_text().replace("v(xdut.eb)", "v(xdut.ec)", 1))
+    with pytest.raises(MeasurementError, match="front_end.dat: no vector v\\(xdut.eb\\)"):
+        back.front_end(tmp_path)
 
 
 def test_front_end_missing_table_fails(tmp_path):
@@ -271,5 +310,5 @@ def test_front_end_garbled_fails(tmp_path):
 
 
 def test_readers_are_registered():
-    assert set(back.READERS) == {"one_tone", "if_buffer", "back_noise", "front_end"}
+    assert set(back.READERS) == {"core", "if_buffer", "one_tone", "back_noise", "front_end"}
 

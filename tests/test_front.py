@@ -8,7 +8,6 @@ from mimix.figures import BOLTZMANN
 from mimix.waveform import MeasurementError
 from test_figures import write_table as write_columns
 
-STEP = 1e-12
 GM = 0.025 - 0.012j
 EXCESS = (1.5e-18, 2.1e-18)
 NOISE_GAIN = 1.25
@@ -97,65 +96,3 @@ def test_lna_refuses_noise_below_the_source(tmp_path):
                 {"inoise_spectrum": side, "onoise_spectrum": side, "onoise_rsp": side, "onoise_rsn": side})
     with pytest.raises(MeasurementError, match="lna_noise.dat: the input noise"):
         front.lna(tmp_path)
-
-
-# lna_tones
-
-def gain(emf):
-    return 0.03 * emf * (1 - 8 * emf**2)
-
-
-def cosine(time, amplitude, frequency, phase):
-    return amplitude * np.cos(2 * np.pi * frequency * time + phase)
-
-
-def emf_of(dbm):
-    return math.sqrt(0.8 * 10 ** (dbm / 10))
-
-
-def tones_folder(folder):
-    time = np.arange(0, 17.5e-9 + STEP / 2, STEP)
-    for dbm in front.SINGLE_DBM:
-        emf = emf_of(dbm)
-        isec = 1.5e-3 + cosine(time, gain(emf), 17.2e9, 0.4) + cosine(time, 0.1 * gain(emf), 34.4e9, 0)
-        write_table(folder / f"single_{-dbm}.dat", ("time", time), {"emf": cosine(time, emf, 17.2e9, 0), "isec": isec})
-    return folder
-
-
-@pytest.fixture(scope="module")
-def tones(tmp_path_factory):
-    return tones_folder(tmp_path_factory.mktemp("tones"))
-
-
-def test_lna_tones_single_tone_levels_lowest_first(tones):
-    found = front.lna_tones(tones)
-    emf = np.array([emf_of(dbm) for dbm in front.SINGLE_DBM])
-    assert found["single_emf"] == pytest.approx(emf, rel=1e-6)
-    assert found["single_isec"] == pytest.approx(gain(emf), rel=1e-6)
-
-
-def test_lna_tones_refuses_a_missing_level(tones, tmp_path):
-    for path in tones.iterdir():
-        (tmp_path / path.name).write_text(path.read_text())
-    (tmp_path / "single_17.dat").unlink()
-    with pytest.raises(MeasurementError, match="single_17.dat"):
-        front.lna_tones(tmp_path)
-
-
-def test_lna_tones_refuses_garbled_and_short_tables(tones, tmp_path):
-    for path in tones.iterdir():
-        (tmp_path / path.name).write_text(path.read_text())
-    (tmp_path / "single_14.dat").write_text("time emf isec\n0 1 nan\n1e-12 1 2\n")
-    with pytest.raises(MeasurementError, match="single_14.dat"):
-        front.lna_tones(tmp_path)
-    (tmp_path / "single_14.dat").write_text("time emf isec\n0 1 2\n1e-12 1 2\n2e-12 1 2\n")
-    with pytest.raises(MeasurementError, match="single_14.dat: the run does not cover"):
-        front.lna_tones(tmp_path)
-
-
-def test_lna_tones_refuses_levels_out_of_order(tones, tmp_path):
-    for path in tones.iterdir():
-        (tmp_path / path.name).write_text(path.read_text())
-    (tmp_path / "single_17.dat").write_text((tones / "single_20.dat").read_text())
-    with pytest.raises(MeasurementError, match="do not rise"):
-        front.lna_tones(tmp_path)

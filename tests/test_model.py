@@ -154,9 +154,70 @@ def test_a_missing_block_result_is_named():
 
 def test_a_garbled_block_result_is_named():
     results = complete()
-    results["if_buffer"]["vout"] = np.array([1.0, np.nan, 2.0])
-    with pytest.raises(model.ModelError, match="if_buffer gave a vout"):
+    results["one_tone"]["vout"] = np.array([1.0, np.nan, 2.0])
+    with pytest.raises(model.ModelError, match="one_tone gave a vout"):
         model.fit(results)
+
+
+# Block results of known values: each stage's small-signal gain from its own bench, and the whole
+# front end's runs made of the same stages, so the chain agrees with the two-tone run.
+GM, ZC, A_IF = 0.03 * np.exp(-0.5j), 200 * np.exp(1.2j), 0.72 * np.exp(-0.3j)
+STAGE_CURVES = ((abs(GM), 4e-3, 2.0, 0.0), (abs(ZC), 0.8, 2.0, 0.0), (abs(A_IF), 0.5, 2.0, 0.0))
+
+
+def known_results():
+    emf = model.emf_of(-40.0)
+    isec, vtank = GM * emf, GM * ZC * emf
+    front = {
+        "gain_db": model.cascade_gain_db(GM, ZC, A_IF), "iip3_dbm": -8.0,
+        "emf_f1": emf, "emf_f2": emf * np.exp(0.3j),
+        "isec_f1": isec, "isec_f2": isec * np.exp(0.3j), "isec_im3": -1e-3 * isec,
+        "vtank_f1": vtank, "vtank_f2": vtank * np.exp(0.3j), "vtank_im3": -5e-4 * vtank,
+        "vout_f1": A_IF * vtank, "vout_im3": -6e-4 * A_IF * vtank,
+        "residue_ea": 2e-3 * np.exp(0.4j), "residue_eb": 3e-3 * np.exp(-2.0j),
+    }
+    levels = model.emf_of(np.array([-24.0, -20.0, -16.0]))
+    situ = {"emf": levels}
+    for (_, into, out), curve in zip(model.STAGES, STAGE_CURVES):
+        situ[out] = model.limiter(situ[into], *curve)
+    noise = 4 * KT0 * 100
+    return {
+        "lna": {"gm": GM, "gm_image": 0.1 * GM, "noise_factor": 2.0, "excess_noise": noise,
+                "excess_noise_image": noise, "reverse_dd": 0.02, "reverse_cc": 0.005},
+        "core": {"zc": ZC, "lo_swing": 0.26},
+        "if_buffer": {"gain": A_IF},
+        "back_noise": {"core_noise_cross": 1e-16, "core_noise_peak": 5e-17, "if_noise_cross": 2e-17, "if_noise_peak": 2e-17},
+        "one_tone": situ,
+        "front_end": front,
+    }
+
+
+def test_the_right_chain_agrees_with_the_front_end():
+    figures, _ = model.fit(known_results())
+    assert figures["gain_error_db"] == pytest.approx(0, abs=1e-9)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.03 * 200 * 0.72) + 10 * math.log10(4))
+    known = model.available_dbm(model.cascade_one_db_point(list(STAGE_CURVES)))
+    assert figures["p1db_dbm"] == pytest.approx(known, abs=0.05)
+
+
+@pytest.mark.parametrize("chain", [
+    (("core", "zc"), ("if_buffer", "gain")),
+    (("lna", "gm"), ("if_buffer", "gain")),
+    (("lna", "gm"), ("core", "zc")),
+    (("lna", "gm"), ("lna", "gm"), ("core", "zc"), ("if_buffer", "gain")),
+    (("lna", "gm"), ("core", "zc"), ("core", "zc"), ("if_buffer", "gain")),
+    (("lna", "gm"), ("core", "zc"), ("if_buffer", "gain"), ("if_buffer", "gain")),
+])
+def test_a_wrong_chain_fails_the_agreement(monkeypatch, chain):
+    monkeypatch.setattr(model, "CHAIN", chain)
+    figures, _ = model.fit(known_results())
+    assert figures["gain_error_db"] > 1.0
+
+
+def test_a_stage_gain_off_by_its_own_block_fails_the_agreement():
+    results = known_results()
+    results["if_buffer"]["gain"] = A_IF * 10 ** (-1.2 / 20)
+    assert model.fit(results)[0]["gain_error_db"] == pytest.approx(1.2, abs=1e-9)
 
 
 def test_command_fails_without_signoff_files(tmp_path, monkeypatch, capsys):

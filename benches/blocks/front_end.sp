@@ -8,10 +8,11 @@
 Xdut rfp rfn lop lon ifp ifn vcc 0 mimix
 Rload ifp ifn 100
 
-* same run as the tones bench, so its gain and IIP3 come out the same
+* The same run as the tones bench, so its gain and IIP3 come out the same. It also gives each
+* stage's small-signal level for the compression fits and the LO residue at the quad emitters.
 .tran 1p 17.5n 0 1p
 .save v(rfp_e) v(rfn_e) v(ifp) v(ifn) v(xdut.xback.iftp) v(xdut.xback.iftn)
-+ l.xdut.xfront.xt.ls1#branch l.xdut.xfront.xt.ls2#branch
++ l.xdut.xfront.xt.ls1#branch l.xdut.xfront.xt.ls2#branch v(xdut.ea) v(xdut.eb)
 
 .control
 set wr_singlescale
@@ -19,7 +20,7 @@ set wr_vecnames
 run
 let pair_a = l.xdut.xfront.xt.ls1#branch
 let pair_b = -l.xdut.xfront.xt.ls2#branch
-linearize v(rfp_e) v(rfn_e) v(ifp) v(ifn) v(xdut.xback.iftp) v(xdut.xback.iftn) pair_a pair_b
-wrdata front_end.dat v(rfp_e) v(rfn_e) v(ifp) v(ifn) v(xdut.xback.iftp) v(xdut.xback.iftn) pair_a pair_b
+linearize v(rfp_e) v(rfn_e) v(ifp) v(ifn) v(xdut.xback.iftp) v(xdut.xback.iftn) pair_a pair_b v(xdut.ea) v(xdut.eb)
+wrdata front_end.dat v(rfp_e) v(rfn_e) v(ifp) v(ifn) v(xdut.xback.iftp) v(xdut.xback.iftn) pair_a pair_b v(xdut.ea) v(xdut.eb)
 .endc
 .end

@@ -57,12 +57,17 @@ each of the core, the LNA and the LO buffer by LVS. MIMIX has no logic, so no lo
 OpenROAD flow applies. `signoff/pending` lists what is still open: the CI budget, which is missed.
 
 The cascade model (`mimix/model.py`) is fitted at each corner from the block benches in
-`benches/blocks/`: the LNA's transconductance, noise and reverse transfer from AC runs and its
-compression from three tones with the LO static; the core's conversion and compression from one
-tone stepped in level with the LO running; the IF buffer's gain and compression from a current
-drive across the tank; each stage's IM3 product from one two-tone run of the whole front end,
-which is also the run the model is held against; and the core's and the buffer's noise with the
-LO static at two states. That is 14 transients a corner, each over the specification's window.
+`benches/blocks/`, and each stage's small-signal gain comes from a bench of its own block. The LNA's
+transconductance, noise and reverse transfer come from AC and noise runs of the LNA with its coils
+and transformer, the quad on the secondary and the LO static. The core's conversion transimpedance
+and the LO swing come from one transient of the core with its LO buffer, tank coil and IF buffer
+into 100 ohm, driven by an RF current into the transformer's primary in place of the LNA. The IF
+buffer's gain comes from an AC run across the tank. Compression, IM3 and the LO residue at the quad
+emitters are taken in situ, from the whole front end with the LO running: the two-tone run, which
+is also the run the model is held against, gives each stage's small-signal level and IM3 product,
+and one tone at -24, -20 and -16 dBm gives each stage's compression. The core's and the buffer's
+noise come from noise runs of the whole front end with the LO static at two states. That is five
+transients a corner, one of them without the LNA, each over the specification's window.
 
 Runs too long for CI are make targets that write their tables into `doc/`: the range crossings
 with the model there too (`doc/crossings.md`), single-tone compression and two-tone IM3 against
