@@ -43,6 +43,12 @@ CHAIN = (("lna", "gm"), ("core", "zc"), ("if_buffer", "gain"))
 # each stage's input and output in the one-tone and two-tone runs of the whole front end
 STAGES = (("lna", "emf", "isec"), ("core", "isec", "vtank"), ("if", "vtank", "vout"))
 
+# The IF buffer's curve starts at its AC gain, 20 dB below the two-tone level, because its bench runs
+# it exactly as the front end does and a buffer short of current compresses already at -40 dBm per
+# tone. The LNA's and the core's benches hold the LO static or drive the quad in place of the LNA,
+# which leaves their gains 0.1 to 0.4 dB from those in situ, so their curves start at the two-tone level.
+BLOCK_START = {"if": ("if_buffer", "gain")}
+
 
 class ModelError(Exception):
     """A block result that the model can't be fitted to."""
@@ -232,20 +238,26 @@ def checked(results):
     return [results[name] for name in BENCHES]
 
 
-def compression_points(situ, front):
+def compression_points(results):
     """Each stage's input and output amplitudes: the two-tone run's first tone as the small-signal level,
-    then the one-tone levels, all from the whole front end with the LO running."""
+    then the one-tone levels, all from the whole front end with the LO running, and for the stages of
+    BLOCK_START their block's gain below them."""
+    situ, front = results["one_tone"], results["front_end"]
     points = {}
     for name, into, out in STAGES:
         x = np.concatenate([[abs(front[f"{into}_f1"])], np.abs(situ[into])])
         y = np.concatenate([[abs(front[f"{out}_f1"])], np.abs(situ[out])])
+        if name in BLOCK_START:
+            bench, key = BLOCK_START[name]
+            small = x[0] / 10
+            x, y = np.concatenate([[small], x]), np.concatenate([[abs(results[bench][key]) * small], y])
         points[name] = (x, y)
     return points
 
 
 def fit(results, kelvin=300.15):
     """Every figure of the model from the block results, a dict per bench, at the corner's temperature."""
-    lna, core, buffer, noise, situ, front = checked(results)
+    lna, core, buffer, noise, _, front = checked(results)
     gm, gm_image, zc, a_if = lna["gm"], lna["gm_image"], core["zc"], buffer["gain"]
 
     # gain
@@ -283,7 +295,7 @@ def fit(results, kelvin=300.15):
     in_phase = iip3_amplitude([abs(share) for share in shares.values()])
 
     # compression in situ, so that the chain's curves add up to the front end's own
-    curves = [fit_compression(x, y) for x, y in compression_points(situ, front).values()]
+    curves = [fit_compression(x, y) for x, y in compression_points(results).values()]
     p1db = cascade_one_db_point(curves)
 
     # LO leakage: the residue at the quad emitters in the two-tone run through the LNA's reverse transfer

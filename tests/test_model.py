@@ -216,7 +216,7 @@ def test_a_wrong_chain_fails_the_agreement(monkeypatch, chain):
 
 def test_a_stage_gain_off_by_its_own_block_fails_the_agreement():
     results = known_results()
-    results["if_buffer"]["gain"] = A_IF * 10 ** (-1.2 / 20)
+    results["core"]["zc"] = ZC * 10 ** (-1.2 / 20)
     assert model.fit(results)[0]["gain_error_db"] == pytest.approx(1.2, abs=1e-9)
 
 
