@@ -32,6 +32,8 @@ MODEL_FIGURES = (
     ("lo_leak_dbm", "LO leakage, no mismatch (dBm)"),
     ("lo_swing_v", "LO swing at the quad bases (V)"),
 )
+# each stage's own 1 dB point, which the model gives only where that stage's levels reach it
+MODEL_OPTIONAL = ("lna_p1db_dbm", "core_p1db_dbm", "if_p1db_dbm")
 BEGIN, END = "<!-- begin {} -->", "<!-- end {} -->"
 DRAWN = (("core", "mimix_core"), ("lna", "mimix_lna"), ("if_buffer", "mimix_if_buffer"), ("lo_buffer", "mimix_lo_buffer"))
 
@@ -122,7 +124,7 @@ def model_logs(folder):
             match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
             if match:
                 printed[match.group(1)] = float(match.group(2))
-        missing = [name for name, _ in MODEL_FIGURES if name not in printed]
+        missing = [name for name, _ in MODEL_FIGURES if name not in printed and name not in MODEL_OPTIONAL]
         if missing:
             raise MeasurementError(f"{log}: no {', '.join(missing)}")
         figures[corner] = printed
@@ -132,7 +134,8 @@ def model_logs(folder):
 def model_table(figures):
     lines = ["| Model figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for name, label in MODEL_FIGURES:
-        lines.append(f"| {label} | " + " | ".join(f"{figures[corner][name]:.2f}" for corner in CORNERS) + " |")
+        cells = [f"{figures[corner][name]:.2f}" if name in figures[corner] else "above the runs" for corner in CORNERS]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 

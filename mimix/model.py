@@ -22,6 +22,7 @@ PIN_SOURCE = 50.0
 ONE_DB = 10 ** (-1 / 20)
 FIT_DEPTH_DB = 6.0
 FIT_TOLERANCE_DB = 0.5
+RECOVERY_DB = 0.1
 
 # what the model reads from each block bench
 NEEDS = {
@@ -163,9 +164,11 @@ def limiter(x, gain, saturation, smoothness, through=0.0):
 def fit_compression(x, y, depth_db=FIT_DEPTH_DB):
     """Limiter (gain, saturation, smoothness, through) fitted to a block's output amplitude against its input.
 
-    Only the levels up to the first that is depth_db below the lowest level's gain, or up to the least
-    gain if that comes first, are fitted. Deep in saturation a stage's gain can rise again, which no
-    limiter follows, and those levels say nothing about the 1 dB point.
+    Only the levels up to the first that is depth_db below the lowest level's gain are fitted, and none
+    past the least gain once the gain has risen from it by more than RECOVERY_DB. Deep in saturation a
+    stage's gain can rise again, which no limiter follows, and those levels say nothing about the
+    1 dB point. A stage that hardly compresses over the levels may read a few hundredths of a dB above
+    its first level, and those levels are kept.
     """
     x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
     if len(x) != len(y):
@@ -176,7 +179,9 @@ def fit_compression(x, y, depth_db=FIT_DEPTH_DB):
     x, y = x[order], y[order]
     drop = 20 * np.log10((y[0] / x[0]) / (y / x))
     deep = np.nonzero(drop > depth_db)[0]
-    last = min(deep[0] if len(deep) else len(x) - 1, int(np.argmax(drop)))
+    least = int(np.argmax(drop))
+    recovered = np.nonzero(drop[least:] < drop[least] - RECOVERY_DB)[0]
+    last = min(deep[0] if len(deep) else len(x) - 1, least + recovered[0] - 1 if len(recovered) else len(x) - 1)
     x, y = x[:last + 1], y[:last + 1]
     if len(x) < 4:
         raise ModelError(f"a compression fit needs four or more levels within {depth_db:g} dB of compression, {len(x)} given")
@@ -295,7 +300,8 @@ def fit(results, kelvin=300.15):
     in_phase = iip3_amplitude([abs(share) for share in shares.values()])
 
     # compression in situ, so that the chain's curves add up to the front end's own
-    curves = [fit_compression(x, y) for x, y in compression_points(results).values()]
+    points = compression_points(results)
+    curves = [fit_compression(x, y) for x, y in points.values()]
     p1db = cascade_one_db_point(curves)
 
     # LO leakage: the residue at the quad emitters in the two-tone run through the LNA's reverse transfer
@@ -327,9 +333,16 @@ def fit(results, kelvin=300.15):
         figures[f"{name}_gain_error_db"] = 20 * math.log10(abs(block / situ_gain))
     for name, share in shares.items():
         figures[f"{name}_iip3_dbm"] = available_dbm(iip3_amplitude([share]))
+    # A stage's own 1 dB point is given only where its levels reach it. In situ the stages ahead
+    # compress first, so a later stage's curve past its top level would be a guess.
     ahead = 1.0
-    for (name, _, _), curve in zip(STAGES, curves):
-        figures[f"{name}_p1db_dbm"] = available_dbm(one_db_point(curve) / ahead)
+    for (name, _, _), curve, (x, _) in zip(STAGES, curves, points.values()):
+        try:
+            own = one_db_point(curve)
+        except ModelError:
+            own = math.inf
+        if own <= x.max():
+            figures[f"{name}_p1db_dbm"] = available_dbm(own / ahead)
         ahead *= curve[0]
     curves_out = model_curves(curves, gain_db, figures["iip3_dbm"])
     return figures, curves_out

@@ -58,6 +58,16 @@ def test_model_logs_must_hold_every_figure(tmp_path):
         datasheet.model_logs(tmp_path)
 
 
+def test_model_table_marks_a_stage_point_above_the_runs(tmp_path):
+    for corner in datasheet.CORNERS:
+        (tmp_path / corner).mkdir()
+        lines = [f"{name} = 1.5" for name, _ in datasheet.MODEL_FIGURES if name != "if_p1db_dbm" or corner == "tt"]
+        (tmp_path / corner / "command.log").write_text("\n".join(lines) + "\n")
+    table = datasheet.model_table(datasheet.model_logs(tmp_path)).splitlines()
+    row = next(line for line in table if line.startswith("| IF buffer alone"))
+    assert row == "| IF buffer alone, input P1dB (dBm) | 1.50 | above the runs | above the runs | above the runs | above the runs |"
+
+
 def drawn_run(folder, config, cell_name, values, drc="pass"):
     (folder / config / "spec").mkdir(parents=True)
     report = {"checks": {"drc": {"status": drc}, "lvs": {"status": "pass"}},

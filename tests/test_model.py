@@ -110,6 +110,15 @@ def test_compression_fit_stops_at_the_least_gain():
     assert model.fit_compression(x, y) == pytest.approx((0.3, 0.03, 1.5, 0.6), rel=1e-3)
 
 
+def test_compression_fit_of_a_stage_that_hardly_compresses():
+    # a buffer in situ whose gain rises by 0.02 dB over the levels and falls back a little
+    x = np.geomspace(1e-3, 0.5, 5)
+    y = 0.72 * x * 10 ** (np.array([0.0, 0.0, 0.013, 0.021, 0.009]) / 20)
+    curve = model.fit_compression(x, y)
+    assert curve[0] == pytest.approx(0.72, rel=0.01)
+    assert model.one_db_point(curve) > 10 * x[-1]
+
+
 def test_compression_fit_needs_four_levels():
     with pytest.raises(model.ModelError):
         model.fit_compression([1e-3, 1e-2, 1e-1], [1e-2, 1e-1, 0.9])
@@ -212,6 +221,32 @@ def test_a_wrong_chain_fails_the_agreement(monkeypatch, chain):
     monkeypatch.setattr(model, "CHAIN", chain)
     figures, _ = model.fit(known_results())
     assert figures["gain_error_db"] > 1.0
+
+
+def test_a_buffer_compressed_at_the_two_tone_level_is_seen():
+    # The buffer's sink runs out near the two-tone level: its curve there is already 1 dB down
+    # from the AC gain, and the cascade's 1 dB point falls below the two-tone level.
+    starved = (abs(A_IF), 0.016, 1.0, 0.6)
+    results = known_results()
+    front, situ = results["front_end"], results["one_tone"]
+    front["vout_f1"] = model.limiter(abs(front["vtank_f1"]), *starved) * np.exp(-0.3j)
+    situ["vout"] = model.limiter(situ["vtank"], *starved)
+    assert 20 * math.log10(abs(A_IF * front["vtank_f1"] / front["vout_f1"])) > 1.0
+    figures, _ = model.fit(results)
+    known = model.available_dbm(model.cascade_one_db_point([*STAGE_CURVES[:2], starved]))
+    assert known < -38
+    assert figures["p1db_dbm"] == pytest.approx(known, abs=1.0)
+
+
+def test_a_stage_point_beyond_its_levels_is_not_given():
+    # a buffer that stays linear over its levels in situ: the cascade's point stands, its own is not given
+    linear = (abs(A_IF), 50.0, 2.0, 0.0)
+    results = known_results()
+    results["one_tone"]["vout"] = model.limiter(results["one_tone"]["vtank"], *linear)
+    figures, _ = model.fit(results)
+    assert "if_p1db_dbm" not in figures and "lna_p1db_dbm" in figures
+    known = model.available_dbm(model.cascade_one_db_point([*STAGE_CURVES[:2], linear]))
+    assert figures["p1db_dbm"] == pytest.approx(known, abs=0.05)
 
 
 def test_a_stage_gain_off_by_its_own_block_fails_the_agreement():
