@@ -19,7 +19,7 @@ Rlon lon 0 50
 * it is left out.
 Xfront rfp rfn ea eb ct vb vcc 0 mimix_front
 Xcore ea eb ct iftp iftn lip lin iref vcc 0 mimix_core
-XLif iftp iftn vcc 0 mimix_coil_ct lside=2.3n k=0.4 q=10 f0=3.44g cp=20f
+XLif iftp iftn vcc 0 mimix_coil_ct lside=2.3n k=0.4 q=10 f0=3.44g cp=20f ; the IF coil as in mimix_back
 Xlo lop lon lip lin vlocm vcc 0 mimix_lo_buffer
 Xbias vb iref irefif vlocm vcc 0 mimix_bias
 

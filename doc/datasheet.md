@@ -118,7 +118,10 @@ benches take five transients a corner, each measured over the specification's 12
   cancel.
 - Compression chains each stage's fitted limiter curve and finds the input where the chain's gain
   has fallen 1 dB. Each curve starts at the stage's input and output in the two-tone run and goes
-  on through the one-tone levels, so the chain's compression is the front end's own.
+  on through the one-tone levels, so the chain's compression is the front end's own. The IF
+  buffer's curve starts lower still, at its AC gain, so that a buffer already compressing at the
+  two-tone level is seen. A stage's own 1 dB point is given only where its levels reach it: in situ
+  the LNA compresses first, so the core's and the buffer's points mostly lie above the runs.
 - LO leakage is the LO residue at the quad emitters in the two-tone run times the LNA's reverse
   transfer to the RF pins. The model has no mismatch, so its leakage is far below the 16-sample row.
 
