@@ -110,6 +110,15 @@ def test_compression_fit_stops_at_the_least_gain():
     assert model.fit_compression(x, y) == pytest.approx((0.3, 0.03, 1.5, 0.6), rel=1e-3)
 
 
+def test_compression_fit_of_a_stage_that_hardly_compresses():
+    # a buffer in situ whose gain rises by 0.02 dB over the levels and falls back a little
+    x = np.geomspace(1e-3, 0.5, 5)
+    y = 0.72 * x * 10 ** (np.array([0.0, 0.0, 0.013, 0.021, 0.009]) / 20)
+    curve = model.fit_compression(x, y)
+    assert curve[0] == pytest.approx(0.72, rel=0.01)
+    assert model.one_db_point(curve) > 10 * x[-1]
+
+
 def test_compression_fit_needs_four_levels():
     with pytest.raises(model.ModelError):
         model.fit_compression([1e-3, 1e-2, 1e-1], [1e-2, 1e-1, 0.9])
@@ -154,9 +163,96 @@ def test_a_missing_block_result_is_named():
 
 def test_a_garbled_block_result_is_named():
     results = complete()
-    results["if_buffer"]["vout"] = np.array([1.0, np.nan, 2.0])
-    with pytest.raises(model.ModelError, match="if_buffer gave a vout"):
+    results["one_tone"]["vout"] = np.array([1.0, np.nan, 2.0])
+    with pytest.raises(model.ModelError, match="one_tone gave a vout"):
         model.fit(results)
+
+
+# Block results of known values: each stage's small-signal gain from its own bench, and the whole
+# front end's runs made of the same stages, so the chain agrees with the two-tone run.
+GM, ZC, A_IF = 0.03 * np.exp(-0.5j), 200 * np.exp(1.2j), 0.72 * np.exp(-0.3j)
+STAGE_CURVES = ((abs(GM), 4e-3, 2.0, 0.0), (abs(ZC), 0.8, 2.0, 0.0), (abs(A_IF), 0.5, 2.0, 0.0))
+
+
+def known_results():
+    emf = model.emf_of(-40.0)
+    isec, vtank = GM * emf, GM * ZC * emf
+    front = {
+        "gain_db": model.cascade_gain_db(GM, ZC, A_IF), "iip3_dbm": -8.0,
+        "emf_f1": emf, "emf_f2": emf * np.exp(0.3j),
+        "isec_f1": isec, "isec_f2": isec * np.exp(0.3j), "isec_im3": -1e-3 * isec,
+        "vtank_f1": vtank, "vtank_f2": vtank * np.exp(0.3j), "vtank_im3": -5e-4 * vtank,
+        "vout_f1": A_IF * vtank, "vout_im3": -6e-4 * A_IF * vtank,
+        "residue_ea": 2e-3 * np.exp(0.4j), "residue_eb": 3e-3 * np.exp(-2.0j),
+    }
+    levels = model.emf_of(np.array([-24.0, -20.0, -16.0]))
+    situ = {"emf": levels}
+    for (_, into, out), curve in zip(model.STAGES, STAGE_CURVES):
+        situ[out] = model.limiter(situ[into], *curve)
+    noise = 4 * KT0 * 100
+    return {
+        "lna": {"gm": GM, "gm_image": 0.1 * GM, "noise_factor": 2.0, "excess_noise": noise,
+                "excess_noise_image": noise, "reverse_dd": 0.02, "reverse_cc": 0.005},
+        "core": {"zc": ZC, "lo_swing": 0.26},
+        "if_buffer": {"gain": A_IF},
+        "back_noise": {"core_noise_cross": 1e-16, "core_noise_peak": 5e-17, "if_noise_cross": 2e-17, "if_noise_peak": 2e-17},
+        "one_tone": situ,
+        "front_end": front,
+    }
+
+
+def test_the_right_chain_agrees_with_the_front_end():
+    figures, _ = model.fit(known_results())
+    assert figures["gain_error_db"] == pytest.approx(0, abs=1e-9)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.03 * 200 * 0.72) + 10 * math.log10(4))
+    known = model.available_dbm(model.cascade_one_db_point(list(STAGE_CURVES)))
+    assert figures["p1db_dbm"] == pytest.approx(known, abs=0.05)
+
+
+@pytest.mark.parametrize("chain", [
+    (("core", "zc"), ("if_buffer", "gain")),
+    (("lna", "gm"), ("if_buffer", "gain")),
+    (("lna", "gm"), ("core", "zc")),
+    (("lna", "gm"), ("lna", "gm"), ("core", "zc"), ("if_buffer", "gain")),
+    (("lna", "gm"), ("core", "zc"), ("core", "zc"), ("if_buffer", "gain")),
+    (("lna", "gm"), ("core", "zc"), ("if_buffer", "gain"), ("if_buffer", "gain")),
+])
+def test_a_wrong_chain_fails_the_agreement(monkeypatch, chain):
+    monkeypatch.setattr(model, "CHAIN", chain)
+    figures, _ = model.fit(known_results())
+    assert figures["gain_error_db"] > 1.0
+
+
+def test_a_buffer_compressed_at_the_two_tone_level_is_seen():
+    # The buffer's sink runs out near the two-tone level: its curve there is already 1 dB down
+    # from the AC gain, and the cascade's 1 dB point falls below the two-tone level.
+    starved = (abs(A_IF), 0.016, 1.0, 0.6)
+    results = known_results()
+    front, situ = results["front_end"], results["one_tone"]
+    front["vout_f1"] = model.limiter(abs(front["vtank_f1"]), *starved) * np.exp(-0.3j)
+    situ["vout"] = model.limiter(situ["vtank"], *starved)
+    assert 20 * math.log10(abs(A_IF * front["vtank_f1"] / front["vout_f1"])) > 1.0
+    figures, _ = model.fit(results)
+    known = model.available_dbm(model.cascade_one_db_point([*STAGE_CURVES[:2], starved]))
+    assert known < -38
+    assert figures["p1db_dbm"] == pytest.approx(known, abs=1.0)
+
+
+def test_a_stage_point_beyond_its_levels_is_not_given():
+    # a buffer that stays linear over its levels in situ: the cascade's point stands, its own is not given
+    linear = (abs(A_IF), 50.0, 2.0, 0.0)
+    results = known_results()
+    results["one_tone"]["vout"] = model.limiter(results["one_tone"]["vtank"], *linear)
+    figures, _ = model.fit(results)
+    assert "if_p1db_dbm" not in figures and "lna_p1db_dbm" in figures
+    known = model.available_dbm(model.cascade_one_db_point([*STAGE_CURVES[:2], linear]))
+    assert figures["p1db_dbm"] == pytest.approx(known, abs=0.05)
+
+
+def test_a_stage_gain_off_by_its_own_block_fails_the_agreement():
+    results = known_results()
+    results["core"]["zc"] = ZC * 10 ** (-1.2 / 20)
+    assert model.fit(results)[0]["gain_error_db"] == pytest.approx(1.2, abs=1e-9)
 
 
 def test_command_fails_without_signoff_files(tmp_path, monkeypatch, capsys):
