@@ -32,16 +32,20 @@ NOISE_GROUPS = (("front", ".xfront."), ("if", ".xif."))
 
 
 def levels(folder, stem, least):
-    """Tables STEM_LEVEL.dat in folder as (level, path), lowest level first."""
+    """Tables STEM_LEVEL.dat in a folder, or in a list of folders with a level each, as (level, path),
+    lowest level first."""
+    folders = [Path(folder)] if isinstance(folder, (str, Path)) else [Path(path) for path in folder]
     found = []
-    for path in Path(folder).glob(f"{stem}_*.dat"):
+    for path in (path for place in folders for path in place.glob(f"{stem}_*.dat")):
         try:
             level = float(path.stem[len(stem) + 1:])
         except ValueError:
             raise MeasurementError(f"{path}: the file's name holds no level") from None
         found.append((level, path))
+    if len({level for level, _ in found}) != len(found):
+        raise MeasurementError(f"{', '.join(map(str, folders))}: a level's table is there twice")
     if len(found) < least:
-        raise MeasurementError(f"{folder}: {len(found)} tables {stem}_LEVEL.dat, at least {least} expected")
+        raise MeasurementError(f"{', '.join(map(str, folders))}: {len(found)} tables {stem}_LEVEL.dat, at least {least} expected")
     return sorted(found)
 
 
@@ -80,7 +84,7 @@ def one_tone(folder):
             raise MeasurementError(f"{path}: {error}") from None
         curves["quad_min"].append(min(column(table, name, path)[index].min() for name in ("pair_a", "pair_b")))
     found = {name: np.array(values) for name, values in curves.items()}
-    rising(found["emf"], folder, "the EMF")
+    rising(found["emf"], tables[0][0].parent, "the EMF")
     return found
 
 

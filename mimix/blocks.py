@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "blocks"
 TOP = ROOT / "blocks" / "mimix.spice"
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+FOREACH = re.compile(r"^(\s*foreach\s+level\s+)(.+?)\s*$")
 FAILED = re.compile(r"^(error|.*\bfatal\b|.*simulation\(s\) aborted|.*timestep too small)", re.IGNORECASE)
 
 
@@ -31,14 +32,28 @@ def top_glue():
     return "\n".join(lines) + "\n"
 
 
-def assemble(bench, header, netlist, glue):
+def one_level(lines, bench, level):
+    """The deck's lines with its one 'foreach level' loop cut to the given level."""
+    loops = [index for index, line in enumerate(lines) if FOREACH.match(line)]
+    if len(loops) != 1:
+        raise BlockError(f"{bench}: {len(loops)} 'foreach level' loops, one expected to run a level alone")
+    head, levels = FOREACH.match(lines[loops[0]]).groups()
+    if str(level) not in levels.split():
+        raise BlockError(f"{bench}: the level {level} is not in its list ({levels})")
+    return lines[:loops[0]] + [f"{head}{level}"] + lines[loops[0] + 1:]
+
+
+def assemble(bench, header, netlist, glue, level=None):
     """Deck text for one block bench: its title, then signoff's header and cells, then the bench.
 
     The bench's own include of the top level is dropped, and its other includes are made absolute.
+    With a level, the bench's level loop runs that level alone.
     """
     source = bench.read_text().splitlines()
     if not source or not source[0].startswith("*"):
         raise BlockError(f"{bench}: a deck must start with its title line")
+    if level is not None:
+        source = one_level(source, bench, level)
     body = []
     for line in source[1:]:
         match = INCLUDE.match(line)
@@ -54,8 +69,8 @@ def assemble(bench, header, netlist, glue):
     return "\n".join([source[0], *prelude, *body]) + "\n"
 
 
-def simulate(name, run_dir, header, netlist):
-    """Run benches/blocks/NAME.sp in run_dir/NAME and return that folder."""
+def simulate(name, run_dir, header, netlist, level=None):
+    """Run benches/blocks/NAME.sp in run_dir/NAME, or one of its levels in run_dir/NAME_LEVEL, and return that folder."""
     bench = BENCHES / f"{name}.sp"
     if not bench.is_file():
         raise BlockError(f"{bench}: no such block bench")
@@ -63,12 +78,12 @@ def simulate(name, run_dir, header, netlist):
         if not path or not Path(path).is_file():
             raise BlockError(f"signoff's header or netlist is missing ({path!r})")
 
-    folder = Path(run_dir) / name
+    folder = Path(run_dir) / (name if level is None else f"{name}_{level}")
     folder.mkdir(parents=True, exist_ok=True)
     glue = folder / "top.spice"
     glue.write_text(top_glue())
     deck = folder / "deck.sp"
-    deck.write_text(assemble(bench, header, netlist, glue))
+    deck.write_text(assemble(bench, header, netlist, glue, level))
 
     log = folder / "ngspice.log"
     with log.open("w") as out:
@@ -88,16 +103,34 @@ def readers():
     return {**front.READERS, **back.READERS}
 
 
-def run(name, run_dir, header, netlist):
-    """Simulate one block bench and read it."""
-    read = readers().get(name)
-    if read is None:
+def split_levels():
+    """Benches whose levels run as ngspice runs of their own, so that a pool can run them side by side."""
+    from . import back
+
+    return {"one_tone": back.LEVELS}
+
+
+def runs(name):
+    """The (name, level) runs of one block bench, level None for a bench that runs whole."""
+    return [(name, level) for level in split_levels().get(name, (None,))]
+
+
+def read(name, folders):
+    """The parameters of one block bench from the folders of its runs."""
+    reader = readers().get(name)
+    if reader is None:
         raise BlockError(f"{name}: no reader for this block bench")
-    folder = simulate(name, run_dir, header, netlist)
     try:
-        return read(folder)
+        return reader(folders[0] if len(folders) == 1 else folders)
     except MeasurementError as error:
         raise BlockError(f"{name}: {error}") from None
+
+
+def run(name, run_dir, header, netlist):
+    """Simulate one block bench, level by level where it is split, and read it."""
+    if readers().get(name) is None:
+        raise BlockError(f"{name}: no reader for this block bench")
+    return read(name, [simulate(name, run_dir, header, netlist, level) for _, level in runs(name)])
 
 
 def scalars(result):

@@ -377,10 +377,13 @@ def main(argv=None):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        # longest first, so that the slowest bench starts at once
+        # longest first, so that the slowest bench starts at once; a bench split by level runs each
+        # level in a run of its own
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            runs = {name: pool.submit(blocks.run, name, run_dir, header, netlist) for name in LONGEST_FIRST}
-            results = {name: runs[name].result() for name in BENCHES}
+            runs = {(name, level): pool.submit(blocks.simulate, name, run_dir, header, netlist, level)
+                    for bench in LONGEST_FIRST for name, level in blocks.runs(bench)}
+            folders = {key: run.result() for key, run in runs.items()}
+        results = {name: blocks.read(name, [folders[key] for key in blocks.runs(name)]) for name in BENCHES}
         figures, curves = fit(results, 273.15 + float(os.environ.get("SIGNOFF_TEMP", "27")))
     except (blocks.BlockError, ModelError) as error:
         print(f"error: the model can't be made: {error}", file=sys.stderr)

@@ -86,6 +86,29 @@ def test_one_tone_quad_min_takes_the_lower_pair(tmp_path, offsets):
     assert found["quad_min"] == pytest.approx(1.4e-3 - 2e-4 * np.arange(1, len(back.LEVELS) + 1), abs=3e-6)
 
 
+def test_one_tone_reads_a_folder_for_each_level(tmp_path):
+    (tmp_path / "whole").mkdir()
+    whole = back.one_tone(one_tone_folder(tmp_path / "whole"))
+    folders = []
+    for level in back.LEVELS:
+        folder = tmp_path / f"one_tone_{level}"
+        folder.mkdir()
+        shutil.copy(tmp_path / "whole" / f"one_tone_{level}.dat", folder)
+        folders.append(folder)
+    split = back.one_tone(folders[::-1])
+    for name in ("emf", "isec", "vtank", "vout", "quad_min"):
+        assert split[name] == pytest.approx(whole[name])
+
+
+def test_one_tone_level_twice_fails(tmp_path):
+    (tmp_path / "first").mkdir()
+    first = one_tone_folder(tmp_path / "first")
+    (tmp_path / "second").mkdir()
+    shutil.copy(first / "one_tone_-20.dat", tmp_path / "second")
+    with pytest.raises(MeasurementError, match="there twice"):
+        back.one_tone([first, tmp_path / "second"])
+
+
 def test_one_tone_too_few_levels_fail(tmp_path):
     one_tone_folder(tmp_path)
     (tmp_path / "one_tone_-16.dat").unlink()

@@ -38,3 +38,24 @@ def test_simulate_refuses_missing_signoff_files(tmp_path):
 def test_scalars_of_a_result():
     found = dict(blocks.scalars({"gm": 0.03j, "nf_db": 2.9, "curve": np.array([1.0, -4.0])}))
     assert found == pytest.approx({"gm_mag": 0.03, "gm_deg": 90.0, "nf_db": 2.9, "curve_first": 1.0, "curve_last": 4.0})
+
+
+def test_a_level_runs_alone_in_its_own_deck(tmp_path):
+    bench = blocks.BENCHES / "one_tone.sp"
+    text = blocks.assemble(bench, "h", "c", "t", level=-20)
+    loops = [line.strip() for line in text.splitlines() if line.strip().startswith("foreach")]
+    assert loops == ["foreach level -20"]
+    assert blocks.runs("one_tone") == [("one_tone", -24), ("one_tone", -20), ("one_tone", -16)]
+    assert blocks.runs("front_end") == [("front_end", None)]
+
+
+def test_a_level_outside_the_list_or_a_deck_without_one_loop_fails(tmp_path):
+    with pytest.raises(blocks.BlockError, match="level -30 is not in its list"):
+        blocks.assemble(blocks.BENCHES / "one_tone.sp", "h", "c", "t", level=-30)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.control\nforeach level 1 2\nend\nforeach level 3\nend\n.endc\n")
+    with pytest.raises(blocks.BlockError, match="2 'foreach level' loops"):
+        blocks.assemble(deck, "h", "c", "t", level=1)
+    deck.write_text("* title\n.tran 1p 1n\n")
+    with pytest.raises(blocks.BlockError, match="0 'foreach level' loops"):
+        blocks.assemble(deck, "h", "c", "t", level=1)

@@ -168,7 +168,7 @@ which is the common point, with the decoupling's top plate straight under it. Th
 | `make dc CORNER=ss_cold` | prints the DC ladder at one corner, from a 2 us transient |
 | `make dc-doc` | regenerates `doc/dc_ladder.md` at tt and ss_cold |
 | `make crossings` | runs the tones, stability, cm_kick, s11, lna_noise, startup and model benches at the five range crossings into `doc/crossings.md` |
-| `make sweep` | single-tone compression from -40 to -20 dBm at the five corners, two tones from -40 to -20 dBm per tone at tt and ss_hot, and the model at the five corners, into `doc/compression.md` with the model's P1dB and curves beside the transistors' |
+| `make sweep` | single-tone compression from -40 to -16 dBm at the five corners, two tones from -40 to -20 dBm per tone at tt and ss_hot, and the model at the five corners, into `doc/compression.md` with the model's P1dB and curves beside the transistors' |
 | `make datasheet` | gain against RF frequency, S11 and LNA NF from 15 to 19.5 GHz, and the two-tone curves (from `make sweep` when its run is there), at tt, then the plots, the layout picture and the tables of `doc/datasheet.md` from the last `signoff run` in `build/signoff/mimix` |
 | `make mc` | 16 fixed-seed mismatch samples of the tones bench at tt into `doc/mismatch.md` |
 | `make settle` | the tones stimulus run to 30 ns at tt and ss_cold, comparing the 5 ns window with one at 17.5 ns, into `doc/settle.md` |

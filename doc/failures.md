@@ -257,4 +257,24 @@ block bench, so most of these were found there before the front end was put toge
   make test that took 169 minutes of CPU, because the model's block benches run three at a time
   beside signoff's own jobs and other jobs shared the machine. `make ci-cost-run` wraps ngspice so
   that each run writes its own CPU time beside it.
-
+- **Starved-sink fault nearly missed with in-situ curves.** With every stage's compression curve
+  starting at its level in the two-tone run, the planted starved-sink fault read -29.15 dBm at tt,
+  just under the -28 dBm limit, because the starved buffer already compresses at -40 dBm per tone
+  and a curve that starts there hides part of its knee. The IF buffer's curve now starts at its own
+  AC gain, from a bench that runs the buffer exactly as the front end does (its gain agrees within
+  0.01 dB at every corner), and the fault reads -36.1 dBm at tt.
+- **Block gains as the first point of every curve.** Starting the LNA's curve at its AC gain moved
+  the model's P1dB at tt from -20.4 to -21.4 dBm, away from the transistors' -20.3 dBm. The AC gm
+  with the LO static reads 0.25 to 0.64 dB above the LNA's gain in situ, and the fit took that as
+  compression. Only the IF buffer's curve starts at its block gain.
+- **In-situ fit stopped at ss_cold and ff_cold.** In situ the IF buffer's gain rises by 0.01 to
+  0.04 dB over the one-tone levels, and the rule that cut a curve at its least gain left one or two
+  levels, so the model stopped with an error. Levels past the least gain are now dropped only once
+  the gain has risen by more than 0.1 dB.
+- **A stage's own 1 dB point beyond its levels.** In situ the LNA compresses first, so the core's
+  and the IF buffer's own 1 dB points lie beyond the levels that reach them, and extrapolating gave
+  +9 dBm at ss_cold and nothing at ff_cold. The model prints a stage's own 1 dB point only where its
+  levels reach it, and the datasheet says "above the runs" otherwise.
+- **CPU of the same deck under load.** The same block deck took from 205 to 263 s of CPU at ss_cold
+  in two runs on a shared machine, so CPU comparisons are made between runs under similar load, and
+  the budget is judged on whole CI runs.
