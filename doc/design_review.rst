@@ -273,7 +273,7 @@ built yet, so each of these findings stays open until the work that builds them 
      - moderate
      - A budget kept run by run with extraction counted; high linearity judged in CI only where its
        currents move a figure.
-     - the fresh-clone CI's CPU time (see the row on CI cost above, still missed)
+     - the fresh-clone CI's CPU time (met for the four drawn cells: see the last table)
    * - The per-cell rows could not see what the layouts change: the LNA's locked corners move
        cap_cmim and Cbc together, and drawing ``mimix_bias`` would leave the bias loop bench on the
        schematic leaf.
@@ -281,3 +281,83 @@ built yet, so each of these findings stays open until the work that builds them 
      - ``lna.limits.toml`` adds the over-neutralizing crossing as a corner (built with the drawn
        LNA); the bias cell's drawn leaf is ``mimix_bias_loop`` (not drawn yet).
      - ``signoff/lna.toml``; ``bias_loop`` with the extracted leaf once it is drawn
+
+Review of the drawn front end and the plan for CI on two cores
+--------------------------------------------------------------
+
+The LNA, the IF buffer and the LO buffer had been drawn and put back, and the fresh-clone CI of
+4a5c9ab took 215 minutes of CPU, 34.7 minutes on 8 cores and 99.9 minutes pinned to two cores.
+Single tones runs were timed with each cell extracted alone, and the plan for cutting CI's cost was
+read against the netlists, the layout scripts, the model and the budgets. These findings went with
+the work that cut CI's cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 9 30 29
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The extraction holds one PSP instance for every drawn finger, 53 in the core and 53 in the
+       IF buffer where their schematics hold three each, so a tones run at tt took 104 s of CPU
+       with the cells extracted against 33 s on schematics.
+     - serious
+     - The core's sinks are four 11.8 um fingers each and its reference three 6.25 um fingers in
+       series, the IF sinks four 22.75 um fingers each and their reference one 6 um by 0.75 um
+       finger, with the interleaving, the end dummies and the reference between the sinks kept.
+       The extracted core holds 13 MOSFETs and the IF buffer 11. A tones run at tt now takes 32 s
+       extracted and 24 s on schematics.
+     - ``doc/ci_cost.md`` (one tones run at tt, before and after); DRC, LVS and the locked row of
+       every drawn cell
+   * - CI was too slow for a 2-core machine: 99.9 minutes pinned to two cores against CI's limit of
+       120, before the modes and the drawn bias add theirs.
+     - serious
+     - The wide fingers above, the model's block benches on their own blocks (five transients a
+       corner, the one-tone levels side by side), and the five configurations run side by side.
+       The fresh-clone ``.ci/run`` of 72973e1 took 94.4 minutes of CPU and 14.4 minutes on 8
+       cores, and 84.7 minutes of CPU and 44.1 minutes pinned to two cores.
+     - ``.ci/run`` in a fresh clone on 8 cores and pinned to two cores, in ``doc/ci_cost.md``
+   * - Every block bench of the model simulated the whole front end, and the core's
+       transimpedance was read from a run of the whole front end with RF applied, so
+       model_agreement tested only the LNA's gm and the IF buffer's gain.
+     - serious
+     - The LNA's gm comes from an AC run of the LNA with its coils, transformer and the quad on the
+       secondary, the core's transimpedance from one transient of the back end driven by an RF
+       current through the transformer, and the IF buffer's gain from an AC run across the tank.
+       Compression, IM3 and the LO residue are taken in situ from the whole front end. The model's
+       P1dB moved by up to 1 dB, toward the transistors' single-tone 1 dB point wherever the sweep
+       has one. @@SWEEP@@
+     - ``model``: ``model_agreement`` at every corner; ``tests/test_model.py`` (a stage's gain left
+       out or counted twice moves gain_error_db past 1 dB); ``make sweep``
+   * - Wider IF sink fingers raise the gate resistance of sinks whose gates carry the IF through
+       1 pF, and neither rfmode=0 nor the capacitance-only extraction shows it.
+     - serious
+     - Each IF sink finger is contacted at both ends with nine-cut vias. The drawn gate is 3.2 ohm
+       of poly and about 8 ohm of contacts and vias against 0.30 pF, a pole near 45 GHz, written
+       beside the device. With rfmode=1 the kit's card adds a fixed 40 ohm to every instance, which
+       puts the pole near 12 GHz and costs 2.3 dB of gain at tt on the new sinks and 2.6 dB on the
+       old ones. That stays open.
+     - ``make gate-pole`` (tones at tt on the schematic, rfmode 0 and 1); ``signoff/pending``
+       (``if_sink_gate_pole``)
+   * - With fewer fingers, "3 of 25 fingers" no longer said how starved the planted fault's sinks
+       were, and moving the fault off the model would leave no circuit fault on a model figure.
+     - serious
+     - The fault cuts the sink width to an eighth (four 2.845 um fingers) in the schematic and the
+       layout script alike, which leaves 0.17 mA a sink at tt, and stays on the model's P1dB.
+       In the CI run of 72973e1 the
+       faulted model reads -33.4 to -41.8 dBm at the five corners.
+     - ``[[fault]]`` entries of ``signoff/mimix.toml``; the layout faults of the core, the LNA and the
+       LO buffer by LVS
+   * - Sinks of wider fingers than their references make the mirror ratio rest on the model's width
+       effects, which move between corners.
+     - moderate
+     - The references were resized so that their width and length effects follow the sinks' (a
+       single 2 um or 4 um reference finger moved the ratio by 5 to 11 % between corners), and the
+       sinks trimmed. Every CT sink, LO tail and IF sink current lies within 1.3 % of the old row's
+       at the five corners, and every row was compared at the five corners.
+     - ``doc/ci_cost.md`` (sink currents from the dc bench, every row before and after)
+   * - ``doc/ci_cost.md`` named scratch folders of one machine for its runs.
+     - minor
+     - Each run is named by its commit and command in ``records/ci_cost.toml``.
+     - ``doc/ci_cost.md``

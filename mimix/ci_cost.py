@@ -195,8 +195,11 @@ def read_cost_doc(path):
     return benches, checks
 
 
-RUN_KEYS = ("name", "commit", "command", "cores", "wall_minutes", "cpu_minutes", "result")
-TONES_KEYS = ("netlists", "stage", "commit", "command", "cpu_seconds", "gain_db", "iip3_dbm")
+RUN_COLUMNS = (("Run", "name", "{}"), ("Commit", "commit", "{}"), ("Command", "command", "{}"), ("Cores", "cores", "{}"),
+               ("Wall minutes", "wall_minutes", "{:.1f}"), ("CPU minutes", "cpu_minutes", "{:.1f}"), ("Result", "result", "{}"))
+TONES_COLUMNS = (("Netlists", "netlists", "{}"), ("Stage", "stage", "{}"), ("Commit", "commit", "{}"),
+                 ("Command", "command", "{}"), ("CPU seconds", "cpu_seconds", "{:.1f}"), ("Gain (dB)", "gain_db", "{:.2f}"),
+                 ("IIP3 (dBm)", "iip3_dbm", "{:.2f}"))
 
 
 def read_runs(path):
@@ -209,26 +212,18 @@ def read_runs(path):
     runs, tones = found.get("run", []), found.get("tones", [])
     if not runs:
         raise CostError(f"{path}: no [[run]]")
-    for entry, keys in [(entry, RUN_KEYS) for entry in runs] + [(entry, TONES_KEYS) for entry in tones]:
-        missing = [key for key in keys if key not in entry]
+    for entry, columns in [(entry, RUN_COLUMNS) for entry in runs] + [(entry, TONES_COLUMNS) for entry in tones]:
+        missing = [key for _, key, _ in columns if key not in entry]
         if missing:
             raise CostError(f"{path}: an entry has no {', '.join(missing)}")
     return runs, tones
 
 
-def runs_table(runs):
-    lines = ["| Run | Commit | Command | Cores | Wall minutes | CPU minutes | Result |", "|---|---|---|---|---|---|---|"]
-    for run in runs:
-        lines.append(f"| {run['name']} | {run['commit']} | {run['command']} | {run['cores']} | {run['wall_minutes']:.1f} "
-                     f"| {run['cpu_minutes']:.1f} | {run['result']} |")
-    return lines
-
-
-def tones_table(tones):
-    lines = ["| Netlists | Stage | Commit | Command | CPU seconds | Gain (dB) | IIP3 (dBm) |", "|---|---|---|---|---|---|---|"]
-    for run in tones:
-        lines.append(f"| {run['netlists']} | {run['stage']} | {run['commit']} | {run['command']} | {run['cpu_seconds']:.1f} "
-                     f"| {run['gain_db']:.2f} | {run['iip3_dbm']:.2f} |")
+def entry_table(entries, columns):
+    """Markdown rows of the entries of a runs file, one column for each (heading, key, format)."""
+    lines = ["| " + " | ".join(heading for heading, _, _ in columns) + " |", "|" + "---|" * len(columns)]
+    for entry in entries:
+        lines.append("| " + " | ".join(form.format(entry[key]) for _, key, form in columns) + " |")
     return lines
 
 
@@ -342,9 +337,9 @@ def main(argv=None):
         lines = []
         if args.runs:
             runs, tones = read_runs(args.runs)
-            lines += ["## Whole runs", ""] + runs_table(runs) + [""]
+            lines += ["## Whole runs", ""] + entry_table(runs, RUN_COLUMNS) + [""]
             if tones:
-                lines += ["## One tones run at tt", ""] + tones_table(tones) + [""]
+                lines += ["## One tones run at tt", ""] + entry_table(tones, TONES_COLUMNS) + [""]
         if args.before or args.before_doc or args.after:
             if not (args.after and (args.before or args.before_doc)):
                 raise CostError("the run times need --after and one of --before and --before-doc")
