@@ -326,8 +326,11 @@ the work that cut CI's cost.
        secondary, the core's transimpedance from one transient of the back end driven by an RF
        current through the transformer, and the IF buffer's gain from an AC run across the tank.
        Compression, IM3 and the LO residue are taken in situ from the whole front end. The model's
-       P1dB moved by up to 1 dB, toward the transistors' single-tone 1 dB point wherever the sweep
-       has one. @@SWEEP@@
+       P1dB moved by +0.29, +0.84, +1.01, -0.05 and -0.04 dB at tt, ss_hot, ss_cold, ff_cold and
+       ff_hot on the circuit of 4a5c9ab. The single-tone sweep, which now reaches -16 dBm, puts the
+       transistors' 1 dB point at -20.5, -20.1, -21.2, -20.1 and -19.5 dBm at 72973e1, and the model
+       reads -20.5, -20.4, -21.7, -20.4 and -19.6 dBm, within 0.5 dB at every corner. The earlier
+       benches read -20.7 and -22.7 dBm at tt and ss_cold against -20.3 and -21.2 dBm.
      - ``model``: ``model_agreement`` at every corner; ``tests/test_model.py`` (a stage's gain left
        out or counted twice moves gain_error_db past 1 dB); ``make sweep``
    * - Wider IF sink fingers raise the gate resistance of sinks whose gates carry the IF through

@@ -8,11 +8,11 @@ signoff sim exited with 0 for one tone, 0 for two tones and 0 for the model.
 
 | Corner | Gain at -40 dBm (dB) | Input 1 dB point (dBm) | Peak LNA Vce at -28 dBm (V) | Least pair current at -28 dBm (mA) | Model P1dB (dBm) |
 |---|---|---|---|---|---|
-| tt | 19.61 | -20.3 | 1.147 | 0.269 | -20.7 |
-| ss_hot | 16.06 | beyond the sweep | 1.032 | 0.344 | -21.2 |
-| ss_cold | 19.94 | -21.2 | 1.177 | 0.130 | -22.7 |
-| ff_cold | 21.49 | beyond the sweep | 1.287 | 0.271 | -20.2 |
-| ff_hot | 18.43 | beyond the sweep | 1.141 | 0.483 | -19.3 |
+| tt | 19.63 | -20.5 | 1.146 | 0.363 | -20.5 |
+| ss_hot | 16.18 | -20.1 | 1.031 | 0.419 | -20.4 |
+| ss_cold | 20.12 | -21.2 | 1.177 | 0.240 | -21.7 |
+| ff_cold | 21.40 | -20.1 | 1.286 | 0.379 | -20.4 |
+| ff_hot | 18.33 | -19.5 | 1.140 | 0.546 | -19.6 |
 
 The lowest input 1 dB point is at ss_cold: -21.2 dBm.
 
@@ -22,39 +22,39 @@ The lowest input 1 dB point is at ss_cold: -21.2 dBm.
 
 | Input per tone (dBm) | IF out (dBm) | IM3 lower (dBc) | IM3 upper (dBc) | IM3 out (dBm) | IIP3 (dBm) | Model IF out (dBm) | Model IM3 out (dBm) |
 |---|---|---|---|---|---|---|---|
-| -40 | -20.40 | -65.66 | -63.97 | -84.38 | -8.01 | -20.01 | -85.34 |
-| -36 | -16.43 | -57.44 | -55.90 | -72.33 | -8.05 | -16.02 | -73.34 |
-| -32 | -12.49 | -48.09 | -46.60 | -59.09 | -8.70 | -12.05 | -61.34 |
-| -28 | -8.75 | -35.82 | -34.48 | -43.22 | -10.76 | -8.14 | -49.34 |
-| -24 | -5.77 | -23.82 | -23.03 | -28.80 | -12.49 | -4.41 | -37.34 |
-| -20 | -3.97 | -16.71 | -16.15 | -20.12 | -11.93 | -1.28 | -25.34 |
+| -40 | -20.38 | -66.23 | -63.71 | -84.09 | -8.14 | -20.06 | -85.97 |
+| -36 | -16.40 | -57.66 | -55.68 | -72.08 | -8.16 | -16.07 | -73.97 |
+| -32 | -12.47 | -48.08 | -46.30 | -58.76 | -8.85 | -12.10 | -61.97 |
+| -28 | -8.73 | -35.52 | -34.00 | -42.73 | -11.00 | -8.18 | -49.97 |
+| -24 | -5.79 | -23.66 | -22.69 | -28.48 | -12.66 | -4.45 | -37.97 |
+| -20 | -3.95 | -16.94 | -16.22 | -20.17 | -11.89 | -1.25 | -25.97 |
 
 ### ss_hot
 
 | Input per tone (dBm) | IF out (dBm) | IM3 lower (dBc) | IM3 upper (dBc) | IM3 out (dBm) | IIP3 (dBm) | Model IF out (dBm) | Model IM3 out (dBm) |
 |---|---|---|---|---|---|---|---|
-| -40 | -23.95 | -61.26 | -61.01 | -84.97 | -9.49 | -23.35 | -84.37 |
-| -36 | -19.99 | -53.05 | -53.05 | -73.04 | -9.47 | -19.37 | -72.37 |
-| -32 | -16.08 | -44.77 | -44.73 | -60.81 | -9.64 | -15.43 | -60.37 |
-| -28 | -12.34 | -35.71 | -35.64 | -47.98 | -10.18 | -11.56 | -48.37 |
-| -24 | -9.12 | -25.86 | -25.84 | -34.96 | -11.08 | -7.88 | -36.37 |
-| -20 | -7.00 | -18.08 | -18.17 | -25.08 | -10.96 | -4.61 | -24.37 |
+| -40 | -23.83 | -61.60 | -61.02 | -84.85 | -9.49 | -23.33 | -84.68 |
+| -36 | -19.87 | -52.93 | -52.73 | -72.60 | -9.64 | -19.34 | -72.68 |
+| -32 | -15.97 | -44.51 | -44.32 | -60.29 | -9.84 | -15.39 | -60.68 |
+| -28 | -12.24 | -35.42 | -35.20 | -47.43 | -10.40 | -11.49 | -48.68 |
+| -24 | -9.05 | -25.64 | -25.46 | -34.51 | -11.27 | -7.77 | -36.68 |
+| -20 | -6.94 | -18.11 | -18.04 | -24.98 | -10.98 | -4.41 | -24.68 |
 
-At tt the model's IIP3 is -7.33 dBm, against -8.01 dBm on transistors at -40 dBm per tone.
-At ss_hot the model's IIP3 is -9.49 dBm, against -9.49 dBm on transistors at -40 dBm per tone.
+At tt the model's IIP3 is -7.05 dBm, against -8.14 dBm on transistors at -40 dBm per tone.
+At ss_hot the model's IIP3 is -9.32 dBm, against -9.49 dBm on transistors at -40 dBm per tone.
 The lowest IIP3 at -40 dBm per tone is at ss_hot: -9.49 dBm.
 
 ## Verdicts of signoff
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain of one 17.2 GHz tone, against its available power | no limit | 19.607 | dB | tt pin_dbm=-40 | 15.089 | 21.492 | measured on the schematic (stretch) |
-| Peak Vce of the LNA devices over the window | no limit | 1.1196 | V | tt pin_dbm=-40 | 1.0064 | 1.3337 | measured on the schematic (stretch) |
-| Least current in either switching pair over the window | no limit | 0.75196 | mA | tt pin_dbm=-40 | -1.5218 | 1.0081 | measured on the schematic (stretch) |
+| Conversion gain of one 17.2 GHz tone, against its available power | no limit | 19.634 | dB | tt pin_dbm=-40 | 13.376 | 21.4 | measured on the schematic (stretch) |
+| Peak Vce of the LNA devices over the window | no limit | 1.1191 | V | tt pin_dbm=-40 | 1.006 | 1.4656 | measured on the schematic (stretch) |
+| Least current in either switching pair over the window | no limit | 0.84899 | mA | tt pin_dbm=-40 | -2.9276 | 1.0753 | measured on the schematic (stretch) |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IF output power of the 17.20 GHz tone into 100 ohm, against the power per tone | no limit | -20.403 | dBm | tt pin_dbm=-40 | -23.952 | -3.9736 | measured on the schematic (stretch) |
-| IM3 at 2 f1 - f2 against the 17.20 GHz tone at the IF | no limit | -65.664 | dBc | tt pin_dbm=-40 | -65.664 | -16.711 | measured on the schematic (stretch) |
-| IM3 at 2 f2 - f1 against the 17.28 GHz tone at the IF | no limit | -63.972 | dBc | tt pin_dbm=-40 | -63.972 | -16.148 | measured on the schematic (stretch) |
-| Input IP3 extrapolated from each level, worse side | no limit | -8.0138 | dBm | tt pin_dbm=-40 | -12.486 | -8.0138 | measured on the schematic (stretch) |
+| IF output power of the 17.20 GHz tone into 100 ohm, against the power per tone | no limit | -20.375 | dBm | tt pin_dbm=-40 | -23.832 | -3.9473 | measured on the schematic (stretch) |
+| IM3 at 2 f1 - f2 against the 17.20 GHz tone at the IF | no limit | -66.232 | dBc | tt pin_dbm=-40 | -66.232 | -16.943 | measured on the schematic (stretch) |
+| IM3 at 2 f2 - f1 against the 17.28 GHz tone at the IF | no limit | -63.713 | dBc | tt pin_dbm=-40 | -63.713 | -16.219 | measured on the schematic (stretch) |
+| Input IP3 extrapolated from each level, worse side | no limit | -8.1435 | dBm | tt pin_dbm=-40 | -12.657 | -8.1435 | measured on the schematic (stretch) |

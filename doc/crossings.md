@@ -5,44 +5,44 @@ signoff sim exited with 0.
 
 | Row | Unit | ff_lowv_hot | ss_highv_cold | tt_capwcs_hbtbcs | tt_capbcs_hbtwcs | ss_hot_capbcs |
 |---|---|---|---|---|---|---|
-| conversion_gain_typical | dB | 18.13 | 20.29 | 20.93 | 17.94 | 15.85 |
-| conversion_gain | dB | 18.13 | 20.29 | 20.93 | 17.94 | 15.85 |
-| iip3 | dBm | -7.594 | -8.779 | -10.08 | -7.005 | -8.316 |
-| iip3_stretch | dBm | -7.594 | -8.779 | -10.08 | -7.005 | -8.316 |
-| p1db | dBm | -19.55 | -22.52 | -22.6 | -18.89 | -19.59 |
-| s11 | dB | -16.22 | -13.68 | -13.08 | -14.19 | -14.04 |
-| lna_nf | dB | 3.239 | 2.729 | 2.591 | 3.353 | 3.671 |
-| cascade_nf | dB | 5.67 | 5.266 | 4.644 | 6.171 | 6.724 |
-| power | mW | 24.58 | 20.55 | 22.02 | 21.68 | 19.6 |
-| model_agreement | dB | 0.2681 | 0.6347 | 0.3439 | 0.4566 | 0.4658 |
+| conversion_gain_typical | dB | 18.04 | 20.46 | 21.07 | 17.86 | 15.75 |
+| conversion_gain | dB | 18.04 | 20.46 | 21.07 | 17.86 | 15.75 |
+| iip3 | dBm | -7.302 | -8.805 | -10.14 | -6.921 | -8.206 |
+| iip3_stretch | dBm | -7.302 | -8.805 | -10.14 | -6.921 | -8.206 |
+| p1db | dBm | -19.73 | -21.61 | -22.25 | -18.57 | -19.04 |
+| s11 | dB | -16.24 | -13.67 | -13.08 | -14.19 | -14.05 |
+| lna_nf | dB | 3.229 | 2.738 | 2.594 | 3.357 | 3.666 |
+| cascade_nf | dB | 5.658 | 5.316 | 4.67 | 6.199 | 6.743 |
+| power | mW | 24.45 | 20.61 | 22.06 | 21.72 | 19.57 |
+| model_agreement | dB | 0.2477 | 0.5142 | 0.2531 | 0.4008 | 0.4008 |
 | lna_stability |  | 1.134 | 1.091 | 1.113 | 1.106 | 1.13 |
-| startup | mA | 16.7 | 12.69 | 14.5 | 14.28 | 13.34 |
-| bias_current | mA | 0.451 | 0.3248 | 0.3752 | 0.3831 | 0.3756 |
-| lna_stability_cm |  | 1.608 | 1.498 | 1.524 | 1.575 | 1.84 |
-| cm_kick_settle | ns | 0.336 | 0.401 | 0.347 | 0.345 | 0.342 |
-| lna_vce_peak | V | 0.9863 | 1.299 | 1.116 | 1.143 | 1.017 |
-| if_output | dBm | -21.87 | -19.71 | -19.07 | -22.06 | -24.15 |
-| quad_current_min | mA | 0.7744 | 0.4521 | 0.5267 | 0.6423 | 0.6017 |
+| startup | mA | 16.62 | 12.73 | 14.52 | 14.3 | 13.31 |
+| bias_current | mA | 0.4512 | 0.325 | 0.3754 | 0.3833 | 0.3758 |
+| lna_stability_cm |  | 1.613 | 1.489 | 1.518 | 1.57 | 1.84 |
+| cm_kick_settle | ns | 0.329 | 0.392 | 0.339 | 0.338 | 0.335 |
+| lna_vce_peak | V | 0.9857 | 1.298 | 1.116 | 1.142 | 1.017 |
+| if_output | dBm | -21.96 | -19.54 | -18.93 | -22.14 | -24.25 |
+| quad_current_min | mA | 0.8415 | 0.5614 | 0.6213 | 0.7378 | 0.6738 |
 
 ## Verdicts of signoff
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain 17.20 to 3.44 GHz into 100 ohm, typical corner (transistors) | at least 14 | 15.848 | dB | ss_hot_capbcs | 15.848 | 20.931 | met on the schematic |
-| Conversion gain 17.20 to 3.44 GHz into 100 ohm (transistors, extracted core) | at least 14 | 15.848 | dB | ss_hot_capbcs | 15.848 | 20.931 | met on the schematic |
-| Input IP3, tones at 17.20 and 17.28 GHz, -40 dBm each (transistors) | at least -18 | -10.081 | dBm | tt_capwcs_hbtbcs | -10.081 | -7.0053 | met on the schematic |
-| Input IP3, stretch goal | at least -14 | -10.081 | dBm | tt_capwcs_hbtbcs | -10.081 | -7.0053 | met on the schematic (stretch) |
-| Input 1 dB compression point (model) | at least -28 | -22.599 | dBm | tt_capwcs_hbtbcs | -22.599 | -18.885 | met on the schematic |
-| Worst differential S11 from 17.00 to 17.35 GHz, bond wires included (schematic) | at most -10 | -13.085 | dB | tt_capwcs_hbtbcs | -16.218 | -13.085 | met on the schematic |
-| LNA noise figure at 17.2 GHz from .noise, 290 K source (schematic) | at most 4.5 | 3.6709 | dB | ss_hot_capbcs | 2.5905 | 3.6709 | met on the schematic |
-| Cascade SSB noise figure, estimate from the model | at most 7 | 6.7238 | dB | ss_hot_capbcs | 4.6441 | 6.7238 | met on the schematic (stretch) |
-| Supply power with the LO applied, typical corner | at most 43.5 | 24.582 | mW | ff_lowv_hot | 19.6 | 24.582 | met on the schematic |
-| Model against transistors on conversion gain, magnitude of the difference | at most 1 | 0.63466 | dB | ss_highv_cold | 0.26812 | 0.63466 | met on the schematic |
+| Conversion gain 17.20 to 3.44 GHz into 100 ohm, typical corner (transistors) | at least 14 | 15.752 | dB | ss_hot_capbcs | 15.752 | 21.074 | met on the schematic |
+| Conversion gain 17.20 to 3.44 GHz into 100 ohm (transistors, extracted core) | at least 14 | 15.752 | dB | ss_hot_capbcs | 15.752 | 21.074 | met on the schematic |
+| Input IP3, tones at 17.20 and 17.28 GHz, -40 dBm each (transistors) | at least -18 | -10.142 | dBm | tt_capwcs_hbtbcs | -10.142 | -6.9213 | met on the schematic |
+| Input IP3, stretch goal | at least -14 | -10.142 | dBm | tt_capwcs_hbtbcs | -10.142 | -6.9213 | met on the schematic (stretch) |
+| Input 1 dB compression point (model) | at least -28 | -22.245 | dBm | tt_capwcs_hbtbcs | -22.245 | -18.566 | met on the schematic |
+| Worst differential S11 from 17.00 to 17.35 GHz, bond wires included (schematic) | at most -10 | -13.084 | dB | tt_capwcs_hbtbcs | -16.24 | -13.084 | met on the schematic |
+| LNA noise figure at 17.2 GHz from .noise, 290 K source (schematic) | at most 4.5 | 3.6661 | dB | ss_hot_capbcs | 2.5935 | 3.6661 | met on the schematic |
+| Cascade SSB noise figure, estimate from the model | at most 7 | 6.7434 | dB | ss_hot_capbcs | 4.67 | 6.7434 | met on the schematic (stretch) |
+| Supply power with the LO applied, typical corner | at most 43.5 | 24.451 | mW | ff_lowv_hot | 19.569 | 24.451 | met on the schematic |
+| Model against transistors on conversion gain, magnitude of the difference | at most 1 | 0.51417 | dB | ss_highv_cold | 0.24766 | 0.51417 | met on the schematic |
 | Least Edwards-Sinsky mu, differential mode, 1 to 60 GHz, of the LNA two-port from the RF pins (bond wires included) to the transformer secondary | at least 1 | 1.0915 |  | ss_highv_cold | 1.0915 | 1.1337 | met on the schematic |
-| Supply current after a 10 us supply ramp from 0 V, LO and RF off (half the 14.5 mA budget or more) | at least 7.25 | 12.694 | mA | ss_highv_cold | 12.694 | 16.703 | met on the schematic |
-| Supply current of the bias cell alone, with the LO applied | at most 0.5 | 0.45097 | mA | ff_lowv_hot | 0.32484 | 0.45097 | met on the schematic |
-| Least Edwards-Sinsky mu, common mode, 1 to 60 GHz, from the RF pins tied together (25 ohm) to the secondary's centre tap (50 ohm), with the sink, quad and LO pair attached, VCC through its bond wire, and the LO static at its zero crossing and at its peak | at least 1 | 1.4979 |  | ss_highv_cold | 1.4979 | 1.8397 | met on the schematic |
-| Time for the common-mode ringing at CT and at the IF tank's midpoint to fall 20 dB below its peak after a 0.3 mA, 40 ps kick into CT, worse LO state. A ring near 20 GHz reaches 0.5 ns at a Q near 14, and a ring that outlasts the run fails | at most 0.5 | 0.401 | ns | ss_highv_cold | 0.336 | 0.401 | met on the schematic |
-| Highest collector-emitter voltage of Q1/Q2 over the 5 to 17.5 ns window of the tones run, against the npn13G2 BVCEO of 1.4 V minimum | at most 1.35 | 1.2985 | V | ss_highv_cold | 0.98632 | 1.2985 | met on the schematic |
-| IF output power of the 3.44 GHz tone into 100 ohm, for -40 dBm in | no limit | -21.868 | dBm | ff_lowv_hot | -24.152 | -19.069 | measured on the schematic (stretch) |
-| Least current in either switching pair over the window | no limit | 0.77436 | mA | ff_lowv_hot | 0.45214 | 0.77436 | measured on the schematic (stretch) |
+| Supply current after a 10 us supply ramp from 0 V, LO and RF off (half the 14.5 mA budget or more) | at least 7.25 | 12.731 | mA | ss_highv_cold | 12.731 | 16.619 | met on the schematic |
+| Supply current of the bias cell alone, with the LO applied | at most 0.5 | 0.45117 | mA | ff_lowv_hot | 0.32504 | 0.45117 | met on the schematic |
+| Least Edwards-Sinsky mu, common mode, 1 to 60 GHz, from the RF pins tied together (25 ohm) to the secondary's centre tap (50 ohm), with the sink, quad and LO pair attached, VCC through its bond wire, and the LO static at its zero crossing and at its peak | at least 1 | 1.4892 |  | ss_highv_cold | 1.4892 | 1.8397 | met on the schematic |
+| Time for the common-mode ringing at CT and at the IF tank's midpoint to fall 20 dB below its peak after a 0.3 mA, 40 ps kick into CT, worse LO state. A ring near 20 GHz reaches 0.5 ns at a Q near 14, and a ring that outlasts the run fails | at most 0.5 | 0.392 | ns | ss_highv_cold | 0.329 | 0.392 | met on the schematic |
+| Highest collector-emitter voltage of Q1/Q2 over the 5 to 17.5 ns window of the tones run, against the npn13G2 BVCEO of 1.4 V minimum | at most 1.35 | 1.2982 | V | ss_highv_cold | 0.98573 | 1.2982 | met on the schematic |
+| IF output power of the 3.44 GHz tone into 100 ohm, for -40 dBm in | no limit | -21.961 | dBm | ff_lowv_hot | -24.248 | -18.926 | measured on the schematic (stretch) |
+| Least current in either switching pair over the window | no limit | 0.84151 | mA | ff_lowv_hot | 0.56135 | 0.84151 | measured on the schematic (stretch) |

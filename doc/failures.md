@@ -278,3 +278,15 @@ block bench, so most of these were found there before the front end was put toge
 - **CPU of the same deck under load.** The same block deck took from 205 to 263 s of CPU at ss_cold
   in two runs on a shared machine, so CPU comparisons are made between runs under similar load, and
   the budget is judged on whole CI runs.
+- **One-tone levels in one run.** The first fresh-clone `.ci/run` after the cuts (1626808) took
+  15.8 minutes on 8 cores and 97.6 minutes of CPU. Its fault phase waited on the model's one-tone
+  bench, which ran its three levels one after the other in a single ngspice run while cores stood
+  idle. Each level now runs as an ngspice run of its own, side by side in the model's pool, and the
+  same run of 72973e1 took 14.4 minutes and 94.4 minutes of CPU.
+
+## CI
+
+- **Configurations one after the other.** `make test` ran `signoff run` on the five configurations
+  in turn, and each of the four cell configurations has only five transients, so most of an 8-core
+  machine stood idle for several minutes while each ran. They now run side by side, each on every
+  core, and their logs are printed in order once all have ended.

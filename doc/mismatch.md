@@ -5,38 +5,38 @@ signoff sim exited with 0.
 
 | Sample | mc_gain (dB) | mc_iip3 (dBm) | mc_power (mW) |
 |---|---|---|---|
-| 1 | 19.860 | -7.660 | 22.096 |
-| 2 | 19.238 | -7.922 | 20.931 |
-| 3 | 19.453 | -8.100 | 21.648 |
-| 4 | 19.393 | -7.875 | 20.655 |
-| 5 | 19.715 | -8.074 | 22.206 |
-| 6 | 19.704 | -7.782 | 22.102 |
-| 7 | 19.437 | -8.379 | 22.043 |
-| 8 | 19.431 | -8.016 | 21.559 |
-| 9 | 19.451 | -8.554 | 21.616 |
-| 10 | 20.033 | -7.804 | 22.363 |
-| 11 | 19.647 | -7.754 | 21.461 |
-| 12 | 19.601 | -7.557 | 21.142 |
-| 13 | 19.231 | -8.609 | 22.118 |
-| 14 | 19.224 | -8.400 | 21.142 |
-| 15 | 19.197 | -8.157 | 21.288 |
-| 16 | 20.116 | -7.425 | 22.362 |
-| mean | 19.546 | -8.004 | 21.671 |
-| sigma | 0.285 | 0.350 | 0.535 |
+| 1 | 19.996 | -8.076 | 22.184 |
+| 2 | 19.838 | -7.557 | 22.195 |
+| 3 | 19.653 | -7.746 | 21.627 |
+| 4 | 20.192 | -7.494 | 22.288 |
+| 5 | 19.883 | -8.584 | 22.761 |
+| 6 | 19.615 | -8.268 | 21.785 |
+| 7 | 19.573 | -7.613 | 22.425 |
+| 8 | 19.985 | -7.950 | 22.670 |
+| 9 | 19.765 | -7.888 | 22.617 |
+| 10 | 19.694 | -8.132 | 21.945 |
+| 11 | 19.576 | -7.877 | 21.332 |
+| 12 | 20.060 | -7.840 | 22.011 |
+| 13 | 19.267 | -8.164 | 22.404 |
+| 14 | 19.547 | -8.541 | 22.231 |
+| 15 | 19.501 | -8.136 | 22.330 |
+| 16 | 19.806 | -7.907 | 21.786 |
+| mean | 19.747 | -7.986 | 22.162 |
+| sigma | 0.240 | 0.317 | 0.394 |
 
 ## Verdicts of signoff
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain 17.20 to 3.44 GHz into 100 ohm, typical corner (transistors) | at least 14 | 19.597 | dB | tt | 19.597 | 19.597 | met on the schematic |
-| Conversion gain 17.20 to 3.44 GHz into 100 ohm (transistors, extracted core) | at least 14 | 19.597 | dB | tt | 19.597 | 19.597 | met on the schematic |
-| Input IP3, tones at 17.20 and 17.28 GHz, -40 dBm each (transistors) | at least -18 | -8.0138 | dBm | tt | -8.0138 | -8.0138 | met on the schematic |
-| Input IP3, stretch goal | at least -14 | -8.0138 | dBm | tt | -8.0138 | -8.0138 | met on the schematic (stretch) |
-| Supply power with the LO applied, typical corner | at most 43.5 | 21.827 | mW | tt | 21.827 | 21.827 | met on the schematic |
-| Supply current of the bias cell alone, with the LO applied | at most 0.5 | 0.37841 | mA | tt | 0.37841 | 0.37841 | met on the schematic |
-| Highest collector-emitter voltage of Q1/Q2 over the 5 to 17.5 ns window of the tones run, against the npn13G2 BVCEO of 1.4 V minimum | at most 1.35 | 1.13 | V | tt | 1.13 | 1.13 | met on the schematic |
-| IF output power of the 3.44 GHz tone into 100 ohm, for -40 dBm in | no limit | -20.403 | dBm | tt | -20.403 | -20.403 | measured on the schematic (stretch) |
-| Least current in either switching pair over the window | no limit | 0.58279 | mA | tt | 0.58279 | 0.58279 | measured on the schematic (stretch) |
-| Conversion gain, one value a sample | no limit | 19.86 | dB | tt sample 1 | 19.197 | 20.116 | measured on the schematic (stretch) |
-| Input IP3, one value a sample | no limit | -7.6605 | dBm | tt sample 1 | -8.6094 | -7.4251 | measured on the schematic (stretch) |
-| Supply power, one value a sample | no limit | 22.096 | mW | tt sample 1 | 20.655 | 22.363 | measured on the schematic (stretch) |
+| Conversion gain 17.20 to 3.44 GHz into 100 ohm, typical corner (transistors) | at least 14 | 19.625 | dB | tt | 19.625 | 19.625 | met on the schematic |
+| Conversion gain 17.20 to 3.44 GHz into 100 ohm (transistors, extracted core) | at least 14 | 19.625 | dB | tt | 19.625 | 19.625 | met on the schematic |
+| Input IP3, tones at 17.20 and 17.28 GHz, -40 dBm each (transistors) | at least -18 | -8.1435 | dBm | tt | -8.1435 | -8.1435 | met on the schematic |
+| Input IP3, stretch goal | at least -14 | -8.1435 | dBm | tt | -8.1435 | -8.1435 | met on the schematic (stretch) |
+| Supply power with the LO applied, typical corner | at most 43.5 | 21.866 | mW | tt | 21.866 | 21.866 | met on the schematic |
+| Supply current of the bias cell alone, with the LO applied | at most 0.5 | 0.37861 | mA | tt | 0.37861 | 0.37861 | met on the schematic |
+| Highest collector-emitter voltage of Q1/Q2 over the 5 to 17.5 ns window of the tones run, against the npn13G2 BVCEO of 1.4 V minimum | at most 1.35 | 1.1296 | V | tt | 1.1296 | 1.1296 | met on the schematic |
+| IF output power of the 3.44 GHz tone into 100 ohm, for -40 dBm in | no limit | -20.375 | dBm | tt | -20.375 | -20.375 | measured on the schematic (stretch) |
+| Least current in either switching pair over the window | no limit | 0.68229 | mA | tt | 0.68229 | 0.68229 | measured on the schematic (stretch) |
+| Conversion gain, one value a sample | no limit | 19.996 | dB | tt sample 1 | 19.267 | 20.192 | measured on the schematic (stretch) |
+| Input IP3, one value a sample | no limit | -8.0763 | dBm | tt sample 1 | -8.5843 | -7.4935 | measured on the schematic (stretch) |
+| Supply power, one value a sample | no limit | 22.184 | mW | tt sample 1 | 21.332 | 22.761 | measured on the schematic (stretch) |
