@@ -347,9 +347,8 @@ the work that cut CI's cost.
        were, and moving the fault off the model would leave no circuit fault on a model figure.
      - serious
      - The fault cuts the sink width to an eighth (four 2.845 um fingers) in the schematic and the
-       layout script alike, which leaves 0.17 mA a sink at tt, and stays on the model's P1dB.
-       In the CI run of 72973e1 the
-       faulted model reads -33.4 to -41.8 dBm at the five corners.
+       layout script alike, which leaves 0.17 mA a sink at tt, and stays on the model's P1dB. In the
+       CI run of 72973e1 the faulted model reads -33.4 to -41.8 dBm at the five corners.
      - ``[[fault]]`` entries of ``signoff/mimix.toml``; the layout faults of the core, the LNA and the
        LO buffer by LVS
    * - Sinks of wider fingers than their references make the mirror ratio rest on the model's width
