@@ -170,7 +170,7 @@ which is the common point, with the decoupling's top plate straight under it. Th
 | Command | What it does |
 |---|---|
 | `make typ` | builds the layouts, runs the tones bench at typical with every drawn cell extracted, and prints the conversion gain and the IF output power |
-| `make test` | the unit tests, then `signoff run` whole on every configuration in `signoff/` (`mimix.toml` first), then the pending list |
+| `make test` | the unit tests, then `signoff run` whole on every configuration in `signoff/`, all side by side with their logs printed in order (`mimix.toml` first), then the pending list |
 | `make dc CORNER=ss_cold` | prints the DC ladder at one corner, from a 2 us transient |
 | `make dc-doc` | regenerates `doc/dc_ladder.md` at tt and ss_cold |
 | `make crossings` | runs the tones, stability, cm_kick, s11, lna_noise, startup and model benches at the five range crossings into `doc/crossings.md` |
@@ -213,6 +213,6 @@ The configurations run side by side, and `doc/ci_cost.md` has each bench's CPU b
 | `mimix/` | coherent single-bin DFT, bench figures, the block benches' runner and readers, the cascade model, DC ladder, record tables, the settling check, the datasheet plots and tables, the Touchstone views and the CI cost table |
 | `layout/` | one KLayout script for each drawn cell, their shared drawing helpers, and the picture script |
 | `signoff/` | the configurations, the locked limits copies and the pending list |
-| `records/` | configurations for the runs kept outside CI (crossings, compression and two tones, mismatch, settling, datasheet curves, the IF sinks' gate resistance) |
+| `records/` | configurations for the runs kept outside CI (crossings, compression and two tones, mismatch, settling, datasheet curves, the IF sinks' gate resistance), and the CI runs that `doc/ci_cost.md` names |
 | `tests/` | pytest, test cases, and the planted faults |
 | `doc/` | the datasheet with its plots and their data, design review, DC ladder, records, image rejection, CI cost, failure notes, layout pictures |
