@@ -8,7 +8,7 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-from . import records
+from . import ladder, records
 from .waveform import MeasurementError
 
 # figures compared between an old and a new deck, as rows of values.csv or as the benches print
@@ -240,11 +240,11 @@ def dc_currents(folder):
         raise CostError(f"{folder}: no corner's run.log")
     found = {}
     for log in logs:
-        printed = {match.group(1): float(match.group(2)) for match in map(PRINTED.fullmatch, log.read_text(errors="replace").splitlines())
-                   if match}
+        try:
+            printed = ladder.read_values(log)
+        except MeasurementError as error:
+            raise CostError(str(error)) from None
         for name, _ in SINKS:
-            if name not in printed:
-                raise CostError(f"{log}: no {name}")
             found[(log.parent.name, name)] = printed[name]
     return found
 

@@ -3,7 +3,7 @@ import os
 
 import pytest
 
-from mimix import ci_cost
+from mimix import ci_cost, ladder
 
 
 def deck_run(folder, seconds, cpu=None):
@@ -168,7 +168,9 @@ def test_a_run_without_its_commit_fails(tmp_path):
 def dc_folder(root, corner, ct_sink):
     folder = root / corner
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text(f"ct_sink_ma = {ct_sink}\nlo_tail_ma = 2.9\nef_sink_p_ma = 2.0\nef_sink_n_ma = 2.0\n")
+    values = {name: 1.0 for name, _, _ in ladder.ROWS}
+    values.update(ct_sink_ma=ct_sink, lo_tail_ma=2.9, ef_sink_p_ma=2.0, ef_sink_n_ma=2.0)
+    (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
     return root
 
 
@@ -186,7 +188,7 @@ def test_a_dc_log_without_a_sink_fails(tmp_path):
     before = dc_folder(tmp_path / "before", "tt", 3.0)
     (tmp_path / "after" / "tt").mkdir(parents=True)
     (tmp_path / "after" / "tt" / "run.log").write_text("ct_sink_ma = 3.0\n")
-    with pytest.raises(ci_cost.CostError, match="no lo_tail_ma"):
+    with pytest.raises(ci_cost.CostError, match="no value for .*lo_tail_ma"):
         ci_cost.currents_table(before, tmp_path / "after")
 
 
