@@ -1,5 +1,6 @@
 * Bias feedback loops: loop gain by Tian's method
 .include ../blocks/mimix.spice
+.include common/modes.sp
 .include common/rf_pins.sp
 
 * The IP is rebuilt twice around its bias cell. The first copy opens the beta helper between its
@@ -13,8 +14,8 @@ Rsn rfn_src 0 50
 Rlop lop 0 50
 Rlon lon 0 50
 Xfront rfp rfn ea eb ct vb vcc 0 mimix_front
-Xback ea eb ct lop lon ifp ifn iref irefif vlocm vcc 0 mimix_back
-Xbias vb rb ba ba iref irefif vlocm vcc 0 mimix_bias_loop
+Xback ea eb ct lop lon ifp ifn iref irefct irefif vlocm vcc 0 mimix_back
+Xbias vb rb ba ba iref irefct irefif vlocm enbl hlin vcc 0 mimix_bias_loop
 Xwvb vb 0 cparasitic c=10f
 Rload ifp ifn 100
 
@@ -23,8 +24,8 @@ Rsn2 rfn2 0 50
 Rlop2 lop2 0 50
 Rlon2 lon2 0 50
 Xfront2 rfp2 rfn2 ea2 eb2 ct2 vb2 vcc 0 mimix_front
-Xback2 ea2 eb2 ct2 lop2 lon2 ifp2 ifn2 iref2 irefif2 vlocm2 vcc 0 mimix_back
-Xbias2 vb2 vb2 ba2 bq2 iref2 irefif2 vlocm2 vcc 0 mimix_bias_loop
+Xback2 ea2 eb2 ct2 lop2 lon2 ifp2 ifn2 iref2 irefct2 irefif2 vlocm2 vcc 0 mimix_back
+Xbias2 vb2 vb2 ba2 bq2 iref2 irefct2 irefif2 vlocm2 enbl hlin vcc 0 mimix_bias_loop
 Xwvb2 vb2 0 cparasitic c=10f
 Rload2 ifp2 ifn2 100
 

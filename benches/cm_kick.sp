@@ -1,11 +1,12 @@
 * Common-mode kick into the secondary's centre tap
 .include ../blocks/mimix.spice
+.include common/modes.sp
 .include common/cm_front.sp
 
 * Two copies of the front end, with the LO static at its zero crossing and at its peak
 .param vlo = {sqrt(8*100*1e-3)/2}
-Xcross cross_p cross_n mimix_cm_front hold=0
-Xswitch switch_p switch_n mimix_cm_front hold={vlo/100}
+Xcross cross_p cross_n enbl hlin mimix_cm_front hold=0
+Xswitch switch_p switch_n enbl hlin mimix_cm_front hold={vlo/100}
 Rcp cross_p 0 50
 Rcn cross_n 0 50
 Rsp switch_p 0 50

@@ -1,5 +1,6 @@
 * MIMIX DC ladder, settled values with the LO at its zero crossing
 .include ../blocks/mimix.spice
+.include common/modes.sp
 .include common/supply.sp
 .include common/rf_pins.sp
 
@@ -7,7 +8,7 @@ Rsp rfp_src 0 50
 Rsn rfn_src 0 50
 Rlop lop 0 50
 Rlon lon 0 50
-Xdut rfp rfn lop lon ifp ifn vcc 0 mimix
+Xdut rfp rfn lop lon ifp ifn enbl hlin vcc 0 mimix
 Rload ifp ifn 100
 
 .tran 1n 2u

@@ -1,11 +1,12 @@
 * MIMIX conversion gain, two tones at 17.20 and 17.28 GHz on a 2 ps step
 .include ../blocks/mimix.spice
+.include common/modes.sp
 .include common/supply.sp
 .include common/lo.sp
 .include common/rf_pins.sp
 .include common/two_tones.sp
 
-Xdut rfp rfn lop lon ifp ifn vcc 0 mimix
+Xdut rfp rfn lop lon ifp ifn enbl hlin vcc 0 mimix
 Rload ifp ifn 100
 
 * The tones deck's run on a 2 ps step, for the rows that read the gain alone. Against 1 ps the gain

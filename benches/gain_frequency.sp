@@ -1,5 +1,6 @@
 * MIMIX conversion gain against RF frequency
 .include ../blocks/mimix.spice
+.include common/modes.sp
 .include common/supply.sp
 .include common/lo.sp
 .include common/rf_pins.sp
@@ -13,7 +14,7 @@ Vrfn rfn_e 0 sin(0 {-vtone} {rf_mhz*1e6})
 Rsp rfp_e rfp_src 50
 Rsn rfn_e rfn_src 50
 
-Xdut rfp rfn lop lon ifp ifn vcc 0 mimix
+Xdut rfp rfn lop lon ifp ifn enbl hlin vcc 0 mimix
 Rload ifp ifn 100
 
 .tran 1p 17.5n 0 1p

@@ -1,5 +1,6 @@
 * MIMIX LO leakage to the RF pins
 .include ../blocks/mimix.spice
+.include common/modes.sp
 .include common/supply.sp
 .include common/lo.sp
 .include common/rf_pins.sp
@@ -8,7 +9,7 @@
 Rsp rfp_src 0 50
 Rsn rfn_src 0 50
 
-Xdut rfp rfn lop lon ifp ifn vcc 0 mimix
+Xdut rfp rfn lop lon ifp ifn enbl hlin vcc 0 mimix
 Rload ifp ifn 100
 
 * 2 ps step: against 1 ps at tt the worst of three mismatch samples (-70.8 dBm) moved by 0.001 dB and

@@ -1,5 +1,6 @@
 * MIMIX LNA noise at the transformer secondary
 .include ../blocks/mimix.spice
+.include common/modes.sp
 .include common/supply.sp
 .include common/lo.sp
 .include common/rf_pins.sp
@@ -10,7 +11,7 @@ Rsp rfp_e rfp_src 50
 Rsn rfn_e rfn_src 50
 Rref rfn_e 0 1g
 
-Xdut rfp rfn lop lon ifp ifn vcc 0 mimix
+Xdut rfp rfn lop lon ifp ifn enbl hlin vcc 0 mimix
 Rload ifp ifn 100
 
 .noise v(xdut.ea, xdut.eb) Vs lin 1 17.2g 17.2g

@@ -1,5 +1,6 @@
 * MIMIX differential input match, bond wires included
 .include ../blocks/mimix.spice
+.include common/modes.sp
 .include common/supply.sp
 .include common/lo.sp
 .include common/rf_pins.sp
@@ -11,7 +12,7 @@ Rsp rfp_e rfp_src 50
 Rsn rfn_e rfn_src 50
 Rref rfn_e 0 1g
 
-Xdut rfp rfn lop lon ifp ifn vcc 0 mimix
+Xdut rfp rfn lop lon ifp ifn enbl hlin vcc 0 mimix
 Rload ifp ifn 100
 
 .ac lin 36 17.0g 17.35g

@@ -1,5 +1,6 @@
 * LNA two-port stability, RF pins to the transformer secondary
 .include ../blocks/mimix.spice
+.include common/modes.sp
 .include common/rf_pins.sp
 .include common/cm_front.sp
 
@@ -8,8 +9,9 @@
 * differential mode, quad detached, the secondary ends as port 2
 Vvcc vcc 0 {vdd}
 Xfront rfp rfn ea eb ct vb vcc 0 mimix_front
-Xbias vb iref irefif vlocm vcc 0 mimix_bias
-Riref iref 0 5k
+Xbias vb iref irefct irefif vlocm enbl hlin vcc 0 mimix_bias
+Riref iref 0 10k
+Rirefct irefct 0 10k
 Rirefif irefif 0 7.5k
 Rct ct 0 1meg
 Rdcp rfp_src 0 1meg
@@ -21,8 +23,8 @@ Id2 eb ea dc 0 ac 0
 * port 2, so the sink, quad and LO pair terminate CT. One copy has the LO at its zero crossing and
 * the other holds the LO pair at the LO's peak (vlo/2 across each 50 ohm termination).
 .param vlo = {sqrt(8*100*1e-3)/2}
-Xcross cross_p cross_n mimix_cm_front hold=0
-Xswitch switch_p switch_n mimix_cm_front hold={vlo/100}
+Xcross cross_p cross_n enbl hlin mimix_cm_front hold=0
+Xswitch switch_p switch_n enbl hlin mimix_cm_front hold={vlo/100}
 Rdccp cross_p 0 1meg
 Rdccn cross_n 0 1meg
 Rdcsp switch_p 0 1meg

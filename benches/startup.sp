@@ -12,7 +12,11 @@ Vvcc vsup 0 pwl(0 0 10u {vdd})
 Xbwv vsup vcc mimix_bondwire
 Xpadv vcc 0 mimix_pad
 
-Xdut rfp rfn lop lon ifp ifn vcc 0 mimix
+* ENBL tied to the ramping supply, HLIN low, each through 1 kohm
+Renbl vsup enbl 1k
+Rhlin hlin 0 1k
+
+Xdut rfp rfn lop lon ifp ifn enbl hlin vcc 0 mimix
 Rload ifp ifn 100
 
 * 5 ns step: against 1 ns the supply current read the same to seven digits at tt and ss_cold, for

@@ -28,8 +28,8 @@ Xwct CT GND cparasitic c=2f
 .ends mimix_front
 
 * Mixer core, IF tank, LO termination and IF followers
-.subckt mimix_back EA EB CT LOP LON IFP IFN IREF IREFIF VLOCM VCC GND
-Xcore EA EB CT IFTP IFTN LIP LIN IREF VCC GND mimix_core
+.subckt mimix_back EA EB CT LOP LON IFP IFN IREF IREFCT IREFIF VLOCM VCC GND
+Xcore EA EB CT IFTP IFTN LIP LIN IREF IREFCT VCC GND mimix_core
 XLif IFTP IFTN VCC GND mimix_coil_ct lside=2.3n k=0.4 q=10 f0=3.44g cp=20f
 Xlo LOP LON LIP LIN VLOCM VCC GND mimix_lo_buffer
 Xif IFTP IFTN IFP IFN IREFIF VCC GND mimix_if_buffer
@@ -46,13 +46,13 @@ Xwifp IFP GND cparasitic c=8f
 Xwifn IFN GND cparasitic c=8f
 .ends mimix_back
 
-.subckt mimix RFP RFN LOP LON IFP IFN VCC GND
+.subckt mimix RFP RFN LOP LON IFP IFN ENBL HLIN VCC GND
 Xfront RFP RFN EA EB CT VB VCC GND mimix_front
-Xback EA EB CT LOP LON IFP IFN IREF IREFIF VLOCM VCC GND mimix_back
+Xback EA EB CT LOP LON IFP IFN IREF IREFCT IREFIF VLOCM VCC GND mimix_back
 
 * The bias cell's supply route is kept as its own branch, so the benches can read its current.
 Lwbias VCC VCCB 50p
-Xbias VB IREF IREFIF VLOCM VCCB GND mimix_bias
+Xbias VB IREF IREFCT IREFIF VLOCM ENBL HLIN VCCB GND mimix_bias
 Xwvb VB GND cparasitic c=10f
 
 * supply decoupling, four 100 um squares

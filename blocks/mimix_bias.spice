@@ -1,6 +1,6 @@
 * MIMIX bias: PTAT core, beta helper for the LNA bases, reference currents and the LO common mode
 
-.subckt mimix_bias_loop VB RB BA BQ IREF IREFIF VLOCM VCC GND
+.subckt mimix_bias_loop VB RB BA BQ IREF IREFCT IREFIF VLOCM ENBL HLIN VCC GND
 
 * PTAT core
 * The kit draws one area mismatch of 10 % for each npn instance, whatever its Nx, so both sides
@@ -26,7 +26,7 @@ Xr1 N1 GND GND rppd w=0.5u l=27.5u b=0 ; 14.1 kohm, VT ln 16 at 5 uA
 * The sense is a PMOS copy of the core into an NMOS mirror, which goes into triode once the core
 * runs. A saturated npn sense drew a base current from NB that crept for tens of ns in a 1 ps step
 * transient. A dead core leaves SU high, so Xs1 drags the mirror gates down, also in an operating point.
-Xs3 SU GND VCC VCC sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pull-up, 1.1 to 1.9 uA
+Xs3 SU ENB VCC VCC sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pull-up, 1.1 to 1.9 uA, off in power-down
 Xs4 SD PG VCC VCC sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; half unit, 2.5 uA
 Xs5 SD SD GND GND sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sense diode
 Xs6 SU SD GND GND sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the diode, beats the pull-up
@@ -44,10 +44,22 @@ Xc3 CA GND cap_cmim w=25.8u l=25.8u ; 1 pF dominant pole
 Xp12 PD PD VCC VCC sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; two units
 
 * reference currents, PTAT and Vbe units in about 2:3
-Xp3 IREF PG VCC VCC sg13_lv_pmos w=90u l=2u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u ; 48 uA PTAT
-Xp9 IREF PD VCC VCC sg13_lv_pmos w=140u l=2u ng=14 as=29.6p ad=26.6p ps=165.9u pd=145.3u ; 78 uA Vbe
+* The core's two lines take half-width units, so together they draw the 125 uA that the one
+* line did.
+Xp3 IREF PG VCC VCC sg13_lv_pmos w=43.6u l=2u ng=9 as=9.6p ad=9.6p ps=58.7u pd=58.7u ; 24 uA PTAT, LO tail
+Xp9 IREF PD VCC VCC sg13_lv_pmos w=67.8u l=2u ng=14 as=15.6p ad=14.1p ps=97.9u pd=85.3u ; 39 uA Vbe, LO tail
+Xp13 IREFCT PG VCC VCC sg13_lv_pmos w=43.6u l=2u ng=9 as=9.6p ad=9.6p ps=58.7u pd=58.7u ; 24 uA PTAT, CT sink
+Xp14 IREFCT PD VCC VCC sg13_lv_pmos w=67.8u l=2u ng=14 as=15.6p ad=14.1p ps=97.9u pd=85.3u ; 39 uA Vbe, CT sink
 Xp4 IREFIF PG VCC VCC sg13_lv_pmos w=50u l=2u ng=5 as=11p ad=11p ps=62.2u pd=62.2u ; 26 uA PTAT
 Xp10 IREFIF PD VCC VCC sg13_lv_pmos w=90u l=2u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u ; 50 uA Vbe
+
+* high-linearity units, switched in their drains
+Xp15 HCT PG VCC VCC sg13_lv_pmos w=30u l=2u ng=6 as=6.6p ad=6.6p ps=39.2u pd=39.2u ; 16 uA PTAT, CT sink to 5 mA
+Xp16 HCT PD VCC VCC sg13_lv_pmos w=45u l=2u ng=9 as=9.6p ad=9.6p ps=58.7u pd=58.7u ; 25 uA Vbe, CT sink to 5 mA
+Xw1 IREFCT HLB HCT VCC sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 0.05 V at 41 uA
+Xp17 HIF PG VCC VCC sg13_lv_pmos w=25u l=2u ng=5 as=5.5p ad=5.5p ps=32.7u pd=32.7u ; 13 uA PTAT, followers to 3 mA
+Xp18 HIF PD VCC VCC sg13_lv_pmos w=45u l=2u ng=9 as=9.6p ad=9.6p ps=58.7u pd=58.7u ; 25 uA Vbe, followers to 3 mA
+Xw2 IREFIF HLB HIF VCC sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 0.05 V at 38 uA
 
 * beta helper
 * The reference runs at 75 uA, so the cell stays under 0.5 mA at ff_hot. Its emitter resistors
@@ -72,8 +84,34 @@ Xq5 VG NB GND GND npn13G2 Nx=2 ; 5 uA through Xr4
 Xp7 VLOCM PG VCC VCC sg13_lv_pmos w=70u l=2u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u ; 35 uA, still 27 uA at ss_cold for 20 uA of LO base current
 Xp8 GND VG VLOCM VLOCM sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; source follower, wide for 1.4 to 2 kohm out
 
+* mode inputs
+* An open pin reads low, so MIMIX stays off and in normal mode.
+Xe1 ENBL VCC GND GND sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak pull-down, about 2 uA from a high pin
+Xe2 HLIN VCC GND GND sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak pull-down, about 2 uA from a high pin
+Xe3 ENB ENBL GND GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xe4 ENB ENBL VCC VCC sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xe5 EN ENB GND GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xe6 EN ENB VCC VCC sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xe7 HLB HLIN GND GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xe8 HLB HLIN VCC VCC sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* power-down
+* RC and CA hold their charge on 20 pF and 1 pF, so they are pulled down as well, or the
+* followers keep up to 1 mA flowing. SU is held low so the kick stays off, and it rearms
+* through Xs3 in a few ns when ENBL rises with VCC already up.
+Xd1 PG EN VCC VCC sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror gate to VCC
+Xd2 PD EN VCC VCC sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; Vbe mirror gate to VCC
+Xd3 SU ENB GND GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; kick off
+Xd4 NB ENB GND GND sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, so NB sees no leakage in operation
+Xd5 RC ENB GND GND sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 20 pF down in about 0.1 us
+Xd6 CA ENB GND GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xd7 VB ENB GND GND sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5 pF and the LNA bases
+Xd8 IREF ENB GND GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xd9 IREFCT ENB GND GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xd10 IREFIF ENB GND GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 .ends mimix_bias_loop
 
-.subckt mimix_bias VB IREF IREFIF VLOCM VCC GND
-Xloop VB VB BA BA IREF IREFIF VLOCM VCC GND mimix_bias_loop
+.subckt mimix_bias VB IREF IREFCT IREFIF VLOCM ENBL HLIN VCC GND
+Xloop VB VB BA BA IREF IREFCT IREFIF VLOCM ENBL HLIN VCC GND mimix_bias_loop
 .ends mimix_bias

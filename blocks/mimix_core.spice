@@ -1,5 +1,5 @@
 * MIMIX core: current-folded Gilbert quad, LO output pair, IF tank and bias mirror
-.subckt mimix_core EA EB CT IFTP IFTN LIP LIN IREF VCC GND
+.subckt mimix_core EA EB CT IFTP IFTN LIP LIN IREF IREFCT VCC GND
 
 * switching quad
 Xq3 IFTP LOQP EA GND npn13G2 Nx=4 ; 0.75 mA each at the LO crossing, 0.19 mA per emitter, near peak fT
@@ -22,16 +22,28 @@ Xq8 LOQP LIN TAIL GND npn13G2 Nx=10 ; 1.5 mA each at the crossing, 3 mA switched
 Xr3 VCC LOQN GND rppd w=6u l=1.35u b=0 ; 70 ohm, 0.21 V at the quad bases keeps Q7/Q8 Vbc under 0.3 V at the LO peak
 Xr4 VCC LOQP GND rppd w=6u l=1.35u b=0 ; 70 ohm, 0.21 V at the quad bases keeps Q7/Q8 Vbc under 0.3 V at the LO peak
 
-* sinks and reference
+* sinks and references
 * Four wide fingers a sink, because the extraction holds one device per finger and every
-* transient of the front end simulates them. The reference is three 6.25 um fingers in
-* series, close to the sinks' finger width. One 2 um finger against 11.8 um fingers would
-* leave the ratio to the model's narrow-width effects, which change between corners.
-Xm1 CT IREF GND GND sg13_lv_nmos w=47.2u l=0.5u ng=4 as=12.51p ad=8.968p ps=72.92u pd=48.72u ; 3 mA, width trimmed to the former 25-finger sink's current at the five corners, narrow to keep CT under 50 fF
-Xm2 TAIL IREF GND GND sg13_lv_nmos w=47.2u l=0.5u ng=4 as=12.51p ad=8.968p ps=72.92u pd=48.72u ; 3 mA LO tail, same as the CT sink
-Xm3a IREF IREF REF1 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=2.125p ps=6.63u pd=13.18u ; 125 uA reference diode, top of the stack
-Xm3b REF1 IREF REF2 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=1.188p ps=6.63u pd=6.63u ; middle of the reference stack
-Xm3c REF2 IREF GND GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=2.125p ad=1.188p ps=13.18u pd=6.63u ; bottom of the reference stack
-Xc3 IREF GND cap_cmim w=25.8u l=25.8u ; 1 pF holds the sink gates against the LO coupled through Cgd
+* transient of the front end simulates them. Each sink has its own reference line, so the CT
+* sink can take more current in high linearity while the LO tail stays at 3 mA. A reference is
+* six 6.25 um fingers in series at 62.5 uA, the sinks' length and close to their finger width.
+* Three such fingers at half the width, or one long finger, moved the ratio by 5 to 13 % between
+* corners.
+Xm1 CT IREFCT GND GND sg13_lv_nmos w=47.2u l=0.5u ng=4 as=12.51p ad=8.968p ps=72.92u pd=48.72u ; 3 mA, 5 mA in high linearity, narrow to keep CT under 50 fF
+Xm2 TAIL IREF GND GND sg13_lv_nmos w=47.2u l=0.5u ng=4 as=12.51p ad=8.968p ps=72.92u pd=48.72u ; 3 mA LO tail in both modes
+Xm3a IREF IREF REF1 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=2.125p ps=6.63u pd=13.18u ; 62.5 uA LO tail reference, top of its stack
+Xm3b REF1 IREF REF2 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=1.188p ps=6.63u pd=6.63u
+Xm3c REF2 IREF REF3 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=1.188p ps=6.63u pd=6.63u
+Xm3d REF3 IREF REF4 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=1.188p ps=6.63u pd=6.63u
+Xm3e REF4 IREF REF5 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=1.188p ps=6.63u pd=6.63u
+Xm3f REF5 IREF GND GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=2.125p ad=1.188p ps=13.18u pd=6.63u ; bottom of the stack
+Xm4a IREFCT IREFCT RCT1 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=2.125p ps=6.63u pd=13.18u ; 62.5 uA CT sink reference, top of its stack
+Xm4b RCT1 IREFCT RCT2 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=1.188p ps=6.63u pd=6.63u
+Xm4c RCT2 IREFCT RCT3 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=1.188p ps=6.63u pd=6.63u
+Xm4d RCT3 IREFCT RCT4 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=1.188p ps=6.63u pd=6.63u
+Xm4e RCT4 IREFCT RCT5 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=1.188p ps=6.63u pd=6.63u
+Xm4f RCT5 IREFCT GND GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=2.125p ad=1.188p ps=13.18u pd=6.63u ; bottom of the stack
+Xc3 IREF GND cap_cmim w=25.8u l=25.8u ; 1 pF holds the tail's gates against the LO coupled through Cgd
+Xc4 IREFCT GND cap_cmim w=25.8u l=25.8u ; 1 pF holds the CT sink's gates against the 2fLO on CT
 
 .ends mimix_core

@@ -26,7 +26,7 @@ def test_assemble_refuses_a_missing_include_and_a_missing_title(tmp_path):
 
 def test_top_glue_keeps_the_top_level_without_the_blocks():
     glue = blocks.top_glue()
-    assert ".subckt mimix RFP RFN LOP LON IFP IFN VCC GND" in glue
+    assert ".subckt mimix RFP RFN LOP LON IFP IFN ENBL HLIN VCC GND" in glue
     assert ".include" not in glue
 
 

@@ -1,5 +1,6 @@
 * MIMIX output noise at 3.44 GHz with the LO static at its zero crossing and at its peak
 .include ../../blocks/mimix.spice
+.include ../common/modes.sp
 .include ../common/supply.sp
 .include ../common/rf_pins.sp
 
@@ -11,7 +12,7 @@ Rsp rfp_e rfp_src 50 noisy=0
 Rsn rfn_e rfn_src 50 noisy=0
 Rref rfn_e 0 1g noisy=0
 
-Xdut rfp rfn lop lon ifp ifn vcc 0 mimix
+Xdut rfp rfn lop lon ifp ifn enbl hlin vcc 0 mimix
 Rload ifp ifn 100 noisy=0
 
 * LO inputs on their 50 ohm sources. A DC current through the terminations holds the LO pair

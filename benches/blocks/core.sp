@@ -1,5 +1,6 @@
 * Mixer core block bench: RF current into the secondary, LO running, IF buffer and 100 ohm load
 .include ../../blocks/mimix.spice
+.include ../common/modes.sp
 .include ../common/supply.sp
 .include ../common/decoupling.sp
 .include ../common/lo.sp

@@ -1,11 +1,12 @@
 * MIMIX whole front end, two tones at 17.20 and 17.28 GHz, -40 dBm each
 .include ../../blocks/mimix.spice
+.include ../common/modes.sp
 .include ../common/supply.sp
 .include ../common/lo.sp
 .include ../common/rf_pins.sp
 .include ../common/two_tones.sp
 
-Xdut rfp rfn lop lon ifp ifn vcc 0 mimix
+Xdut rfp rfn lop lon ifp ifn enbl hlin vcc 0 mimix
 Rload ifp ifn 100
 
 * The same run as the tones bench, so its gain and IIP3 come out the same. It also gives each

@@ -1,5 +1,6 @@
 * IF buffer block bench: gain from the IF tank to the 100 ohm load, AC, LO static at its zero crossing
 .include ../../blocks/mimix.spice
+.include ../common/modes.sp
 .include ../common/supply.sp
 .include ../common/decoupling.sp
 .include ../common/back_drive.sp

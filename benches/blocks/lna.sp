@@ -1,5 +1,6 @@
 * LNA block bench: gain into the secondary loaded by the quad, input match, noise and reverse transfer
 .include ../../blocks/mimix.spice
+.include ../common/modes.sp
 .include ../common/supply.sp
 .include ../common/decoupling.sp
 .include ../common/rf_pins.sp
@@ -18,10 +19,10 @@ Rlon lon 0 50
 * LO buffer and bias, which set the quad's operating point. The IF buffer loads only the tank, so
 * it is left out.
 Xfront rfp rfn ea eb ct vb vcc 0 mimix_front
-Xcore ea eb ct iftp iftn lip lin iref vcc 0 mimix_core
+Xcore ea eb ct iftp iftn lip lin iref irefct vcc 0 mimix_core
 XLif iftp iftn vcc 0 mimix_coil_ct lside=2.3n k=0.4 q=10 f0=3.44g cp=20f ; the IF coil as in mimix_back
 Xlo lop lon lip lin vlocm vcc 0 mimix_lo_buffer
-Xbias vb iref irefif vlocm vcc 0 mimix_bias
+Xbias vb iref irefct irefif vlocm enbl hlin vcc 0 mimix_bias
 
 * reverse drive into the secondary, off until the reverse runs
 Idd eb ea dc 0 ac 0

@@ -1,5 +1,6 @@
 * MIMIX whole front end, one RF tone at 17.2 GHz stepped in level, LO running
 .include ../../blocks/mimix.spice
+.include ../common/modes.sp
 .include ../common/supply.sp
 .include ../common/lo.sp
 .include ../common/rf_pins.sp
@@ -12,7 +13,7 @@ Vrfn rfn_e 0 sin(0 {-vrf} 17.2g)
 Rsp rfp_e rfp_src 50
 Rsn rfn_e rfn_src 50
 
-Xdut rfp rfn lop lon ifp ifn vcc 0 mimix
+Xdut rfp rfn lop lon ifp ifn enbl hlin vcc 0 mimix
 Rload ifp ifn 100
 
 .save v(rfp_e) v(rfn_e) v(ifp) v(ifn) v(xdut.xback.iftp) v(xdut.xback.iftn)

@@ -15,6 +15,6 @@ Xwea ea 0 cparasitic c=4f ; 50 um of Metal5, as in the front end
 Xweb eb 0 cparasitic c=4f ; 50 um of Metal5, as in the front end
 Xwct ct 0 cparasitic c=2f ; 50 um of Metal5, as in the front end
 
-Xback ea eb ct lop lon ifp ifn iref irefif vlocm vcc 0 mimix_back
-Xbias vb iref irefif vlocm vcc 0 mimix_bias
+Xback ea eb ct lop lon ifp ifn iref irefct irefif vlocm vcc 0 mimix_back
+Xbias vb iref irefct irefif vlocm enbl hlin vcc 0 mimix_bias
 Rload ifp ifn 100 ; the specification's IF load
