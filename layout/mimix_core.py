@@ -9,13 +9,13 @@ QUAD_NX = 4                 # Xq3..Xq6
 LO_NX = 10                  # Xq7, Xq8
 DUMMY_NX = 1                # LO pair end dummies
 TANK_CAP = "9u"             # Xc1, Xc2 (square)
-REF_CAP = "25.8u"           # Xc3 (square)
+REF_CAP = "25.8u"           # Xc3, Xc4 (square)
 TANK_RES = ("2u", "1.67u")  # Xr1, Xr2 (w, l)
 LOAD_RES = ("6u", "1.35u")  # Xr3, Xr4
 SINK_FINGERS = 4            # Xm1 (CT sink)
 TAIL_FINGERS = 4            # Xm2 (LO tail)
 SINK_FINGER_W = 11.8        # Xm1, Xm2 and the end dummies
-REF_FINGERS = 3             # Xm3a..Xm3c, in series
+REF_FINGERS = 6             # Xm3a..Xm3f and Xm4a..Xm4f, each stack in series
 REF_FINGER_W = 6.25
 GATE_L = 0.5
 
@@ -116,7 +116,7 @@ LOAD_X = 9.0
 VCC_LOAD_Y = LOAD_Y + load_l + 0.2
 CT_Y = LO_Y - 5.5
 TAIL_STRAP_X = LO_X + lo_span + NPN_EDGE + 1.5
-ROW_Y = CT_Y - 0.6 - SINK_FINGER_W
+ROW_Y = CT_Y - 1.6 - SINK_FINGER_W
 TAIL_Y = ROW_Y - 1.5
 for side, base in ((-1, "LIN"), (1, "LIP")):
     at = place(lo, side * LO_X, LO_Y, flip_x=side < 0)
@@ -161,88 +161,124 @@ for side in (-1, 1):
 label(M3, 0, VCC_Y + 1.5, "VCC")
 
 
-# Sinks and reference in one row: the reference stack in the middle, the sink units
-# mirrored about it with CT on the inside, a dummy finger at each end. A unit is two
-# fingers, one drain strip between two source strips.
+# Sinks and references in one row. The sink units are mirrored about the axis with CT
+# on the inside and a dummy finger at each end; a unit is two fingers, one drain strip
+# between two source strips. The IREFCT stack sits whole on the axis and the IREF stack
+# is split in halves on either side of it, so both references share the sinks' centroid.
 PITCH = GATE_L + 0.38
-assert SINK_FINGERS == TAIL_FINGERS and SINK_FINGERS % 4 == 0
+assert SINK_FINGERS == TAIL_FINGERS and SINK_FINGERS % 4 == 0 and REF_FINGERS % 2 == 0
 left_units = ["TAIL", "CT"] * (SINK_FINGERS // 4)
+UNIT_GATE = {"TAIL": "IREF", "CT": "IREFCT"}
+half = REF_FINGERS // 2
+ref_nodes = ["REF%d" % k for k in range(1, REF_FINGERS)]
+ct_nodes = ["RCT%d" % k for k in range(1, REF_FINGERS)]
 
-# Strip nets of each island, left to right, with the island's finger width. A gate is
-# IREF unless both of its strips are GND (an end dummy). The reference's inner strips
-# join its series fingers and nothing else.
+# Each island: its strip nets left to right, the gate net of each finger and the finger
+# width. Both stacks have their diode at the top, and REF3 joins the IREF halves over
+# the IREFCT stack.
+left_gates = ["GND"] + sum(([UNIT_GATE[unit]] * 2 for unit in left_units), [])
 islands = [
-    (["GND", "GND"] + sum(([unit, "GND"] for unit in left_units), []), SINK_FINGER_W),
-    (["GND"] + ["STACK"] * (REF_FINGERS - 1) + ["IREF"], REF_FINGER_W),
-    (["GND"] + sum(([unit, "GND"] for unit in left_units[::-1]), []) + ["GND"], SINK_FINGER_W),
+    (["GND", "GND"] + sum(([unit, "GND"] for unit in left_units), []), left_gates, SINK_FINGER_W),
+    (["IREF"] + ref_nodes[:half], ["IREF"] * half, REF_FINGER_W),
+    (["IREFCT"] + ct_nodes + ["GND"], ["IREFCT"] * REF_FINGERS, REF_FINGER_W),
+    (ref_nodes[half - 1:] + ["GND"], ["IREF"] * half, REF_FINGER_W),
+    (["GND"] + sum(([unit, "GND"] for unit in left_units[::-1]), []) + ["GND"], left_gates[::-1],
+     SINK_FINGER_W),
 ]
 ISLAND_GAP = 0.6
-widths = [(len(strips) - 1) * PITCH + 0.3 for strips, _ in islands]
-x = -widths[0] - ISLAND_GAP - widths[1] / 2
+widths = [(len(strips) - 1) * PITCH + 0.3 for strips, _, _ in islands]
+x = -(sum(widths) + ISLAND_GAP * (len(islands) - 1)) / 2
+BOTTOM_BAR = ROW_Y - 0.75
+TOP_BAR = ROW_Y + SINK_FINGER_W + 0.75
 strip_x = []
-for (strips, finger_w), width in zip(islands, widths):
-    fingers = len(strips) - 1
+for strips, gates, finger_w in islands:
+    fingers = len(gates)
     place(pcell("nmos", w="%gu" % (fingers * finger_w), l="%gu" % GATE_L, ng=fingers), x, ROW_Y)
     centres = [x + 0.15 + k * PITCH for k in range(len(strips))]
-    for k in range(fingers):
+    for k, net in enumerate(gates):
         gate = x + 0.34 + k * PITCH + GATE_L / 2
-        if strips[k] == strips[k + 1] == "GND":
+        if net == "GND":
             box(POLY, gate - GATE_L / 2, ROW_Y - 0.18, gate + GATE_L / 2, ROW_Y - 0.9)
-            via(POLY, M1, gate, ROW_Y - 0.75)
+            via(POLY, M1, gate, BOTTOM_BAR)
             box(M1, centres[k], ROW_Y - 0.855, centres[k + 1], ROW_Y - 0.645)
-        else:
+        elif net == "IREF":
             box(POLY, gate - GATE_L / 2, ROW_Y - 0.18, gate + GATE_L / 2, ROW_Y - 0.6)
+        else:
+            box(POLY, gate - GATE_L / 2, ROW_Y + finger_w + 0.1, gate + GATE_L / 2, TOP_BAR - 0.15)
     strip_x += [(net, centre, finger_w) for net, centre in zip(strips, centres)]
-    x += width + ISLAND_GAP
+    x += (len(strips) - 1) * PITCH + 0.3 + ISLAND_GAP
 row_left, row_right = strip_x[0][1] - 0.15, strip_x[-1][1] + 0.15
 
-# gate bar and IREF bar under the row
+# gate bars: IREF under the row, IREFCT over it
 first_gate = strip_x[1][1] + 0.19
 last_gate = strip_x[-2][1] - 0.19
-box(POLY, first_gate, ROW_Y - 0.55, last_gate, ROW_Y - 0.95)
-box(M2, first_gate, ROW_Y - 0.55, last_gate, ROW_Y - 0.95)
-label(M2, first_gate + 1.0, ROW_Y - 0.75, "IREF")
+for bar in (BOTTOM_BAR, TOP_BAR):
+    box(POLY, first_gate, bar - 0.2, last_gate, bar + 0.2)
+    box(M2, first_gate, bar - 0.2, last_gate, bar + 0.2)
+label(M2, first_gate + 1.0, BOTTOM_BAR, "IREF")
+label(M2, first_gate + 1.0, TOP_BAR, "IREFCT")
 
-# drains up to the CT and TAIL bars, sources down to the GND strap
+# The bars are contacted where no drain crosses them: IREF under the CT drains and
+# IREFCT over the TAIL drains.
+def gate_contact(x, bar):
+    via(POLY, M2, x, bar)
+    box(M1, x - 0.15, bar - 0.18, x + 0.15, bar + 0.18)
+
+
+# drains to the CT and TAIL bars, sources down to the GND strap
 GND_TOP = TAIL_Y - 1.5
 GND_BOTTOM = GND_TOP - 3.0
+LINK_Y = ROW_Y + REF_FINGER_W + 1.5
 box(M3, row_left, CT_Y + 0.1, row_right, CT_Y + 0.9)
 box(M2, row_left, TAIL_Y - 1.0, TAIL_STRAP_X + 0.5, TAIL_Y)
 box(M2, -TAIL_STRAP_X - 0.5, TAIL_Y - 1.0, row_right, TAIL_Y)
 label(M3, 0, CT_Y + 0.5, "CT")
+link = []
 for net, centre, finger_w in strip_x:
     if net == "GND":
         # Widen the source strips to 0.5 um over the gates. The PCell's 0.16 um of Metal1
         # is 8 ohm along an 11.8 um finger, which would cost the sinks near 2 % of current.
         box(M1, centre - 0.25, ROW_Y + finger_w, centre + 0.25, GND_TOP)
     elif net == "IREF":
-        box(M1, centre - 0.08, ROW_Y, centre + 0.08, ROW_Y - 0.75)
-        via(POLY, M2, centre, ROW_Y - 0.75)
-        box(M1, centre - 0.15, ROW_Y - 0.93, centre + 0.15, ROW_Y - 0.57)
+        box(M1, centre - 0.08, ROW_Y, centre + 0.08, BOTTOM_BAR)
+        gate_contact(centre, BOTTOM_BAR)
+    elif net == "IREFCT":
+        box(M1, centre - 0.08, ROW_Y + finger_w, centre + 0.08, TOP_BAR)
+        gate_contact(centre, TOP_BAR)
+    elif net == ref_nodes[half - 1]:
+        box(M1, centre - 0.08, ROW_Y + finger_w, centre + 0.08, LINK_Y)
+        via(M1, M2, centre, LINK_Y)
+        link.append(centre)
     elif net == "CT":
         box(M1, centre - 0.15, ROW_Y + finger_w, centre + 0.15, CT_Y + 0.8)
         via(M1, M3, centre, CT_Y + 0.5, 1, 2, pads=False)
         box(M2, centre - 0.15, CT_Y + 0.2, centre + 0.15, CT_Y + 0.8)
-        via(POLY, M2, centre, ROW_Y - 0.75)
-        box(M1, centre - 0.15, ROW_Y - 0.93, centre + 0.15, ROW_Y - 0.57)
+        gate_contact(centre, BOTTOM_BAR)
     elif net == "TAIL":
         box(M1, centre - 0.08, ROW_Y, centre + 0.08, TAIL_Y - 0.5)
         box(M1, centre - 0.15, TAIL_Y - 0.2, centre + 0.15, TAIL_Y - 0.8)
         via(M1, M2, centre, TAIL_Y - 0.5, 1, 1)
+        gate_contact(centre, TOP_BAR)
+box(M2, link[0] - 0.15, LINK_Y - 0.15, link[1] + 0.15, LINK_Y + 0.15)
 
 # GND strap on Metal1 and Metal2 with the substrate contacts under it
 STRAP_X = DUMMY_X + 0.5
 ground_strap(STRAP_X, GND_BOTTOM, GND_TOP, 24)
 
 
-# Reference capacitor under the row: bottom plate to GND, top plate to IREF
+# Reference capacitors under the row, Xc3 left and Xc4 right: bottom plates out to GND,
+# top plates up to their own gate bars. Xc4's strap crosses the row on TopMetal1.
 ref_side = float(REF_CAP[:-1])
 REF_Y = GND_BOTTOM - 1.0 - ref_side - 0.6
-place(pcell("cmim", w=REF_CAP, l=REF_CAP), -ref_side / 2, REF_Y)
-box(M5, -ref_side / 2 + 1.0, REF_Y + ref_side, -4.0, GND_TOP - 0.5)
-via(M2, M5, -(ref_side / 2 + 4.0) / 2, GND_BOTTOM + 1.5, 6, 2)
-box(TM1, -1.0, REF_Y + ref_side - 1.0, 1.0, ROW_Y - 0.75)
-via(M2, TM1, 0, ROW_Y - 0.75, 2, 2)
+REF_GAP = 1.2
+PLATE_X = 3.0
+for side, bar in ((-1, BOTTOM_BAR), (1, TOP_BAR)):
+    place(pcell("cmim", w=REF_CAP, l=REF_CAP), side * REF_GAP / 2 - (ref_side if side < 0 else 0), REF_Y)
+    inner, outer = side * (REF_GAP / 2 + 1.0 + PLATE_X + 3.0), side * (REF_GAP / 2 + ref_side - 1.0)
+    box(M5, inner, REF_Y + ref_side, outer, GND_TOP - 0.5)
+    via(M2, M5, (inner + outer) / 2, GND_BOTTOM + 1.5, 6, 2)
+    box(TM1, side * PLATE_X - 1.0, REF_Y + ref_side - 1.0, side * PLATE_X + 1.0, bar)
+    via(M2, TM1, side * PLATE_X, bar, 2, 2)
 
 
 draw.write()
