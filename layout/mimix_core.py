@@ -162,7 +162,7 @@ label(M3, 0, VCC_Y + 1.5, "VCC")
 
 
 # Sinks and references in one row. The sink units are mirrored about the axis with CT
-# on the inside and a dummy finger at each end; a unit is two fingers, one drain strip
+# on the inside and a dummy finger at each end. A unit is two fingers, one drain strip
 # between two source strips. The IREFCT stack sits whole on the axis and the IREF stack
 # is split in halves on either side of it, so both references share the sinks' centroid.
 PITCH = GATE_L + 0.38
