@@ -6,8 +6,7 @@
 * The kit draws one area mismatch of 10 % for each npn instance, whatever its Nx, so both sides
 * are banks of separate instances. Q2 runs at twice the current of Q1 for a 16:1 density ratio.
 Xp1 PG PG VCCS VCCS sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; mirror unit, 5 uA, wide and long for Vsd down to 0.2 V
-Xp2a NB PG VCCS VCCS sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one unit
-Xp2b NB PG VCCS VCCS sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one unit
+Xp2 NB PG VCCS VCCS sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; two units, one instance has the spread of two
 Xq2a NB NB GND GND npn13G2 Nx=1 ; 2.6 uA
 Xq2b NB NB GND GND npn13G2 Nx=1 ; 2.6 uA
 Xq2c NB NB GND GND npn13G2 Nx=1 ; 2.6 uA
@@ -81,14 +80,13 @@ Xp7 VLOCM PG VCCS VCCS sg13_lv_pmos w=70u l=2u ng=7 as=14.8p ad=14.8p ps=82.96u 
 Xp8 GND VG VLOCM VLOCM sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; source follower, wide for 1.4 to 2 kohm out
 
 * mode inputs
-* An open pin reads low, so MIMIX stays off and in normal mode. The inverters' loads are poly
-* resistors, which cost a transient far less than a PSP device and draw nothing in standby.
-Xe1 ENBL GND GND rhigh w=0.5u l=184u b=0 ; 500 kohm weak pull-down, 3 uA from a high pin
-Xe2 HLIN GND GND rhigh w=0.5u l=184u b=0 ; 500 kohm weak pull-down, 3 uA from a high pin
+* An open pin reads low, so MIMIX stays off and in normal mode.
+Xe1 ENBL VCC GND GND sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak pull-down, about 2 uA from a high pin
+Xe2 HLIN VCC GND GND sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak pull-down, about 2 uA from a high pin
 Xe3 ENB ENBL GND GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xe4 VCC ENB GND rhigh w=0.5u l=184u b=0 ; 500 kohm, ENB rises in about 30 ns
+Xe4 ENB ENBL VCC VCC sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xe5 HLB HLIN GND GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xe6 VCCS HLB GND rhigh w=0.5u l=184u b=0 ; 500 kohm
+Xe6 HLB HLIN VCCS VCCS sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * power-down
 * A header cuts the whole cell from VCC, so the PTAT core, start-up, mirrors and followers stop

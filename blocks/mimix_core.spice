@@ -26,23 +26,18 @@ Xr4 VCC LOQP GND rppd w=6u l=1.35u b=0 ; 70 ohm, 0.21 V at the quad bases keeps 
 * Four wide fingers a sink, because the extraction holds one device per finger and every
 * transient of the front end simulates them. Each sink has its own reference line, so the CT
 * sink can take more current in high linearity while the LO tail stays at 3 mA. A reference is
-* six 6.25 um fingers in series at 62.5 uA, the sinks' length and close to their finger width.
-* Three such fingers at half the width, or one long finger, moved the ratio by 5 to 13 % between
-* corners.
-Xm1 CT IREFCT GND GND sg13_lv_nmos w=47.2u l=0.5u ng=4 as=12.51p ad=8.968p ps=72.92u pd=48.72u ; 3 mA, 5 mA in high linearity, narrow to keep CT under 50 fF
+* four 4.35 um fingers in series at 62.5 uA, at the sinks' length. One long finger, or three
+* fingers near 3 um, moved the ratio by 4 to 13 % between corners.
+Xm1 CT IREFCT GND GND sg13_lv_nmos w=47.2u l=0.5u ng=4 as=12.51p ad=8.968p ps=72.92u pd=48.72u ; 3 mA, 6 mA in high linearity, narrow to keep CT under 50 fF
 Xm2 TAIL IREF GND GND sg13_lv_nmos w=47.2u l=0.5u ng=4 as=12.51p ad=8.968p ps=72.92u pd=48.72u ; 3 mA LO tail in both modes
-Xm3a IREF IREF REF1 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=2.125p ps=6.63u pd=13.18u ; 62.5 uA LO tail reference, top of its stack
-Xm3b REF1 IREF REF2 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=1.188p ps=6.63u pd=6.63u
-Xm3c REF2 IREF REF3 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=1.188p ps=6.63u pd=6.63u
-Xm3d REF3 IREF REF4 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=1.188p ps=6.63u pd=6.63u
-Xm3e REF4 IREF REF5 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=1.188p ps=6.63u pd=6.63u
-Xm3f REF5 IREF GND GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=2.125p ad=1.188p ps=13.18u pd=6.63u ; bottom of the stack
-Xm4a IREFCT IREFCT RCT1 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=2.125p ps=6.63u pd=13.18u ; 62.5 uA CT sink reference, top of its stack
-Xm4b RCT1 IREFCT RCT2 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=1.188p ps=6.63u pd=6.63u
-Xm4c RCT2 IREFCT RCT3 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=1.188p ps=6.63u pd=6.63u
-Xm4d RCT3 IREFCT RCT4 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=1.188p ps=6.63u pd=6.63u
-Xm4e RCT4 IREFCT RCT5 GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=1.188p ad=1.188p ps=6.63u pd=6.63u
-Xm4f RCT5 IREFCT GND GND sg13_lv_nmos w=6.25u l=0.5u ng=1 as=2.125p ad=1.188p ps=13.18u pd=6.63u ; bottom of the stack
+Xm3a IREF IREF REF1 GND sg13_lv_nmos w=4.35u l=0.5u ng=1 as=0.827p ad=1.479p ps=4.73u pd=9.38u ; 62.5 uA LO tail reference, top of its stack
+Xm3b REF1 IREF REF2 GND sg13_lv_nmos w=4.35u l=0.5u ng=1 as=0.827p ad=0.827p ps=4.73u pd=4.73u
+Xm3c REF2 IREF REF3 GND sg13_lv_nmos w=4.35u l=0.5u ng=1 as=0.827p ad=0.827p ps=4.73u pd=4.73u
+Xm3d REF3 IREF GND GND sg13_lv_nmos w=4.35u l=0.5u ng=1 as=1.479p ad=0.827p ps=9.38u pd=4.73u ; bottom of the stack
+Xm4a IREFCT IREFCT RCT1 GND sg13_lv_nmos w=4.35u l=0.5u ng=1 as=0.827p ad=1.479p ps=4.73u pd=9.38u ; 62.5 uA CT sink reference, top of its stack
+Xm4b RCT1 IREFCT RCT2 GND sg13_lv_nmos w=4.35u l=0.5u ng=1 as=0.827p ad=0.827p ps=4.73u pd=4.73u
+Xm4c RCT2 IREFCT RCT3 GND sg13_lv_nmos w=4.35u l=0.5u ng=1 as=0.827p ad=0.827p ps=4.73u pd=4.73u
+Xm4d RCT3 IREFCT GND GND sg13_lv_nmos w=4.35u l=0.5u ng=1 as=1.479p ad=0.827p ps=9.38u pd=4.73u ; bottom of the stack
 Xc3 IREF GND cap_cmim w=25.8u l=25.8u ; 1 pF holds the tail's gates against the LO coupled through Cgd
 Xc4 IREFCT GND cap_cmim w=25.8u l=25.8u ; 1 pF holds the CT sink's gates against the 2fLO on CT
 
