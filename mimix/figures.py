@@ -79,6 +79,73 @@ def single_tone(table, path, pin_dbm, load, rf=17.2e9):
     return {"gain_db": power - pin_dbm, "if_out_dbm": power}
 
 
+def compression(small, small_path, large, large_path, small_dbm, large_dbm, load, rf=17.2e9):
+    """Single-tone gain at two input levels and how far the larger level moves it."""
+    gain_small = single_tone(small, small_path, small_dbm, load, rf)["gain_db"]
+    gain_large = single_tone(large, large_path, large_dbm, load, rf)["gain_db"]
+    return {
+        "gain_small_db": gain_small,
+        "gain_large_db": gain_large,
+        "gain_change_db": abs(gain_large - gain_small),
+    }
+
+
+# The modes bench's sequence, s: ENBL rises, HLIN rises and falls, ENBL falls
+MODE_EDGES = {"enbl_rise": 1e-6, "hlin_rise": 4e-6, "hlin_fall": 7e-6, "enbl_fall": 10e-6}
+STANDBY_DELAY, STANDBY_LENGTH = 0.5e-6, 0.5e-6
+SETTLED_LENGTH = 0.5e-6
+SETTLE_BAND = 0.02
+
+
+def window_mean(time, signal, start, stop, path):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasurementError(f"{path}: no samples from {start:g} to {stop:g} s")
+    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def settling(time, signal, edge, settled, stop):
+    """Time from the edge until the signal stays within the band about its settled value."""
+    after = (time > edge) & (time <= stop)
+    outside = after & (abs(signal - settled) > SETTLE_BAND * abs(settled))
+    if not outside.any():
+        return 0.0
+    return float(time[outside][-1] - edge)
+
+
+def modes(table, path):
+    """Supply currents and settling times of the modes bench's sequence.
+
+    Each settled value is the mean over the last 0.5 us before the next edge; a change that
+    has not settled by then reads as the whole interval.
+    """
+    time = column(table, "time", path)
+    supply = -column(table, "i(vvcc)", path)
+    edges = MODE_EDGES
+    standby_on = window_mean(time, supply, STANDBY_DELAY, STANDBY_DELAY + STANDBY_LENGTH, path)
+    fall = edges["enbl_fall"] + STANDBY_DELAY
+    standby_off = window_mean(time, supply, fall, fall + STANDBY_LENGTH, path)
+    if time[-1] < fall + STANDBY_LENGTH:
+        raise MeasurementError(f"{path}: the run ends before the last standby window")
+    awake = window_mean(time, supply, edges["hlin_rise"] - SETTLED_LENGTH, edges["hlin_rise"], path)
+    high = window_mean(time, supply, edges["hlin_fall"] - SETTLED_LENGTH, edges["hlin_fall"], path)
+    back = window_mean(time, supply, edges["enbl_fall"] - SETTLED_LENGTH, edges["enbl_fall"], path)
+    wake = settling(time, supply, edges["enbl_rise"], awake, edges["hlin_rise"])
+    rise = settling(time, supply, edges["hlin_rise"], high, edges["hlin_fall"])
+    drop = settling(time, supply, edges["hlin_fall"], back, edges["enbl_fall"])
+    return {
+        "standby_first_ua": 1e6 * standby_on,
+        "standby_after_ua": 1e6 * standby_off,
+        "standby_ua": 1e6 * max(standby_on, standby_off),
+        "wake_us": 1e6 * wake,
+        "awake_ma": 1e3 * awake,
+        "high_linearity_ma": 1e3 * high,
+        "hlin_rise_us": 1e6 * rise,
+        "hlin_fall_us": 1e6 * drop,
+        "hlin_us": 1e6 * max(rise, drop),
+    }
+
+
 def leakage(table, path, source):
     """LO power at 172 x 80 MHz delivered into the two RF source resistors, summed."""
     time = column(table, "time", path)
@@ -239,10 +306,11 @@ def print_figures(found):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mimix.figures")
-    parser.add_argument("bench", choices=("tones", "gain", "sweep", "leakage", "noise", "band", "stability", "kick"))
+    parser.add_argument("bench", choices=("tones", "gain", "sweep", "compression", "modes", "leakage", "noise", "band", "stability", "kick"))
     parser.add_argument("--table", action="append",
                         help="waveform table (default: the bench's own in $SIGNOFF_DIR); stability takes one for each state")
     parser.add_argument("--pin-dbm", type=float, default=-40.0, help="available power of each RF tone")
+    parser.add_argument("--large-dbm", type=float, default=-19.0, help="compression: power of the larger single tone")
     parser.add_argument("--load", type=float, default=100.0, help="differential IF load, ohm")
     parser.add_argument("--source", type=float, default=50.0, help="source resistance, ohm")
     parser.add_argument("--port2", type=float, help="reference resistance of the stability two-port's port 2 (default: --source)")
@@ -258,6 +326,13 @@ def main(argv=None):
         if args.bench == "stability":
             references = (args.source, args.source if args.port2 is None else args.port2)
             found = stability([(path, read_table(path)) for path in paths], references, args.mode)
+        elif args.bench == "compression":
+            # the -40 dBm table, then the larger level's
+            paths = paths if args.table else [run_dir() / "small.dat", run_dir() / "large.dat"]
+            if len(paths) != 2:
+                raise MeasurementError("compression reads two tables, the small level's and then the large level's")
+            found = compression(read_table(paths[0]), paths[0], read_table(paths[1]), paths[1],
+                                args.pin_dbm, args.large_dbm, args.load, args.rf_mhz * 1e6)
         elif args.bench == "band":
             # match table, then noise table
             paths = paths if args.table else [run_dir() / "match.dat", run_dir() / "noise.dat"]
@@ -277,6 +352,8 @@ def main(argv=None):
                 found = gain(table, path, args.pin_dbm, args.load)
             elif args.bench == "sweep":
                 found = single_tone(table, path, args.pin_dbm, args.load, args.rf_mhz * 1e6)
+            elif args.bench == "modes":
+                found = modes(table, path)
             elif args.bench == "leakage":
                 found = leakage(table, path, args.source)
             elif args.bench == "noise":
