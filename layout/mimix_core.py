@@ -15,8 +15,8 @@ LOAD_RES = ("6u", "1.35u")  # Xr3, Xr4
 SINK_FINGERS = 4            # Xm1 (CT sink)
 TAIL_FINGERS = 4            # Xm2 (LO tail)
 SINK_FINGER_W = 11.8        # Xm1, Xm2 and the end dummies
-REF_FINGERS = 6             # Xm3a..Xm3f and Xm4a..Xm4f, each stack in series
-REF_FINGER_W = 6.25
+REF_FINGERS = 4             # Xm3a..Xm3d and Xm4a..Xm4d, each stack in series
+REF_FINGER_W = 4.35
 GATE_L = 0.5
 
 
@@ -174,7 +174,7 @@ ref_nodes = ["REF%d" % k for k in range(1, REF_FINGERS)]
 ct_nodes = ["RCT%d" % k for k in range(1, REF_FINGERS)]
 
 # Each island: its strip nets left to right, the gate net of each finger and the finger
-# width. Both stacks have their diode at the top, and REF3 joins the IREF halves over
+# width. Both stacks have their diode at the top, and REF2 joins the IREF halves over
 # the IREFCT stack.
 left_gates = ["GND"] + sum(([UNIT_GATE[unit]] * 2 for unit in left_units), [])
 islands = [

@@ -116,17 +116,17 @@ side by side above the quad, head to tail: each top plate goes straight out to t
 own side, and each bottom plate goes up and across to the other. The sinks and both references
 share one row. Each sink has four 11.8 um fingers, two on each side of the references in mirror
 order with the CT sink on the inside, which puts both centroids on the axis. A grounded dummy
-finger closes each end. Each reference is six 6.25 um fingers in series rather than one narrow
-finger, so the fingers on both sides of each mirror stay close in width and the ratio does not rest
-on the model's narrow-width effects, which change between corners. The IREFCT stack sits whole on
-the axis and the IREF stack is split in two halves of three fingers, one on each side of it, joined
-by a Metal2 link over the IREFCT stack, so both references share the sinks' centroid. The tail's
-gates and the IREF stack are strapped to a gate bar under the row, and the CT sink's gates and the
-IREFCT stack to a bar over it. The two 1 pF capacitors sit side by side under the row, Xc3 on IREF
+finger closes each end. Each reference is four 4.35 um fingers in series at the sinks' length
+rather than one long finger, since one long finger or three fingers near 3 um wide let the model's
+width and length effects move the mirror ratio by 4 to 13 % between corners. The IREFCT stack sits
+whole on the axis and the IREF stack is split in two halves of two fingers, one on each side of it,
+joined by a Metal2 link over the IREFCT stack, so both references share the sinks' centroid. The
+tail's gates and the IREF stack are strapped to a gate bar under the row, and the CT sink's gates and
+the IREFCT stack to a bar over it. The two 1 pF capacitors sit side by side under the row, Xc3 on IREF
 at the left and Xc4 on IREFCT at the right, whose top plate reaches the upper bar on TopMetal1. The
-extraction holds one MOSFET per finger, and the row adds 22 devices to every transient of the front
-end (13 with one reference, 53 before the sinks went to wide fingers). TAIL goes round the ends of
-the row to a bar under it, so it never crosses CT.
+extraction holds one MOSFET per finger, and the row adds 18 devices to every transient of the front
+end (22 with references of six fingers, 53 before the sinks went to wide fingers). TAIL goes round
+the ends of the row to a bar under it, so it never crosses CT.
 
 ![mimix_lna layout](doc/mimix_lna_layout.png)
 
