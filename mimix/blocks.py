@@ -47,7 +47,9 @@ def assemble(bench, header, netlist, glue, level=None):
     """Deck text for one block bench: its title, then signoff's header and cells, then the bench.
 
     The bench's own include of the top level is dropped, and its other includes are made absolute.
-    With a level, the bench's level loop runs that level alone.
+    With a level, the bench's level loop runs that level alone. The header's parameters are
+    repeated before .end, as signoff does in its own decks, because the later of two .param
+    lines wins in ngspice and the bench's mode defaults would otherwise override the run's.
     """
     source = bench.read_text().splitlines()
     if not source or not source[0].startswith("*"):
@@ -66,6 +68,11 @@ def assemble(bench, header, netlist, glue, level=None):
             line = f".include {target}"
         body.append(line)
     prelude = [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", f".include {Path(glue).resolve()}"]
+    if Path(header).is_file():
+        params = [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
+        ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
+        at = ends[-1] if ends else len(body)
+        body = body[:at] + params + body[at:]
     return "\n".join([source[0], *prelude, *body]) + "\n"
 
 

@@ -98,7 +98,8 @@ SETTLE_BAND = 0.02
 
 
 def window_mean(time, signal, start, stop, path):
-    inside = (time >= start) & (time <= stop)
+    """Mean from start up to, not including, stop, which may be the time of an edge."""
+    inside = (time >= start) & (time < stop)
     if inside.sum() < 2:
         raise MeasurementError(f"{path}: no samples from {start:g} to {stop:g} s")
     return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))

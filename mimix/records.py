@@ -11,8 +11,8 @@ import numpy as np
 
 from .waveform import MeasurementError
 
-AT_LEVEL = re.compile(r"^(?P<corner>\S+) pin_dbm=(?P<level>-?[0-9.]+)$")
-AT_SAMPLE = re.compile(r"^(?P<corner>\S+) sample (?P<sample>[0-9]+)$")
+AT_LEVEL = re.compile(r"^(?P<corner>\S+)(?: \w+=\S+)*? pin_dbm=(?P<level>-?[0-9.]+)(?: \w+=\S+)*$")
+AT_SAMPLE = re.compile(r"^(?P<corner>\S+)(?: \w+=\S+)* sample (?P<sample>[0-9]+)$")
 TWO_TONE_ROWS = {"two_tone_if_out": "if_out_dbm", "two_tone_im3_lower": "im3_lower_dbc",
                  "two_tone_im3_upper": "im3_upper_dbc", "two_tone_iip3": "iip3_dbm"}
 MODEL_COLUMNS = ("pin_dbm", "if_out_dbm", "im3_dbm")
@@ -234,7 +234,7 @@ def _level(value):
 
 def model_points(records):
     """The model's input 1 dB point at each corner, from the p1db row of a model run."""
-    found = {where: value for row, where, value, _ in records if row == "p1db"}
+    found = {where.split()[0]: value for row, where, value, _ in records if row == "p1db"}
     if not found:
         raise MeasurementError("the model run holds no p1db row")
     return found

@@ -59,3 +59,12 @@ def test_a_level_outside_the_list_or_a_deck_without_one_loop_fails(tmp_path):
     deck.write_text("* title\n.tran 1p 1n\n")
     with pytest.raises(blocks.BlockError, match="0 'foreach level' loops"):
         blocks.assemble(deck, "h", "c", "t", level=1)
+
+
+def test_the_runs_parameters_come_after_the_bench_defaults(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* run at tt\n.param vdd=1.5\n.param hlin=1.0\n")
+    text = blocks.assemble(blocks.BENCHES / "one_tone.sp", header, "c", "t", level=-20)
+    lines = [line.strip() for line in text.splitlines()]
+    defaults = lines.index(f".include {blocks.ROOT / 'benches' / 'common' / 'modes.sp'}")
+    assert defaults < lines.index(".param hlin=1.0") < lines.index(".end")

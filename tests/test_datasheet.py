@@ -91,3 +91,29 @@ def test_drawn_cells_take_the_worst_corner_in_either_order(tmp_path, order):
 def test_drawn_cells_need_every_run(tmp_path):
     with pytest.raises(MeasurementError, match="signoff/core.toml"):
         datasheet.drawn_cells(tmp_path, tmp_path / "runs")
+
+
+def test_modes_table_reads_every_corner_and_fails_on_a_missing_figure(tmp_path):
+    for index, corner in enumerate(datasheet.CORNERS):
+        (tmp_path / corner).mkdir()
+        lines = [f"{name} = {index + 0.5}" for name, _ in datasheet.MODE_FIGURES]
+        (tmp_path / corner / "post.log").write_text("\n".join(lines) + "\n")
+    table = datasheet.modes_table(tmp_path).splitlines()
+    assert table[2].endswith("| 0.5 | 1.5 | 2.5 | 3.5 | 4.5 |")
+    (tmp_path / "ff_cold" / "post.log").write_text("wake_us = 0.5\n")
+    with pytest.raises(MeasurementError, match="ff_cold"):
+        datasheet.modes_table(tmp_path)
+
+
+def test_both_modes_puts_each_row_beside_its_high_linearity_row(tmp_path):
+    rows = [{"name": normal, "figure": "tones.x", "min": 0} for normal, _ in datasheet.MODE_PAIRS]
+    rows += [{"name": high, "figure": "tones.x", "min": 0, "at": {"hlin": 1}} for _, high in datasheet.MODE_PAIRS]
+    records = [(normal, "tt", 1.0, "") for normal, _ in datasheet.MODE_PAIRS]
+    records += [(high, "tt hlin=1.0", 2.0, "") for _, high in datasheet.MODE_PAIRS]
+    values = write_values(tmp_path / "v.csv", records)
+    table = datasheet.both_modes(rows, datasheet.read_values(values)).splitlines()
+    assert table[2].startswith("| conversion_gain | normal | at least 0 |  | 1.00 |")
+    assert table[3].startswith("| conversion_gain | high linearity | at least 0 |  | 2.00 |")
+    values = write_values(tmp_path / "v.csv", records[:-1])
+    with pytest.raises(MeasurementError, match="high_linearity_p1db"):
+        datasheet.both_modes(rows, datasheet.read_values(values))

@@ -458,3 +458,95 @@ def test_tone_names_its_table_in_an_error():
     assert abs(spectrum.tone("run/a.dat", time, signal, 5e9, 0.0, 1e-9)) == pytest.approx(1.0)
     with pytest.raises(MeasurementError, match="run/a.dat: the window holds"):
         spectrum.tone("run/a.dat", time, signal, 5.5e9, 0.0, 1e-9)
+
+
+# single-tone compression at two levels
+
+def single_tone_table(path, out_dbm):
+    time = np.arange(0, 17.5e-9 + STEP / 2, STEP)
+    vif = tone(time, out_dbm, 43, 100)
+    return write_table(path, {"time": time, "v(ifp)": vif / 2, "v(ifn)": -vif / 2})
+
+
+@pytest.mark.parametrize("large_out, change", [(0.5, 0.5), (2.5, 1.5)])
+def test_compression_is_the_gain_change_either_way(tmp_path, capsys, large_out, change):
+    # 20 dB gain at -40 dBm; at -19 dBm the output is 0.5 dBm (compressed) or 2.5 dBm (expanded)
+    small = single_tone_table(tmp_path / "small.dat", -20.0)
+    large = single_tone_table(tmp_path / "large.dat", large_out)
+    assert figures.main(["compression", "--table", str(small), "--table", str(large)]) == 0
+    found = {name: float(value) for name, value in printed(capsys).items()}
+    assert found["gain_small_db"] == pytest.approx(20.0, abs=1e-6)
+    assert found["gain_large_db"] == pytest.approx(large_out + 19, abs=1e-6)
+    assert found["gain_change_db"] == pytest.approx(change, abs=1e-6)
+
+
+def test_compression_needs_both_tables(tmp_path, capsys):
+    small = single_tone_table(tmp_path / "small.dat", -20.0)
+    assert figures.main(["compression", "--table", str(small)]) == 1
+    assert "two tables" in capsys.readouterr().err
+    assert figures.main(["compression", "--table", str(small), "--table", str(CASES / "garbled_tones.dat")]) == 1
+    assert capsys.readouterr().out == ""
+
+
+# modes bench
+
+def modes_table(path, currents, settle=None, end=11.2e-6):
+    """Supply current steps through the modes sequence: off, on, high, on, off (A), with an
+    exponential settling of time constant settle after each step."""
+    time = np.arange(0, end + 0.5e-9, 1e-9)
+    edges = [0.0, 1e-6, 4e-6, 7e-6, 10e-6]
+    supply = np.zeros_like(time)
+    for start, stop, before, level in zip(edges, edges[1:] + [np.inf], [currents[0]] + currents[:-1], currents):
+        inside = (time >= start) & (time < stop)
+        shape = 1.0 if settle is None or start == 0 else 1 - np.exp(-(time[inside] - start) / settle)
+        supply[inside] = before + (level - before) * shape
+    return write_table(path, {"time": time, "i(vvcc)": -supply})
+
+
+def test_modes_figures_have_known_answers(tmp_path, capsys):
+    # a step settling with 100 ns enters the 2 % band after 100 ns x ln(step / 2 % of the level)
+    table = modes_table(tmp_path / "modes.dat", [3e-6, 14e-3, 17e-3, 14e-3, 5e-6], settle=100e-9)
+    assert figures.main(["modes", "--table", str(table)]) == 0
+    found = {name: float(value) for name, value in printed(capsys).items()}
+    assert found["standby_first_ua"] == pytest.approx(3.0, rel=1e-3)
+    # the fall's tail over 0.5 to 1 us after ENBL falls, 5 and 10 time constants
+    tail = (14e3 - 5.0) * 0.2 * (math.exp(-5) - math.exp(-10))
+    assert found["standby_after_ua"] == pytest.approx(5.0 + tail, rel=0.01)
+    assert found["standby_ua"] == pytest.approx(found["standby_after_ua"])
+    assert found["awake_ma"] == pytest.approx(14.0, rel=1e-4)
+    assert found["high_linearity_ma"] == pytest.approx(17.0, rel=1e-4)
+    assert found["wake_us"] == pytest.approx(0.1 * math.log(14e-3 / (0.02 * 14e-3)), abs=2e-3)
+    assert found["hlin_rise_us"] == pytest.approx(0.1 * math.log(3e-3 / (0.02 * 17e-3)), abs=2e-3)
+    assert found["hlin_fall_us"] == pytest.approx(0.1 * math.log(3e-3 / (0.02 * 14e-3)), abs=2e-3)
+    assert found["hlin_us"] == pytest.approx(found["hlin_fall_us"])
+
+
+@pytest.mark.parametrize("first, after", [(2e-6, 9e-6), (9e-6, 2e-6)])
+def test_modes_standby_is_the_worse_window(tmp_path, capsys, first, after):
+    table = modes_table(tmp_path / "modes.dat", [first, 14e-3, 17e-3, 14e-3, after])
+    assert figures.main(["modes", "--table", str(table)]) == 0
+    assert float(printed(capsys)["standby_ua"]) == pytest.approx(9.0, rel=1e-3)
+
+
+def test_modes_change_that_never_settles_reads_the_whole_interval(tmp_path, capsys):
+    table = modes_table(tmp_path / "modes.dat", [0.0, 14e-3, 17e-3, 14e-3, 0.0], settle=2e-6)
+    assert figures.main(["modes", "--table", str(table)]) == 0
+    found = {name: float(value) for name, value in printed(capsys).items()}
+    assert found["hlin_rise_us"] > 2.9
+
+
+def test_modes_run_cut_short_or_garbled_fails(tmp_path, capsys):
+    short = modes_table(tmp_path / "modes.dat", [0.0, 14e-3, 17e-3, 14e-3, 0.0], end=10.6e-6)
+    assert figures.main(["modes", "--table", str(short)]) == 1
+    assert "ends before" in capsys.readouterr().err
+    assert figures.main(["modes", "--table", str(CASES / "garbled_tones.dat")]) == 1
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("levels, slower", [([14e-3, 30e-3, 28e-3], "hlin_rise_us"), ([14e-3, 15e-3, 28e-3], "hlin_fall_us")])
+def test_modes_change_time_is_the_slower_edge(tmp_path, capsys, levels, slower):
+    table = modes_table(tmp_path / "modes.dat", [0.0, *levels, 0.0], settle=100e-9)
+    assert figures.main(["modes", "--table", str(table)]) == 0
+    found = {name: float(value) for name, value in printed(capsys).items()}
+    assert found["hlin_us"] == pytest.approx(found[slower])
+    assert found["hlin_rise_us"] != pytest.approx(found["hlin_fall_us"], abs=0.01)

@@ -134,3 +134,24 @@ def test_plot_of_garbled_data_fails_with_no_picture(tmp_path, capsys, kind):
     assert plots.main([kind, str(CASES / "garbled_band.csv"), str(png)]) == 1
     assert not png.exists()
     assert "error" in capsys.readouterr().err
+
+
+def test_modes_data_is_resampled_supply_current_and_plots_small(tmp_path):
+    from test_figures import modes_table
+    table = modes_table(tmp_path / "modes.dat", [0.0, 14e-3, 17e-3, 14e-3, 0.0])
+    data = tmp_path / "modes.csv"
+    assert plots.main(["modes-data", str(table), str(data)]) == 0
+    read = plots.read_data(data, plots.MODES_COLUMNS)
+    assert read["time_us"][1] - read["time_us"][0] == pytest.approx(0.01)
+    at = {round(time, 2): current for time, current in zip(read["time_us"], read["supply_ma"])}
+    assert (at[0.5], at[2.0], at[5.0], at[8.0], at[10.5]) == pytest.approx((0.0, 14.0, 17.0, 14.0, 0.0))
+    png = tmp_path / "modes.png"
+    assert plots.main(["modes", str(data), str(png)]) == 0
+    assert png.stat().st_size < 80e3
+
+
+def test_modes_data_from_a_garbled_run_fails(tmp_path, capsys):
+    out = tmp_path / "modes.csv"
+    assert plots.main(["modes-data", str(CASES / "garbled_tones.dat"), str(out)]) == 1
+    assert not out.exists()
+    assert plots.main(["modes", str(CASES / "garbled_band.csv"), str(tmp_path / "m.png")]) == 1
