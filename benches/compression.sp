@@ -6,6 +6,7 @@
 .include common/rf_pins.sp
 
 * 17.20 GHz at pin_dbm available, 2 x 50 ohm
+* The 2 ps step of the gain bench serves, since only the gain is read.
 .param pin_dbm = -40
 .param vtone = {sqrt(8*100*1e-3*pwr(10, pin_dbm/10))/2}
 Vrfp rfp_e 0 sin(0 {vtone} 17.2g)
@@ -16,7 +17,7 @@ Rsn rfn_e rfn_src 50
 Xdut rfp rfn lop lon ifp ifn enbl hlin vcc 0 mimix
 Rload ifp ifn 100
 
-.tran 1p 17.5n 0 1p
+.tran 2p 17.5n 0 2p
 .save v(ifp) v(ifn)
 
 .control

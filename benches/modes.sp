@@ -10,16 +10,16 @@ Rlop lop 0 50
 Rlon lon 0 50
 
 * mode pins through 1 kohm, 100 ps edges
-* ENBL rises at 1 us and falls at 10 us, HLIN is high from 4 to 7 us
-Venbl enbl_src 0 pwl(0 0 1u 0 1.0001u {vdd} 10u {vdd} 10.0001u 0)
+* ENBL rises at 1 us and falls at 7 us, HLIN is high from 3 to 5 us
+Venbl enbl_src 0 pwl(0 0 1u 0 1.0001u {vdd} 7u {vdd} 7.0001u 0)
 Renbl enbl_src enbl 1k
-Vhlin hlin_src 0 pwl(0 0 4u 0 4.0001u {vdd} 7u {vdd} 7.0001u 0)
+Vhlin hlin_src 0 pwl(0 0 3u 0 3.0001u {vdd} 5u {vdd} 5.0001u 0)
 Rhlin hlin_src hlin 1k
 
 Xdut rfp rfn lop lon ifp ifn enbl hlin vcc 0 mimix
 Rload ifp ifn 100
 
-.tran 1n 11.2u 0 1n
+.tran 1n 8.2u 0 1n
 .save i(vvcc)
 
 .control

@@ -5,20 +5,17 @@
 * PTAT core
 * The kit draws one area mismatch of 10 % for each npn instance, whatever its Nx, so both sides
 * are banks of separate instances. Q2 runs at twice the current of Q1 for a 16:1 density ratio.
+* Banks of two and four hold the sink currents within 1.6 % sigma at tt (16 samples of the dc
+* bench), where the LNA's own reference spreads the supply far more; each npn instance costs a
+* transient nearly as much as a PSP device.
 Xp1 PG PG VCCS VCCS sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; mirror unit, 5 uA, wide and long for Vsd down to 0.2 V
 Xp2 NB PG VCCS VCCS sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; two units, one instance has the spread of two
-Xq2a NB NB GND GND npn13G2 Nx=1 ; 2.6 uA
-Xq2b NB NB GND GND npn13G2 Nx=1 ; 2.6 uA
-Xq2c NB NB GND GND npn13G2 Nx=1 ; 2.6 uA
-Xq2d NB NB GND GND npn13G2 Nx=1 ; 2.6 uA
-Xq1a PG NB N1 GND npn13G2 Nx=4 ; 0.65 uA
-Xq1b PG NB N1 GND npn13G2 Nx=4 ; 0.65 uA
-Xq1c PG NB N1 GND npn13G2 Nx=4 ; 0.65 uA
-Xq1d PG NB N1 GND npn13G2 Nx=4 ; 0.65 uA
-Xq1e PG NB N1 GND npn13G2 Nx=4 ; 0.65 uA
-Xq1f PG NB N1 GND npn13G2 Nx=4 ; 0.65 uA
-Xq1g PG NB N1 GND npn13G2 Nx=4 ; 0.65 uA
-Xq1h PG NB N1 GND npn13G2 Nx=4 ; 0.65 uA
+Xq2a NB NB GND GND npn13G2 Nx=1 ; 5 uA
+Xq2b NB NB GND GND npn13G2 Nx=1 ; 5 uA
+Xq1a PG NB N1 GND npn13G2 Nx=4 ; 1.25 uA
+Xq1b PG NB N1 GND npn13G2 Nx=4 ; 1.25 uA
+Xq1c PG NB N1 GND npn13G2 Nx=4 ; 1.25 uA
+Xq1d PG NB N1 GND npn13G2 Nx=4 ; 1.25 uA
 Xr1 N1 GND GND rppd w=0.5u l=27.5u b=0 ; 14.1 kohm, VT ln 16 at 5 uA
 
 * start-up
@@ -68,25 +65,27 @@ Xr3a QEA GND GND rppd w=2u l=9.55u b=0 ; 1.27 kohm, trimmed for 2.0 mA per LNA d
 Xr3b QEB GND GND rppd w=2u l=9.55u b=0 ; 1.27 kohm, trimmed for 2.0 mA per LNA device at tt
 Xm1 VCCS RC VB VB sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; follower in an isolated p-well, near weak inversion for a low Vgs
 Xiso1 VB VCC GND isolbox w=16u l=14u
-Xq4 VB NB GND GND npn13G2 Nx=6 ; pull-down 15 uA, well above a reversed LNA base current
+Xq4 VB NB GND GND npn13G2 Nx=3 ; pull-down 15 uA, well above a reversed LNA base current
 Xc1 RC GND cap_cmim w=115u l=115u ; 20 pF dominant pole, well below the VB pole
 Xc2 VB GND cap_cmim w=58u l=58u ; 5 pF holds the LNA bases at the 80 MHz tone spacing
 
 * LO common mode
 Xr4 VCCS VA GND rppd w=0.5u l=76u b=0 ; 38.7 kohm, offset near 0.25 V set by the ratio to Xr1
 Xp6 VG VG VA VA sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; level shift, finger of Xp8
-Xq5 VG NB GND GND npn13G2 Nx=2 ; 5 uA through Xr4
+Xq5 VG NB GND GND npn13G2 Nx=1 ; 5 uA through Xr4
 Xp7 VLOCM PG VCCS VCCS sg13_lv_pmos w=70u l=2u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u ; 35 uA, still 27 uA at ss_cold for 20 uA of LO base current
 Xp8 GND VG VLOCM VLOCM sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; source follower, wide for 1.4 to 2 kohm out
 
 * mode inputs
-* An open pin reads low, so MIMIX stays off and in normal mode.
-Xe1 ENBL VCC GND GND sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak pull-down, about 2 uA from a high pin
-Xe2 HLIN VCC GND GND sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak pull-down, about 2 uA from a high pin
+* An open pin reads low, so MIMIX stays off and in normal mode. The pull-downs and the inverters'
+* loads are poly resistors, because a transient evaluates a PSP device at about four times the
+* cost of a resistor, and every bench runs this cell.
+Xe1 ENBL GND GND rhigh w=0.5u l=184u b=0 ; 500 kohm weak pull-down, 3 uA from a high pin
+Xe2 HLIN GND GND rhigh w=0.5u l=184u b=0 ; 500 kohm weak pull-down, 3 uA from a high pin
 Xe3 ENB ENBL GND GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xe4 ENB ENBL VCC VCC sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xe4 VCC ENB GND rhigh w=0.5u l=184u b=0 ; 500 kohm, 3 uA while on, ENB rises in about 40 ns
 Xe5 HLB HLIN GND GND sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xe6 HLB HLIN VCCS VCCS sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xe6 VCCS HLB GND rhigh w=0.5u l=184u b=0 ; 500 kohm, 3 uA in high linearity
 
 * power-down
 * A header cuts the whole cell from VCC, so the PTAT core, start-up, mirrors and followers stop

@@ -91,7 +91,7 @@ def compression(small, small_path, large, large_path, small_dbm, large_dbm, load
 
 
 # The modes bench's sequence, s: ENBL rises, HLIN rises and falls, ENBL falls
-MODE_EDGES = {"enbl_rise": 1e-6, "hlin_rise": 4e-6, "hlin_fall": 7e-6, "enbl_fall": 10e-6}
+MODE_EDGES = {"enbl_rise": 1e-6, "hlin_rise": 3e-6, "hlin_fall": 5e-6, "enbl_fall": 7e-6}
 STANDBY_DELAY, STANDBY_LENGTH = 0.5e-6, 0.5e-6
 SETTLED_LENGTH = 0.5e-6
 SETTLE_BAND = 0.02

@@ -20,7 +20,7 @@ WIDTH, HEIGHT, DPI = 6.0, 4.0, 100
 GAIN_COLUMNS = ("rf_ghz", "if_ghz", "gain_db")
 BAND_COLUMNS = ("frequency_ghz", "s11_db", "nf_db")
 MODES_COLUMNS = ("time_us", "supply_ma")
-MODE_EDGES_US = ((1.0, "ENBL rises"), (4.0, "HLIN rises"), (7.0, "HLIN falls"), (10.0, "ENBL falls"))
+MODE_EDGES_US = ((1.0, "ENBL rises"), (3.0, "HLIN rises"), (5.0, "HLIN falls"), (7.0, "ENBL falls"))
 TWO_TONE_COLUMNS = ("pin_dbm", "if_out_dbm", "im3_lower_dbc", "im3_upper_dbc", "iip3_dbm", "im3_dbm")
 
 

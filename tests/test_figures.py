@@ -490,11 +490,11 @@ def test_compression_needs_both_tables(tmp_path, capsys):
 
 # modes bench
 
-def modes_table(path, currents, settle=None, end=11.2e-6):
+def modes_table(path, currents, settle=None, end=8.2e-6):
     """Supply current steps through the modes sequence: off, on, high, on, off (A), with an
     exponential settling of time constant settle after each step."""
     time = np.arange(0, end + 0.5e-9, 1e-9)
-    edges = [0.0, 1e-6, 4e-6, 7e-6, 10e-6]
+    edges = [0.0, 1e-6, 3e-6, 5e-6, 7e-6]
     supply = np.zeros_like(time)
     for start, stop, before, level in zip(edges, edges[1:] + [np.inf], [currents[0]] + currents[:-1], currents):
         inside = (time >= start) & (time < stop)
@@ -532,11 +532,11 @@ def test_modes_change_that_never_settles_reads_the_whole_interval(tmp_path, caps
     table = modes_table(tmp_path / "modes.dat", [0.0, 14e-3, 17e-3, 14e-3, 0.0], settle=2e-6)
     assert figures.main(["modes", "--table", str(table)]) == 0
     found = {name: float(value) for name, value in printed(capsys).items()}
-    assert found["hlin_rise_us"] > 2.9
+    assert found["hlin_rise_us"] > 1.9
 
 
 def test_modes_run_cut_short_or_garbled_fails(tmp_path, capsys):
-    short = modes_table(tmp_path / "modes.dat", [0.0, 14e-3, 17e-3, 14e-3, 0.0], end=10.6e-6)
+    short = modes_table(tmp_path / "modes.dat", [0.0, 14e-3, 17e-3, 14e-3, 0.0], end=7.6e-6)
     assert figures.main(["modes", "--table", str(short)]) == 1
     assert "ends before" in capsys.readouterr().err
     assert figures.main(["modes", "--table", str(CASES / "garbled_tones.dat")]) == 1

@@ -144,7 +144,7 @@ def test_modes_data_is_resampled_supply_current_and_plots_small(tmp_path):
     read = plots.read_data(data, plots.MODES_COLUMNS)
     assert read["time_us"][1] - read["time_us"][0] == pytest.approx(0.01)
     at = {round(time, 2): current for time, current in zip(read["time_us"], read["supply_ma"])}
-    assert (at[0.5], at[2.0], at[5.0], at[8.0], at[10.5]) == pytest.approx((0.0, 14.0, 17.0, 14.0, 0.0))
+    assert (at[0.5], at[2.0], at[4.0], at[6.0], at[7.5]) == pytest.approx((0.0, 14.0, 17.0, 14.0, 0.0))
     png = tmp_path / "modes.png"
     assert plots.main(["modes", str(data), str(png)]) == 0
     assert png.stat().st_size < 80e3
