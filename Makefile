@@ -16,10 +16,11 @@ setup:
 	@mkdir -p build
 	@$(PYTHON) -c "import numpy, scipy, skrf, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
-# The tones bench at tt in normal mode and with HLIN high, side by side
+# The gain bench (the tones stimulus on a 2 ps step) at tt in normal mode. The tones bench would
+# also run its high-linearity rows there, which CI does not need twice.
 typ: setup layout
-	$(SIGNOFF) sim $(CONFIG) tones --corner tt --samples 0 -j 2 --out build/signoff/typ | tee build/typ.log
-	@grep -E "^tones tt" build/typ.log | sed -E 's/^tones tt hlin=1[.0]*:.*(gain_db=[-+0-9.e]+).*(if_out_dbm=[-+0-9.e]+).*/high linearity: \1, \2/; s/^tones tt:.*(gain_db=[-+0-9.e]+).*(if_out_dbm=[-+0-9.e]+).*/normal: \1, \2/' 
+	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 0 --out build/signoff/typ | tee build/typ.log
+	@grep -oE "(gain_db|if_out_dbm)=[-+0-9.e]+" build/typ.log | sed 's/=/ = /'
 
 test: unit signoff pending
 

@@ -10,6 +10,22 @@ of a transformer, and the secondary hands that current to the quad emitters. The
 tap returns to ground through an NMOS sink, so each stage keeps nearly the whole supply for its own
 headroom.
 
+Two CMOS-level pins set the mode, each with a weak pull-down, so an open pin leaves MIMIX off and in
+normal mode. ENBL low cuts the bias cell from VCC with a PMOS header and pulls VB and the three
+reference lines to ground, which stops every current; when ENBL rises the start-up kicks the PTAT
+core as on a supply ramp. HLIN high switches one more mirror unit, in its drain, onto IREFCT, the CT
+sink's own reference line, so the quad carries about twice its current and the single-tone 1 dB point
+rises above -19 dBm. The LO tail keeps 3 mA on its own line (IREF) in both modes.
+
+| Pin | Use |
+|---|---|
+| RFP, RFN | RF input, 100 ohm differential |
+| LOP, LON | LO input, 0 dBm from 2 x 50 ohm |
+| IFP, IFN | IF output into 100 ohm differential |
+| ENBL | high: on; low or open: off, 10 uA at most |
+| HLIN | high: high linearity; low or open: normal |
+| VCC, GND | 1.45 to 1.6 V supply |
+
 ```
  RFP/RFN --bond--pad--||--Lb--+ Q1/Q2 (Le to GND, Cn cross-coupled)     VCC --Rct-- primary CT
                                collectors --> transformer primary, tuned at 17.2 GHz, trap at 10.32 GHz
@@ -17,6 +33,8 @@ headroom.
                                secondary CT --> NMOS sink, 3 mA, no capacitor          (100 ohm diff)
  LOP/LON --||-- 50 ohm to VLOCM --> LO pair Q7/Q8, 70 ohm loads --> quad bases
  PTAT core + start-up --> beta helper (NMOS follower) --> VB;  PTAT + Vbe/R currents --> NMOS reference diodes
+ ENBL --> header on the bias cell's supply, pull-downs on VB, IREF, IREFCT, IREFIF
+ HLIN --> one more mirror unit on IREFCT (CT sink), switched in its drain
 ```
 
 ## Results
@@ -174,13 +192,14 @@ which is the common point, with the decoupling's top plate straight under it. Th
 
 | Command | What it does |
 |---|---|
-| `make typ` | builds the layouts, runs the tones bench at typical with every drawn cell extracted, and prints the conversion gain and the IF output power |
+| `make typ` | builds the layouts, runs the gain bench (the tones stimulus on a 2 ps step) at typical in normal mode with every drawn cell extracted, and prints the conversion gain and the IF output power |
 | `make test` | the unit tests, then `signoff run` whole on every configuration in `signoff/`, all side by side with their logs printed in order (`mimix.toml` first), then the pending list |
 | `make dc CORNER=ss_cold` | prints the DC ladder at one corner, from a 2 us transient |
 | `make dc-doc` | regenerates `doc/dc_ladder.md` at tt and ss_cold |
 | `make crossings` | runs the tones, stability, cm_kick, s11, lna_noise, startup and model benches at the five range crossings into `doc/crossings.md` |
 | `make sweep` | single-tone compression from -40 to -16 dBm at the five corners, two tones from -40 to -20 dBm per tone at tt and ss_hot, and the model at the five corners, into `doc/compression.md` with the model's P1dB and curves beside the transistors' |
 | `make datasheet` | gain against RF frequency, S11 and LNA NF from 15 to 19.5 GHz, and the two-tone curves (from `make sweep` when its run is there), at tt, then the plots, the layout picture and the tables of `doc/datasheet.md` from the last `signoff run` in `build/signoff/mimix` |
+| `make modes` | with HLIN high: the single-tone sweep from -40 to -14 dBm at the five corners, the model at the five corners and the LO leakage over 16 samples at tt, into `doc/modes.md` |
 | `make mc` | 16 fixed-seed mismatch samples of the tones bench at tt into `doc/mismatch.md` |
 | `make settle` | the tones stimulus run to 30 ns at tt and ss_cold, comparing the 5 ns window with one at 17.5 ns, into `doc/settle.md` |
 | `make views CORNER=tt` | writes the LNA's two-port (RF pins to the secondary, 100 ohm differential at both ports) and the input match as Touchstone files in `build/views/` |
@@ -218,6 +237,6 @@ The configurations run side by side, and `doc/ci_cost.md` has each bench's CPU b
 | `mimix/` | coherent single-bin DFT, bench figures, the block benches' runner and readers, the cascade model, DC ladder, record tables, the settling check, the datasheet plots and tables, the Touchstone views and the CI cost table |
 | `layout/` | one KLayout script for each drawn cell, their shared drawing helpers, and the picture script |
 | `signoff/` | the configurations, the locked limits copies and the pending list |
-| `records/` | configurations for the runs kept outside CI (crossings, compression and two tones, mismatch, settling, datasheet curves, the IF sinks' gate resistance), and the CI runs that `doc/ci_cost.md` names |
+| `records/` | configurations for the runs kept outside CI (crossings, compression and two tones, high linearity, mismatch, settling, datasheet curves, the IF sinks' gate resistance), and the CI runs that `doc/ci_cost.md` names |
 | `tests/` | pytest, test cases, and the planted faults |
 | `doc/` | the datasheet with its plots and their data, design review, DC ladder, records, image rejection, CI cost, failure notes, layout pictures |

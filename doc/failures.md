@@ -190,6 +190,49 @@ block bench, so most of these were found there before the front end was put toge
   The loss is the resistance damping the tank through the 1 pF capacitors. Neither rfmode=1 nor the
   capacitance-only extraction reaches CI, so this stays in `signoff/pending`.
 
+## Modes
+
+- **PSP instances in every transient.** The first cut of the modes put 28 more PSP instances into
+  every run: CMOS inverters, ten pull-downs and pull-ups, switched units on two lines, and reference
+  stacks of six 6.25 um fingers. A tones run at tt on schematics then took 53 to 58 s of CPU against
+  27 to 37 s before (runs side by side on the same machine), and the first fresh-clone `.ci/run`
+  with the modes (8467675) took 142 minutes of CPU and 23.1 minutes on 8 cores against a budget of
+  120 and 18. A scratch deck of 200 devices priced an sg13_lv_nmos at about four kit resistors and
+  an npn13G2 at nine tenths of a MOSFET. The fix cut devices where the design allows: a PMOS header
+  on the bias cell's supply in place of pull-ups and pull-downs on PG, SU, RC, CA and PD, resistor
+  pull-downs and inverter loads on the mode pins, reference stacks of four 4.35 um fingers, the PTAT
+  banks at two and four instances, one switched unit in high linearity, and the compression bench
+  on the gain bench's 2 ps step.
+- **Sparse ordering.** With the mode devices in, ngspice's sparse solver chose an ordering with
+  three times the fill-in of the old circuit (2337 against 781 entries in a short tones run), and
+  removing any one device moved it anywhere from 837 to 3113. KLU, whose ordering does not jump
+  so, was timed on a gain, a leakage and a model deck from the CI run and gave -16, +5 and -6 % of
+  CPU, so the decks keep the default solver.
+- **High linearity by both currents.** Raising the IF followers to 3 mA or 4 mA along with the CT
+  sink lowered IIP3 at ss_cold, to -8.69 dBm with the followers at 4 mA against -8.28 dBm at 3 mA,
+  because the LNA's and the core's third-order products partly cancel. High linearity now raises the
+  CT sink alone, to about twice its current, which gave -7.49 dBm there.
+- **Narrow reference fingers.** At 62.5 uA a line, three fingers of 2.9 um in series gave 15 % more
+  current than the old stack and three of 3.125 um 7 %, because the narrow-width effect rises
+  steeply below about 3.5 um. Four fingers of 4.35 um hold the CT sink and LO tail currents within
+  1.6 % of the old stack's at the five corners.
+- **A cheaper start-up.** With the sense copy (Xs4, Xs5) removed and Xs6 driven from NB, two PSP
+  devices fewer, the kick let go before the PTAT core had turned round: after ENBL rose the supply
+  stayed near 5 uA at tt, ss_hot, ss_cold and ff_cold (modes bench), and the supply ramp left
+  ff_cold at 9.0 mA. The start-up keeps its sense copy.
+- **Standby window on the edge.** The modes figure first took the standby mean up to and including
+  the sample at the ENBL edge, where a test step put 14 mA into one sample and the mean read 23 uA
+  for 9 uA. A window now ends just before its stop time.
+- **numpy 2.** `np.trapz` is gone from numpy 2, and the first run of the modes figure failed on it.
+  It uses `np.trapezoid`.
+- **Enable-gated start-up at ff_hot.** With the planted fault (the start-up's pull-up gated by
+  ENBL), the PTAT core stays off after ENBL rises at tt and ss_cold, but at ff_hot the fast rise of
+  the header's output starts it anyway. The fault is caught on the current after wake-up at the
+  corners where it stays off.
+- **Standby at ff_hot.** The IF followers' sinks leak about 3.3 uA each at ff_hot with their gates
+  grounded, and the CT sink 1.2 uA, which puts the standby current at 8.1 uA against 10 uA. The
+  bias cell itself draws 0.24 uA there.
+
 ## Benches
 
 - **ngspice redirection.** A `let` with `>=` in the tones bench was read as an output redirection,
