@@ -50,8 +50,8 @@ Xp4 IREFIF PG VCCS VCCS sg13_lv_pmos w=50u l=2u ng=5 as=11p ad=11p ps=62.2u pd=6
 Xp10 IREFIF PD VCCS VCCS sg13_lv_pmos w=90u l=2u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u ; 50 uA Vbe
 
 * high-linearity unit, switched in its drain
-Xp15 HCT PD VCCS VCCS sg13_lv_pmos w=110u l=2u ng=11 as=23.1p ad=23.1p ps=136.4u pd=136.4u ; 62 uA Vbe, CT sink to 6 mA, most at cold where P1dB is least
-Xw1 IREFCT HLB HCT VCCS sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 0.05 V at 62 uA
+Xp15 HCT PD VCCS VCCS sg13_lv_pmos w=110u l=2u ng=11 as=23.1p ad=23.1p ps=136.4u pd=136.4u ; about 50 uA, the CT sink to about 5.5 mA at tt
+Xw1 IREFCT HLB HCT VCCS sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; about 0.05 V at 50 uA
 
 * beta helper
 * The reference runs at 75 uA, so the cell stays under 0.5 mA at ff_hot. Its emitter resistors

@@ -235,8 +235,9 @@ Review of the plan for the modes
 --------------------------------
 
 The plan for the power-down and high-linearity modes, the drawn cells and the CI budget was
-reviewed by reading and hand calculation against the netlists of the cells. The modes are not
-built yet, so each of these findings stays open until the work that builds them covers it.
+reviewed by reading and hand calculation against the netlists of the cells. The modes have since
+been built, and the last column gives the row or run of the fresh-clone CI of 5ba6f50 that covers
+each finding.
 
 .. list-table::
    :header-rows: 1
@@ -251,29 +252,40 @@ built yet, so each of these findings stays open until the work that builds them 
        1 mA into VB's pull-down, and the Vbe reference's gate CA keeps about 110 uA flowing for a
        microsecond and 40 to 60 uA at ff_hot for good.
      - serious
-     - Off also pulls RC and CA to ground.
-     - the modes bench: standby current at every corner, from an operating point with ENBL low and
-       after ENBL falls (not built yet)
+     - Off also pulls RC and CA to ground. As built, a PMOS header cuts the whole bias cell from
+       VCC instead, so RC and CA keep their charge but the followers' drains have no supply, and
+       VB and the three reference lines are pulled to ground. That took five PSP devices fewer
+       than pulling PG, SU, RC, CA and PD one by one, and each costs every transient of CI.
+     - the modes bench's standby_current row at every corner, from an operating point with ENBL low
+       and again after ENBL falls: 8.1 uA at ff_hot, where the IF sinks' leakage sets it, and 0.15 to 0.71 uA at the other corners
    * - The CT sink and the LO tail mirror one reference diode, so they can't take different
        currents in high linearity. Scaling the reference by 5/3 puts the LO pair's Vbc at +0.34 V at
        ss_cold, and by 4/3 leaves P1dB at -18.8 dBm there.
      - serious
      - The CT sink gets a reference line of its own (port IREFCT on the core); the LO tail stays at
        3 mA in both modes.
-     - tones with HLIN high at every corner and the single-tone P1dB row (not built yet)
+     - the high-linearity rows at every corner (tones with HLIN high, and the compression bench for
+       P1dB): the single-tone gain moves by 0.31 to 0.67 dB from -40 to -19 dBm, IIP3 is -7.7 dBm at worst
+       (ss_cold) and the gain 16.6 dB (ss_hot). The LO tail stays on IREF at 3 mA; the core's locked row and LVS with the new port IREFCT
    * - The first high-linearity targets (P1dB -17 dBm, IIP3 -6 dBm) were out of reach of the stated
        currents, and the LNA at 6 mA through its 97 ohm feed leaves Vbc near zero at ss_hot.
      - serious
      - P1dB at least -19 dBm and IIP3 at least -8.5 dBm in high linearity; a higher LNA current gets
-       a shorter centre-tap feed in that mode.
-     - the high-linearity rows (not built yet)
+       a shorter centre-tap feed in that mode. As built, high linearity raises the CT sink alone,
+       so the LNA's current and feed are those of normal mode and S11, its noise figure and its
+       stability are not run again.
+     - the high-linearity rows: IIP3 from -5.2 to -7.7 dBm, the 1 dB row met with 0.33 dB
+       to spare at worst, the LNA's peak Vce at most 1.27 V and 25.7 mW at tt
    * - The CI budget did not add up: the levers left about 84 minutes of CPU before anything new,
        and the new configurations, the modes bench and high-linearity copies of every row add about
        70.
      - moderate
      - A budget kept run by run with extraction counted; high linearity judged in CI only where its
        currents move a figure.
-     - the fresh-clone CI's CPU time (met for the four drawn cells: see the last table)
+     - the fresh-clone CI's CPU time: met for the four drawn cells (see the last table), missed
+       with the modes after three recorded attempts (142.0, 129.3 and 115.0 minutes of CPU and 23.1, 21.0 and 18.7 minutes on 8 cores at
+       8467675, 9f24788 and 5ba6f50; the CPU budget is met by the third, the 18 minutes are not), and open in ``signoff/pending``
+       (``ci_budget_modes``)
    * - The per-cell rows could not see what the layouts change: the LNA's locked corners move
        cap_cmim and Cbc together, and drawing ``mimix_bias`` would leave the bias loop bench on the
        schematic leaf.

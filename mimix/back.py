@@ -1,6 +1,7 @@
 """Readers of the core's, the IF buffer's and the whole front end's block benches."""
 
 import math
+import os
 import re
 from pathlib import Path
 
@@ -20,8 +21,16 @@ WINDOW = 12.5e-9
 TONES_PIN_DBM = -40.0
 LOAD = 100.0
 
-# levels of the one_tone deck (dBm), which names its tables by them
+# levels of the one_tone deck (dBm), which names its tables by them. With HLIN high every stage
+# compresses about 4 dB later, and at the normal levels the fit kept too few of them, so the levels
+# move up with the mode that the run sets.
 LEVELS = (-24, -20, -16)
+HIGH_LINEARITY_LEVELS = (-20, -16, -12)
+
+
+def one_tone_levels():
+    """The one-tone levels of the run's mode, from signoff's SIGNOFF_HLIN."""
+    return HIGH_LINEARITY_LEVELS if float(os.environ.get("SIGNOFF_HLIN", "0") or 0) else LEVELS
 
 TANK = ("v(xdut.xback.iftp)", "v(xdut.xback.iftn)")
 OUTPUT = ("v(ifp)", "v(ifn)")
@@ -71,7 +80,7 @@ def rising(values, path, name):
 def one_tone(folder):
     """Each stage's input and output from one RF tone stepped in level through the whole front end
     with the LO running, lowest level first."""
-    tables = [(path, read_table(path)) for _, path in levels(folder, "one_tone", len(LEVELS))]
+    tables = [(path, read_table(path)) for _, path in levels(folder, "one_tone", len(one_tone_levels()))]
     curves = {name: [] for name in ("emf", "isec", "vtank", "vout", "quad_min")}
     for path, table in tables:
         curves["emf"].append(abs(tone(table, path, differential(table, path, SOURCE), RF, WINDOW)))

@@ -114,7 +114,7 @@ def split_levels():
     """Benches whose levels run as ngspice runs of their own, so that a pool can run them side by side."""
     from . import back
 
-    return {"one_tone": back.LEVELS}
+    return {"one_tone": back.one_tone_levels()}
 
 
 def runs(name):

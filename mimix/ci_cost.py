@@ -178,7 +178,14 @@ def read_cost_doc(path):
     if not path.is_file():
         raise CostError(f"{path}: no such file")
     benches, checks = {}, {}
+    # only the section of each bench, since the sink currents' table has six columns as well
+    section = None
     for line in path.read_text().splitlines():
+        if line.startswith("## "):
+            section = line[3:].strip()
+            continue
+        if section != "Each bench":
+            continue
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) == 6 and cells[0] not in ("Configuration", "all") and not cells[0].startswith("---"):
             try:

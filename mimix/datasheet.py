@@ -131,21 +131,8 @@ def performance(rows, records):
 
 def model_logs(folder):
     """The model bench's printed figures at each corner, from its command logs."""
-    figures = {}
-    for corner in CORNERS:
-        log = Path(folder) / corner / "command.log"
-        if not log.is_file():
-            raise MeasurementError(f"{log}: no model log at {corner}")
-        printed = {}
-        for line in log.read_text(errors="replace").splitlines():
-            match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
-            if match:
-                printed[match.group(1)] = float(match.group(2))
-        missing = [name for name, _ in MODEL_FIGURES if name not in printed and name not in MODEL_OPTIONAL]
-        if missing:
-            raise MeasurementError(f"{log}: no {', '.join(missing)}")
-        figures[corner] = printed
-    return figures
+    names = [name for name, _ in MODEL_FIGURES if name not in MODEL_OPTIONAL]
+    return {corner: printed_figures(Path(folder) / corner / "command.log", names) for corner in CORNERS}
 
 
 def printed_figures(log, names):

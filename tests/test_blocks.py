@@ -68,3 +68,11 @@ def test_the_runs_parameters_come_after_the_bench_defaults(tmp_path):
     lines = [line.strip() for line in text.splitlines()]
     defaults = lines.index(f".include {blocks.ROOT / 'benches' / 'common' / 'modes.sp'}")
     assert defaults < lines.index(".param hlin=1.0") < lines.index(".end")
+
+
+@pytest.mark.parametrize("hlin, levels", [("1.0", [-20, -16, -12]), ("0", [-24, -20, -16])])
+def test_one_tone_levels_follow_the_runs_mode(monkeypatch, hlin, levels):
+    monkeypatch.setenv("SIGNOFF_HLIN", hlin)
+    assert [level for _, level in blocks.runs("one_tone")] == levels
+    text = blocks.assemble(blocks.BENCHES / "one_tone.sp", "h", "c", "t", level=levels[-1])
+    assert f"foreach level {levels[-1]}" in [line.strip() for line in text.splitlines()]

@@ -123,6 +123,8 @@ def test_a_bench_folder_with_nothing_compared_fails(tmp_path):
 
 def cost_doc(path, tones_minutes):
     path.write_text("\n".join([
+        "## Each bench",
+        "",
         "| Configuration | Bench | ngspice runs before | CPU minutes before | ngspice runs after | CPU minutes after |",
         "|---|---|---|---|---|---|",
         f"| mimix | tones | 5 | 9.9 | 5 | {tones_minutes} |",
@@ -133,6 +135,12 @@ def cost_doc(path, tones_minutes):
         "|---|---|---|---|",
         "| core | drc | not run | 0.3 |",
         "| lna | lvs | 0.1 | not run |",
+        "",
+        "## Sink currents",
+        "",
+        "| Corner | Sink | Before (mA) | After (mA) | Moved | Within 3 % |",
+        "|---|---|---|---|---|---|",
+        "| tt | CT sink | 3.039 | 3.052 | +0.4 % | yes |",
     ]) + "\n")
     return path
 

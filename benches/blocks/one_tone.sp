@@ -25,10 +25,11 @@ set wr_vecnames
 
 * Each stage's input and output in situ, for its compression. The small-signal level of every
 * stage is the first tone of the two-tone run, so only the levels near the 1 dB point run here.
-* The level list must follow LEVELS in mimix/back.py, which opens each table by its name.
+* The list holds the levels of both modes in mimix/back.py, which runs three of them one by one
+* and opens each table by its name.
 * The step is 2 ps: against 1 ps at tt, at -20 dBm, the stage gains read here moved by 0.04 dB at
 * most for 0.6 times the CPU.
-foreach level -24 -20 -16
+foreach level -24 -20 -16 -12
   alterparam prf = $level
   reset
   tran 2p 17.5n 0 2p

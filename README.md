@@ -14,7 +14,7 @@ Two CMOS-level pins set the mode, each with a weak pull-down, so an open pin lea
 normal mode. ENBL low cuts the bias cell from VCC with a PMOS header and pulls VB and the three
 reference lines to ground, which stops every current; when ENBL rises the start-up kicks the PTAT
 core as on a supply ramp. HLIN high switches one more mirror unit, in its drain, onto IREFCT, the CT
-sink's own reference line, so the quad carries about twice its current and the single-tone 1 dB point
+sink's own reference line, so the quad carries about 1.8 times its current and the single-tone 1 dB point
 rises above -19 dBm. The LO tail keeps 3 mA on its own line (IREF) in both modes.
 
 | Pin | Use |
@@ -40,41 +40,54 @@ rises above -19 dBm. The LO tail keeps 3 mA on its own line (IREF) in both modes
 ## Results
 
 Every figure below comes from `signoff run` of the five configurations in `signoff/`, run by
-`.ci/run` (`make typ`, then `make test`) in a fresh clone of 72973e1 on 2026-12-21 on 8 cores,
+`.ci/run` (`make typ`, then `make test`) in a fresh clone of 5ba6f50 on 2026-12-21 on 8 cores,
 with the LNA, the mixer core, the IF buffer and the LO buffer drawn and extracted and the bias cell
-as a schematic, at the five locked corners. The corner named is the worst one. Transients are
+as a schematic, at the five locked corners. The corner named is the worst one. Rows marked HLIN
+high run with the high-linearity pin set, every other row in normal mode. Transients are
 measured over 5 to 17.5 ns at ngspice's default tolerance. `doc/datasheet.md` has every row at
 every corner.
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| Conversion gain, 17.2 to 3.44 GHz into 100 ohm | 14 dB min | 19.6 dB | 16.2 dB (ss_hot) | extracted cells |
-| Conversion gain at ss_hot, mean less 3 sigma of 16 mismatch samples (project row) | 14 dB min | | 15.4 dB | extracted cells |
-| IIP3, tones at 17.20 and 17.28 GHz, -40 dBm each (stretch goal -14 dBm) | -18 dBm min | -8.1 dBm | -9.5 dBm (ss_cold) | extracted cells |
-| Input P1dB | -28 dBm min | -20.5 dBm | -21.7 dBm (ss_cold) | model |
+| Conversion gain, 17.2 to 3.44 GHz into 100 ohm | 14 dB min | 19.6 dB | 16.1 dB (ss_hot) | extracted cells |
+| Conversion gain at ss_hot, mean less 3 sigma of 16 mismatch samples (project row) | 14 dB min | | 15.0 dB | extracted cells |
+| IIP3, tones at 17.20 and 17.28 GHz, -40 dBm each (stretch goal -14 dBm) | -18 dBm min | -8.1 dBm | -9.7 dBm (ss_hot) | extracted cells |
+| Input P1dB | -28 dBm min | -20.5 dBm | -21.6 dBm (ss_cold) | model |
 | S11, 17.00 to 17.35 GHz, bond wires included | -10 dB max | -15.4 dB | -13.4 dB (ss_cold) | extracted cells |
 | LNA noise figure at 17.2 GHz, 290 K source | 4.5 dB max | 2.9 dB | 3.6 dB (ss_hot) | extracted cells, .noise |
 | Cascade SSB noise figure (stretch) | 7 dB max | 5.4 dB | 6.6 dB (ss_hot) | model, estimate |
-| LO leakage at the RF pins, 16 mismatch samples | -55 dBm max | -69.4 dBm (worst sample) | | extracted cells |
+| LO leakage at the RF pins, 16 mismatch samples | -55 dBm max | -71.0 dBm (worst sample) | | extracted cells |
 | Power with the LO applied | 43.5 mW max | 21.9 mW | | extracted cells |
-| Model against transistors on conversion gain | 1 dB max | 0.31 dB | 0.52 dB (ss_cold) | model and extracted cells |
+| Model against transistors on conversion gain | 1 dB max | 0.32 dB | 0.52 dB (ss_cold) | model and extracted cells |
 | LNA stability, least mu 1 to 60 GHz, differential | 1 min | 1.110 | 1.090 (ff_cold) | extracted cells |
-| Common-mode stability, least mu 1 to 60 GHz, RF pins to CT (project row) | 1 min | 1.54 | 1.35 (ff_cold) | extracted cells |
+| Common-mode stability, least mu 1 to 60 GHz, RF pins to CT (project row) | 1 min | 1.55 | 1.35 (ff_cold) | extracted cells |
 | Common-mode kick, settling to -20 dB at CT and the IF midpoint (project row) | 0.5 ns max | 0.34 ns | 0.39 ns (ss_cold) | extracted cells |
 | LNA peak Vce in the tones run (project row) | 1.35 V max | 1.13 V | 1.27 V (ff_cold) | extracted cells |
 | Beta-helper loop phase margin | 45 deg min | 66 deg | 58 deg (ff_cold) | extracted cells |
 | Vbe reference loop phase margin (project row) | 45 deg min | 85 deg | 84 deg (ff_hot) | extracted cells |
 | Supply current 25 to 30 us after a 10 us ramp | 7.25 mA min | 14.4 mA | 12.2 mA (ss_cold) | extracted cells |
-| Bias cell supply current (project row) | 0.5 mA max | 0.38 mA | 0.45 mA (ff_hot) | extracted cells |
+| Bias cell supply current (project row) | 0.5 mA max | 0.38 mA | 0.46 mA (ff_hot) | extracted cells |
 | Helper PMOS headroom (project row) | 0.15 V min | 0.44 V | 0.29 V (ss_cold) | extracted cells |
-| IF output power per tone, -40 dBm in | | -20.4 dBm | -23.8 dBm (ss_hot) | extracted cells |
+| IF output power per tone, -40 dBm in | | -20.4 dBm | -23.9 dBm (ss_hot) | extracted cells |
+| Standby supply current, ENBL low (project row) | 10 uA max | 0.30 uA | 8.1 uA (ff_hot) | extracted cells |
+| Wake-up, ENBL rising to within 2 % of the settled supply (project row) | 1 us max | 0.59 us | 0.61 us (ss_cold) | extracted cells |
+| Supply current after ENBL rises with VCC up (project row) | 7.25 mA min | 14.4 mA | 12.2 mA (ss_cold) | extracted cells |
+| HLIN rising or falling, to within 2 % of the settled supply (project row) | 1 us max | 0.085 us | 0.088 us (ss_hot) | extracted cells |
+| HLIN high: gain change from -40 to -19 dBm, one tone (P1dB at -19 dBm or above) | 1 dB max | 0.49 dB | 0.67 dB (ss_cold) | extracted cells |
+| HLIN high: IIP3 | -8.5 dBm min | -6.5 dBm | -7.7 dBm (ss_cold) | extracted cells |
+| HLIN high: conversion gain | 14 dB min | 19.7 dB | 16.6 dB (ss_hot) | extracted cells |
+| HLIN high: power with the LO applied | 43.5 mW max | 25.7 mW | | extracted cells |
+| HLIN high: LNA peak Vce | 1.35 V max | 1.13 V | 1.27 V (ff_cold) | extracted cells |
 
 The last line of every configuration's run is SIGNOFF PASS. Only a run whose last line reads
 SIGNOFF PASS is signed off. The planted faults are caught: the start-up fault by the startup row,
+the start-up's pull-up gated by ENBL with its polarity swapped by the current after wake-up (at
+every corner but ff_hot, where the header's fast rise starts the core anyway),
 the IF followers' sinks cut to an eighth of their width by the model's P1dB (-33.4 to -41.8 dBm),
 and one layout slip in each of the core, the LNA and the LO buffer by LVS. MIMIX has no logic, so no
 logic bench, fault or OpenROAD flow applies. `signoff/pending` lists what is still open: the IF
-sinks' gate resistance, which the kit's rfmode=1 card puts far above the drawn one.
+sinks' gate resistance, which the kit's rfmode=1 card puts far above the drawn one, and CI's wall
+time with the modes, 18.7 minutes on 8 cores against 18.
 
 The cascade model (`mimix/model.py`) is fitted at each corner from the block benches in
 `benches/blocks/`, and each stage's small-signal gain comes from a bench of its own block. The LNA's
@@ -117,10 +130,10 @@ These figures come from the same CI run:
 
 | Cell | Configuration | Area | Extracted wiring | Its row | Worst |
 |---|---|---|---|---|---|
-| `mimix_core` | `signoff/core.toml` | 5924 um2 | 122 fF | conversion gain, 14 dB min | 16.65 dB (ss_hot) |
+| `mimix_core` | `signoff/core.toml` | 5985 um2 | 144 fF | conversion gain, 14 dB min | 16.61 dB (ss_hot) |
 | `mimix_lna` | `signoff/lna.toml` | 7891 um2 | 101 fF | least mu, 1 min, five corners and ff, 1.6 V, -20 C, cap wcs, hbt bcs | 1.090 (ff_cold), 1.094 at the crossing |
-| `mimix_if_buffer` | `signoff/if_buffer.toml` | 6220 um2 | 156 fF | IIP3, -18 dBm min | -9.45 dBm (ss_hot) |
-| `mimix_lo_buffer` | `signoff/lo_buffer.toml` | 7115 um2 | 87 fF | conversion gain, 14 dB min | 16.73 dB (ss_hot) |
+| `mimix_if_buffer` | `signoff/if_buffer.toml` | 6220 um2 | 156 fF | IIP3, -18 dBm min | -9.22 dBm (ff_cold) |
+| `mimix_lo_buffer` | `signoff/lo_buffer.toml` | 7115 um2 | 87 fF | conversion gain, 14 dB min | 16.69 dB (ss_hot) |
 
 DRC has zero errors and LVS matches for every cell.
 
@@ -209,12 +222,16 @@ which is the common point, with the decoupling's top plate straight under it. Th
 | `make ci-cost-run` | `make test` with each ngspice run's CPU time written beside it, for `doc/ci_cost.md` |
 | `make ci-cost-doc AFTER=dir BEFORE_DOC=commit` | writes `doc/ci_cost.md` from `records/ci_cost.toml`, the `build/signoff` of such a run and the cost doc of an earlier commit (and `DC_BEFORE`, `DC_AFTER`, `ROWS_BEFORE`, see the Makefile) |
 
-`make typ` installs the Python packages on first use. One tones run takes about 32 s of CPU on one
-core with the four cells extracted and 24 s with every cell a schematic (104 s and 33 s before the
-sinks went to wide fingers, since the extraction holds every MOSFET finger as a device of its own).
-`.ci/run` in a fresh clone of 72973e1 took 14.4 minutes on 8 cores and 94.4 minutes of CPU, and
-44.1 minutes and 84.7 minutes of CPU pinned to two cores (`taskset -c 0,1`), within the budget of
-100 minutes of CPU, 15 minutes on 8 cores and 55 minutes on two.
+`make typ` installs the Python packages on first use. Before the modes, one tones run took about
+32 s of CPU on one core with the four cells extracted and 24 s with every cell a schematic (104 s and
+33 s before the sinks went to wide fingers, since the extraction holds every MOSFET finger as a
+device of its own). `.ci/run` in a fresh clone of 72973e1 took 14.4 minutes on 8 cores and 94.4
+minutes of CPU, and 44.1 minutes and 84.7 minutes of CPU pinned to two cores (`taskset -c 0,1`). The
+modes add benches and put more devices into every transient, since every bench runs the bias cell:
+`.ci/run` in a fresh clone of 5ba6f50 took 18.7 minutes on 8 cores and 115.0 minutes of CPU, against
+a budget of 120 minutes of CPU, 18 minutes on 8 cores and 65 minutes on two, and pinned to two
+cores it took 53.2 minutes and 103.5 minutes of CPU with the same values. The 0.7 minutes over on
+8 cores stay open in `signoff/pending` after three recorded attempts.
 The configurations run side by side, and `doc/ci_cost.md` has each bench's CPU before and after.
 
 ## Tools

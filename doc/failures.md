@@ -202,7 +202,8 @@ block bench, so most of these were found there before the front end was put toge
   on the bias cell's supply in place of pull-ups and pull-downs on PG, SU, RC, CA and PD, resistor
   pull-downs and inverter loads on the mode pins, reference stacks of four 4.35 um fingers, the PTAT
   banks at two and four instances, one switched unit in high linearity, and the compression bench
-  on the gain bench's 2 ps step.
+  on the gain bench's 2 ps step. The run of 5ba6f50 then took 115.0 minutes of CPU and 18.7 minutes
+  on 8 cores, and 53.2 minutes pinned to two cores (`doc/ci_cost.md`).
 - **Sparse ordering.** With the mode devices in, ngspice's sparse solver chose an ordering with
   three times the fill-in of the old circuit (2337 against 781 entries in a short tones run), and
   removing any one device moved it anywhere from 837 to 3113. KLU, whose ordering does not jump
@@ -229,6 +230,11 @@ block bench, so most of these were found there before the front end was put toge
   ENBL), the PTAT core stays off after ENBL rises at tt and ss_cold, but at ff_hot the fast rise of
   the header's output starts it anyway. The fault is caught on the current after wake-up at the
   corners where it stays off.
+- **The model in high linearity.** The first `make modes` stopped the model at all five corners:
+  with HLIN high every stage compresses about 4 dB later, and at the one-tone levels of normal mode
+  (-24, -20 and -16 dBm) the compression fit kept two levels where it needs four. The one-tone
+  levels now follow the run's mode, -20, -16 and -12 dBm with HLIN high, and the model then read
+  -17.3 dBm for the 1 dB point at tt against -16.8 dBm from the transistors' sweep.
 - **Standby at ff_hot.** The IF followers' sinks leak about 3.3 uA each at ff_hot with their gates
   grounded, and the CT sink 1.2 uA, which puts the standby current at 8.1 uA against 10 uA. The
   bias cell itself draws 0.24 uA there.
