@@ -109,12 +109,17 @@ def source(row):
     return "transistors"
 
 
-def performance(rows, records):
-    """Markdown table of every row at every corner."""
+def by_corner(records):
+    """{row: {corner: [values]}}, the corner being the first word of where a value was taken."""
     found = {}
     for name, where, value, _ in records:
-        corner = re.match(r"\w+", where).group()
-        found.setdefault(name, {}).setdefault(corner, []).append(value)
+        found.setdefault(name, {}).setdefault(re.match(r"\w+", where).group(), []).append(value)
+    return found
+
+
+def performance(rows, records):
+    """Markdown table of every row at every corner."""
+    found = by_corner(records)
     missing = [row["name"] for row in rows if row["name"] not in found and row.get("min", row.get("max")) is not None]
     if missing:
         raise MeasurementError(f"the run holds no value for {', '.join(missing)}")
@@ -163,9 +168,7 @@ def modes_table(folder):
 def both_modes(rows, records):
     """Markdown table of the rows that high linearity moves, in both modes at every corner."""
     by_name = {row["name"]: row for row in rows}
-    found = {}
-    for name, where, value, _ in records:
-        found.setdefault(name, {}).setdefault(re.match(r"\w+", where).group(), []).append(value)
+    found = by_corner(records)
     lines = ["| Figure | Mode | Limit | Unit | " + " | ".join(CORNERS) + " | Source |",
              "|---|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for normal, high in MODE_PAIRS:

@@ -97,6 +97,11 @@ SETTLED_LENGTH = 0.5e-6
 SETTLE_BAND = 0.02
 
 
+def supply_trace(table, path):
+    """Time and the current drawn from VCC, the source's branch current with its sign turned."""
+    return column(table, "time", path), -column(table, "i(vvcc)", path)
+
+
 def window_mean(time, signal, start, stop, path):
     """Mean from start up to, not including, stop, which may be the time of an edge."""
     inside = (time >= start) & (time < stop)
@@ -120,14 +125,13 @@ def modes(table, path):
     Each settled value is the mean over the last 0.5 us before the next edge; a change that
     has not settled by then reads as the whole interval.
     """
-    time = column(table, "time", path)
-    supply = -column(table, "i(vvcc)", path)
+    time, supply = supply_trace(table, path)
     edges = MODE_EDGES
-    standby_on = window_mean(time, supply, STANDBY_DELAY, STANDBY_DELAY + STANDBY_LENGTH, path)
     fall = edges["enbl_fall"] + STANDBY_DELAY
-    standby_off = window_mean(time, supply, fall, fall + STANDBY_LENGTH, path)
     if time[-1] < fall + STANDBY_LENGTH:
         raise MeasurementError(f"{path}: the run ends before the last standby window")
+    standby_on = window_mean(time, supply, STANDBY_DELAY, STANDBY_DELAY + STANDBY_LENGTH, path)
+    standby_off = window_mean(time, supply, fall, fall + STANDBY_LENGTH, path)
     awake = window_mean(time, supply, edges["hlin_rise"] - SETTLED_LENGTH, edges["hlin_rise"], path)
     high = window_mean(time, supply, edges["hlin_fall"] - SETTLED_LENGTH, edges["hlin_fall"], path)
     back = window_mean(time, supply, edges["enbl_fall"] - SETTLED_LENGTH, edges["enbl_fall"], path)
