@@ -339,3 +339,9 @@ block bench, so most of these were found there before the front end was put toge
   in turn, and each of the four cell configurations has only five transients, so most of an 8-core
   machine stood idle for several minutes while each ran. They now run side by side, each on every
   core, and their logs are printed in order once all have ended.
+- **The CI cost doc read its own sink table.** `make ci-cost-doc` reads the later run of an earlier
+  `doc/ci_cost.md` from its six-column table of benches, and the sink-currents table, which also
+  has six columns, stopped it with "not a bench row". It now reads only the section of each bench.
+- **make typ ran the high-linearity rows.** With rows at HLIN high on the tones bench, `signoff sim
+  ... tones --corner tt` ran the tones deck twice, once in each mode, and CI paid for both. `make
+  typ` now runs the gain bench (the tones stimulus on a 2 ps step) once, in normal mode.
